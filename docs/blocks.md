@@ -1,0 +1,39 @@
+# Olispan block interfaces
+
+The contract between the analog blocks, the logic and the benches. The
+ports, equations and budgets come from the Olispan architecture (sections
+"Analog blocks", "Loop equations" and "Budgets"); this page fixes what that
+plan leaves to the designers: polarities, pin timing and loads.
+
+## Common
+
+- Supply pins `vdd vss`, 1.8 V ±5%; benches feed `{vdd}`.
+- Devices are SKY130 `sky130_fd_pr__nfet_01v8`, `pfet_01v8` (and their `_lvt`
+  and `_hvt` flavours) with `w l nf ad as pd ps`; sizes in µm.
+- Schematic wire loads are `Cw*` capacitors, marked `* estimate`, removed
+  once the block is drawn.
+- Logic reaches a block pin through a `sky130_fd_sc_hd__buf_2` cell (kit
+  transistors) behind the digital-to-analog bridge; a block pin driven by the
+  logic therefore sees a kit buffer's edge.
+
+## Blocks (spice/NAME.spice, one subcircuit a file)
+
+| block | ports, in order | contract |
+|---|---|---|
+| refbuf | ref_in dith0 dith1 ref vdd vss | non-inverting: `ref` rises on `ref_in` rising through the Schmitt thresholds; `dith1:0` adds d·τd of delay, τd ≈ 0.6 TDC tap; drives the TDC's `ref` pin and retime's `d` |
+| dco | vbp hdr0 hdr1 band0..band3 fine0..fine7 out vdd vss | a band or fine bit at 1 turns its varactor pair's switch on: more capacitance, lower frequency; a header bit at 1 turns its leg on (gate to vbp): higher frequency; a base leg is always on, so every header code oscillates; `out` is buffered inside and drives the TDC chain, the divider, retime's clock and outbuf |
+| bias | en vbp vdd vss | en high: vbp at the starving level; en low: vbp at vdd, every leg off, the ring stops |
+| tdc | ref in en q0..q(N−1) vdd vss | `in` is the DCO; at each `ref` rising edge, q_i = in(t_ref − i·τ) in true polarity (q_i = 1 where the DCO was high i taps before REF); q is held until the next `ref` rising edge and is valid 1.2 ns after it at slow; en low stops the chain |
+| divider | in mod0..mod4 out vdd vss | counts `in` rising edges; `out` rises once every M = mod[4:0] input periods, M = 8–31; the logic writes mod just after an `out` rising edge and the divider reads it late in the following count; the divider's header gives the exact window |
+| retime | d clk q vdd vss | q = d sampled on `clk` rising edges through enough stages for MTBF ≥ 10 years at slow |
+| outbuf | in out vdd vss | tapered CMOS buffer into 200 fF, non-inverting |
+
+## Logic (rtl/, top olispan_ctrl)
+
+- `fine[7:0]` and `band[3:0]` leave the logic in the DCO's polarity (bit at 1
+  = slower). Inside the logic the PI filter works on a tuning word that raises
+  the frequency; the output is its complement.
+- `tdc_q[N-1:0]` is the TDC's word as defined above, read at the ckr edge
+  after REF; ckr is REF retimed by the DCO.
+- `mod[4:0]` changes just after each `div` rising edge (Olispan architecture,
+  section "Clocks").

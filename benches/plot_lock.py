@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Draws the lock transient of a settling run (benches/loop.py) as a PNG.
+
+    python3 benches/plot_lock.py RUN_FOLDER OUT.png
+
+RUN_FOLDER holds settle_phase.txt (olmeas phase --dump: time and phase error
+in UI against the ideal N x 50 MHz timeline, from DCO edges) and settle.txt
+(ngspice wrdata: the tuning word v(ftune)). The figure says which run made it.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def columns(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines()]
+    head, body = rows[0], [r for r in rows[1:] if r]
+    return head, [[float(x) for x in r] for r in body]
+
+
+def main():
+    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    _, phase = columns(folder / "settle_phase.txt")
+    head, wave = columns(folder / "settle.txt")
+    k = head.index("v(ftune)")
+    t_ph = [r[0] * 1e6 for r in phase]
+    final = sum(r[1] for r in phase[-50:]) / 50
+    e = [(r[1] - final) for r in phase]
+    step = max(1, len(wave) // 4000)
+    t_w = [r[0] * 1e6 for r in wave[::step]]
+    ft = [r[k] for r in wave[::step]]
+    fig, (a, b) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    a.plot(t_ph, e, ".-", ms=2, lw=0.6)
+    a.axhspan(-0.05, 0.05, color="g", alpha=0.15, label="lock window +-0.05 UI")
+    a.set_ylabel("phase error (UI)")
+    a.legend(loc="upper right", fontsize=7)
+    a.grid(alpha=0.3)
+    b.plot(t_w, ft, lw=0.6)
+    b.set_ylabel("DCO tuning word")
+    b.set_xlabel("time (us)")
+    b.grid(alpha=0.3)
+    fig.suptitle(f"Olispan settling run ({folder.name}): DCO edges against N x 50 MHz; "
+                 "schematic TDC/refbuf/retime, behavioural DCO and divider", fontsize=8)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=90)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+# The settling run's cost on transistors
+
+**Seen.** Timing one reference cycle (20 ns) of the whole transistor deck
+(R11; run `timing` of benches/loop.py, schematic, machine shared with six
+other simulations): 164 s a cycle at tt and 217 s at fast with ngspice's
+sparse solver, after 15–32 s of netlist expansion. A settling run of about
+2 µs (100 cycles) would take 4.5–6 hours a corner.
+
+**Cause.** The TDC is 1781 of the loop's ~2130 devices, and its 92-tap chain
+carries the DCO: about 184 edges every nanosecond, so ngspice takes about
+170 time points a nanosecond, each costing every device's evaluation.
+
+**What was done.** Per the specification's Check, the settling run uses the
+behavioural DCO (d_osc, fitted at the corner from the transistor DCO) and
+divider, with refbuf, TDC and retime on transistors; the ten-cycle runs T1
+and T2 carry every block on transistors. KLU halves the cost (116 to 61 s a
+cycle for the settling deck at tt, `stiming` runs); stopping the TDC chain
+outright gives 69 s with the sparse solver, so gating the chain to a window
+around REF would save at most about 40%. The settling run is still about an
+hour a corner, so CI runs well past its 30-minute aim.

@@ -54,7 +54,8 @@ LOCK_WINDOW_UI = 1 / 16   # lock window: the lock detector's threshold, +-1/16 U
 HOLD_S = 1.0e-6           # the final phase is the mean over the last 1 us before the step
 FINE_OFFSET_HZ = 2e6      # the settling run's preset is 2 MHz off the lock code
 T_CYCLES = 10             # ten reference cycles for T1 and T2
-T_LEAD = 40e-9            # T1/T2: start-up and reset before the ten cycles
+T_CLOSE_REQ = 40e-9       # T1/T2: the DCO and bias have settled from rest; the write that closes the loop starts
+T_PLACE = 120e-9          # T1/T2: REF is placed for the start error from here; the loop closes at about 140-160 ns
 TMAX = 20e-12             # 50 steps a 1 GHz cycle (known here, ngspice)
 
 
@@ -154,10 +155,12 @@ acosim [{ins}] [{outs}] vlog
 
 
 def logic_sources(vdd, t_step):
-    """pclk (25 MHz), reset and the N-step request, with real edges."""
+    """pclk (100 MHz), reset (released at T_RESET, with a falling edge at
+    0.5 ns so that the logic's asynchronous reset sees an event) and the
+    request for the bench's one APB write at t_step, with real edges."""
     return f"""
-vpclk pclk 0 pulse(0 {vdd} 3n 100p 100p 19.9n 40n)
-vrst rstn 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
+vpclk pclk 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+vrst rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
 vstep nstep 0 pwl(0 0 {t_step} 0 {t_step + 100e-12} {vdd})
 aclk [pclk rstn nstep] [pclk_d rstn_d nstep_d] a2d
 """
@@ -200,7 +203,7 @@ def run_behav(run):
     ft_preset = ft_lock - round(FINE_OFFSET_HZ / k_hz)
     table = [(c, f_lock + (c - ft_lock) * k_hz) for c in (0, 255)]
     vvp = compile_cosim(run, "behav", ["BEH_TDC", "BEH_DIV"], {
-        "TDC_N": TDC_N, "N_RESET": fixed(N_SETTLE), "N_STEP": fixed(N_STEP), "FTUNE_RESET": ft_preset,
+        "TDC_N": TDC_N, "N_RESET": fixed(N_SETTLE), "STEP_DATA": fixed(N_STEP), "FTUNE_RESET": ft_preset,
         "KINV_RESET": int(round(F_REF / k_hz * 256))})
     t_end = T_STEP + STEP_TAIL
     deck = f"""* Olispan first loop: behavioural blocks, logic co-simulated
@@ -237,7 +240,7 @@ def code_bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def dco_point_deck(run, points, t_run=80e-9, wr=None, wrname="dcostart.txt"):
+def dco_point_deck(run, points, t_run=100e-9, wr=None, wrname="dcostart.txt"):
     """Transistor DCO + bias at each (hdr, band, fine) point, codes from DC
     levels through 1 kohm (static control pins), out loaded by the next
     stages' estimate (TDC, divider, retime, outbuf inputs: 30 fF)."""
@@ -255,11 +258,12 @@ def dco_point_deck(run, points, t_run=80e-9, wr=None, wrname="dcostart.txt"):
         levels = code_bits("hdr", hdr, 2) | code_bits("band", band, 4) | code_bits("fine", fine, 8)
         for p, b in levels.items():
             lines.append(f"alter v{p} dc = {run.vdd * b}")
-        # From the operating point (bias settled, .ic kicks the ring): the
-        # first 20 ns are start-up; the frequency is read over the next 15 periods.
-        lines += [f"tran 2p {t_run} 0 5p",
-                  f"meas tran ta{k} when v(out)={run.vdd / 2} rise=21",
-                  f"meas tran tb{k} when v(out)={run.vdd / 2} rise=36",
+        # From rest, as the loop decks start (uic, .ic kicks the ring): the
+        # bias settles in about 30 ns; the frequency is read over 15 periods
+        # from 60 ns.
+        lines += [f"tran 2p {t_run} 0 5p uic",
+                  f"meas tran ta{k} when v(out)={run.vdd / 2} td=60n rise=1",
+                  f"meas tran tb{k} when v(out)={run.vdd / 2} td=60n rise=16",
                   f"echo fpt{k} = $&tb{k} $&ta{k}"]
         if wr is not None and k == wr:
             lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wrname} v(out)"]
@@ -267,9 +271,9 @@ def dco_point_deck(run, points, t_run=80e-9, wr=None, wrname="dcostart.txt"):
     return "\n".join(lines) + "\n"
 
 
-def fit_dco(run, points, name, wr=None):
+def fit_dco(run, points, name, wr=None, t_run=100e-9):
     """Frequencies (Hz) of the transistor DCO at the given code points."""
-    text = ngspice(run, name, dco_point_deck(run, points, wr=wr, wrname=f"{name}_wave.txt"))
+    text = ngspice(run, name, dco_point_deck(run, points, t_run=t_run, wr=wr, wrname=f"{name}_wave.txt"))
     freqs = []
     for k in range(len(points)):
         m = re.search(rf"(?m)^fpt{k} = ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", text)
@@ -283,6 +287,7 @@ def fit_dco(run, points, name, wr=None):
 
 
 _BANDS = {}   # header code -> frequency of every band at mid fine, this corner
+_FINE = {}    # (header, band) -> frequencies at the fitted tuning words
 
 
 def choose_band(run, hdr, target_hz):
@@ -293,8 +298,9 @@ def choose_band(run, hdr, target_hz):
     f_mid = _BANDS[hdr]
     band = min(range(16), key=lambda b: abs(f_mid[b] - target_hz))
     ftunes = [0, 32, 64, 96, 128, 160, 192, 224, 255]
-    f_tab = fit_dco(run, [(hdr, band, 255 - t) for t in ftunes], f"fit_fine_h{hdr}_b{band}")
-    return band, list(zip(ftunes, f_tab)), f_mid
+    if (hdr, band) not in _FINE:
+        _FINE[hdr, band] = fit_dco(run, [(hdr, band, 255 - t) for t in ftunes], f"fit_fine_h{hdr}_b{band}")
+    return band, list(zip(ftunes, _FINE[hdr, band])), f_mid
 
 
 def ftune_for(table, f_hz):
@@ -401,8 +407,10 @@ def t_deck(run, name, vvp, ntap, ref_delay, t_end, t_avg, reset):
         ["dith0", "dith1"] + [f"mod{i}" for i in range(5)]
     top_ports = ("ref_in en hdr0 hdr1 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 "
                  "dith0 dith1 mod0 mod1 mod2 mod3 mod4 clk_out ckr div " + " ".join(q) + " vdda 0")
-    fine_sum = " + ".join(f"{1 << i}*v(fine{i})" for i in range(8))
-    mod_sum = " + ".join(f"{1 << i}*v(mod{i})" for i in range(5))
+    # the words as the logic drives them (its bridges' outputs, clean rails),
+    # bit by bit at mid-swing: the block pins carry the DCO's ripple
+    fine_sum = " + ".join(f"{1 << i}*u(v(fine{i}_l)-{run.vdd / 2})" for i in range(8))
+    mod_sum = " + ".join(f"{1 << i}*u(v(mod{i}_l)-{run.vdd / 2})" for i in range(5))
     return f"""* Olispan {name} at {run.corner}: every analog block as transistors, logic co-simulated
 .include {run.header}
 .include {run.netlist}
@@ -416,18 +424,18 @@ cclk clk_out 0 200f
 {pins_to_logic(q + ['ckr', 'div'], [n + '_d' for n in q] + ['ckr_d', 'div_d'])}
 vz0 zero 0 0
 azero [zero zero] [ref_d dco_d] a2d
-{logic_sources(run.vdd, 1.0)}
+{logic_sources(run.vdd, T_CLOSE_REQ)}
 {logic_to_pins(run.vdd, ctl, reset)}
 {cosim_instance(vvp, [n + '_d' for n in reversed(q)])}
-bft ftune 0 v = 255 - ({fine_sum}) / {run.vdd}
-bmod modv 0 v = ({mod_sum}) / {run.vdd}
+bft ftune 0 v = 255 - ({fine_sum})
+bmod modv 0 v = {mod_sum}
 .ic v(xtop.xdco.n1)=0
 .control
 set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
 set xtrtol=7
 option method=trap bypass=1 klu
-tran 10p {t_end} 0 {TMAX}
+tran 10p {t_end} 0 {TMAX} uic
 meas tran iavg avg i(vdda) from={t_avg[0]} to={t_avg[1]}
 set wr_singlescale
 set wr_vecnames
@@ -495,7 +503,7 @@ def prep_settle(run, ntap, hdr):
     log(f"fit at {run.corner}: header {hdr}, band {band}, lock word {ft_lock}, {k_hz / 1e6:.3f} MHz/LSB,"
         f" preset {ft_preset} (2 MHz below)")
     vvp = compile_cosim(run, "settle", ["BEH_DIV"], {
-        "TDC_N": ntap, "N_RESET": fixed(N_SETTLE), "N_STEP": fixed(N_STEP), "FTUNE_RESET": ft_preset,
+        "TDC_N": ntap, "N_RESET": fixed(N_SETTLE), "STEP_DATA": fixed(N_STEP), "FTUNE_RESET": ft_preset,
         "BAND_RESET": band, "HDR_RESET": hdr, "KINV_RESET": int(round(F_REF / k_hz * 256))})
     # The behavioural DCO starts at t = 0, its first rising edge half a period
     # in; REF is placed so that the start lies about 0.4 UI from the lock phase.
@@ -526,45 +534,55 @@ def measure_settle(run, prep):
 
 
 def prep_t(run, name, n, ntap, hdr, e_est):
-    """Write a ten-cycle transistor run at N = n, REF placed so that the DCO
-    starts about 0.3 UI behind the lock phase (e_est)."""
+    """A ten-cycle transistor run at N = n. The loop starts open at the preset
+    word (the DCO and its bias settle from rest); an APB write closes it at
+    about T_CLOSE_REQ + 0.1 us. REF is placed so that the DCO is then about
+    0.3 UI behind the lock phase (e_est)."""
     f = n * F_REF
     band, table, _ = choose_band(run, hdr, f)
     ft, k_hz = ftune_for(table, f)
-    # The DCO alone at these codes shows where its edges start.
-    fit_dco(run, [(hdr, band, 255 - ft)], f"{name}_start", wr=0)
+    # The DCO alone at these codes, from rest, shows where its edges fall.
+    fit_dco(run, [(hdr, band, 255 - ft)], f"{name}_start", wr=0, t_run=T_PLACE + 2 * T_REF)
     edges = rising_edges(run.path(f"{name}_start_wave.txt"), "v(out)", run.vdd / 2)
-    ref_delay = ref_delay_for(edges, n, wrap(e_est - 0.3))
+    ref_delay = ref_delay_for(edges, n, wrap(e_est - 0.3), t_after=T_PLACE)
     vvp = compile_cosim(run, name, [], {
-        "TDC_N": ntap, "N_RESET": fixed(n), "N_STEP": fixed(n), "FTUNE_RESET": ft, "BAND_RESET": band,
-        "HDR_RESET": hdr, "KINV_RESET": int(round(F_REF / k_hz * 256))})
-    t0 = ref_delay + 50e-12
-    t_first = t0 + T_REF * math.ceil((25e-9 - t0) / T_REF)     # where the start error was placed
-    t_end = t_first + (T_CYCLES + 1) * T_REF
+        "TDC_N": ntap, "N_RESET": fixed(n), "STEP_DATA": 2, "STEP_ADDR": 0x14, "LOOP_EN_RESET": 0,
+        "FTUNE_RESET": ft, "BAND_RESET": band, "HDR_RESET": hdr, "KINV_RESET": int(round(F_REF / k_hz * 256))})
+    t_end = T_PLACE + (T_CYCLES + 3) * T_REF
     log(f"run {name} at {run.corner}: N = {n}, header {hdr}, band {band}, preset word {ft}")
-    return {"name": name, "n": n, "ftune": ft, "t_first": t_first, "t0": ref_delay + 50e-12,
-            "deck": t_deck(run, name, vvp, ntap, ref_delay, t_end, (t_first, t_end),
-                           reset_bits(hdr, band, ft, n))}
+    return {"name": name, "n": n, "ftune": ft, "t0": ref_delay + 50e-12, "t_end": t_end,
+            "deck": t_deck(run, name, vvp, ntap, ref_delay, t_end, (T_PLACE, t_end), reset_bits(hdr, band, ft, n))}
 
 
 def measure_t(run, prep, text, e_lock):
-    """count errors over the run; sign errors over the ten cycles: the tuning
-    word's departure from its preset against the phase error from DCO edges
-    (relative to the settling run's lock phase), counted where the error lies
-    outside the lock window and the word has moved."""
-    name, n, t_first = prep["name"], prep["n"], prep["t_first"]
+    """count errors over the run; sign errors over the ten cycles after the
+    loop closes: the tuning word's departure from its preset against the
+    phase error from DCO edges (relative to the settling run's lock phase),
+    counted where the error lies outside the lock window and the word has
+    moved. The first cycle is the REF sample behind the first change of the
+    word after the closing write (one reference cycle of logic latency)."""
+    name, n, t0 = prep["name"], prep["n"], prep["t0"]
     data = run.path(name + ".txt")
     edges = rising_edges(data, "v(xtop.dco)", run.vdd / 2)
-    ft_seq = sampled(data, "v(ftune)", [t_first + (k + 2) * T_REF - 1e-9 for k in range(T_CYCLES)])
+    grid = [T_CLOSE_REQ + i * 0.5e-9 for i in range(int((prep["t_end"] - T_CLOSE_REQ) / 0.5e-9) - 1)]
+    words = sampled(data, "v(ftune)", grid)
+    moved = [t for t, w in zip(grid, words) if abs(w - prep["ftune"]) >= 0.5]
+    if not moved:
+        raise SystemExit(f"run {name}: the tuning word never left its preset after the closing write")
+    k0 = math.floor((moved[0] - t0) / T_REF)          # last REF edge before the first change
+    first = t0 + (k0 - 1) * T_REF                      # the sample that change answers
+    if first + (T_CYCLES + 1) * T_REF > prep["t_end"]:
+        raise SystemExit(f"run {name}: the loop closed too late for ten cycles")
+    ft_seq = sampled(data, "v(ftune)", [first + (k + 2) * T_REF - 1e-9 for k in range(T_CYCLES)])
     out, bad_total = {}, 0
     for k in range(T_CYCLES):
-        tk = t_first + k * T_REF
-        e = wrap(dco_phase(edges, tk) - n * F_REF * (tk - prep["t0"]) - e_lock)
+        tk = first + k * T_REF
+        e = wrap(dco_phase(edges, tk) - n * F_REF * (tk - t0) - e_lock)
         dev = round(ft_seq[k]) - prep["ftune"]
         bad = abs(e) > LOCK_WINDOW_UI and dev != 0 and (dev > 0) == (e > 0)
         bad_total += bad
-        log(f"run {name}: cycle {k + 1}: phase error {e:+.3f} UI, tuning word {dev:+d} from preset"
-            + (" (grows the error)" if bad else ""))
+        log(f"run {name}: cycle {k + 1} ({tk * 1e9:.1f} ns): phase error {e:+.3f} UI, tuning word {dev:+d}"
+            " from preset" + (" (grows the error)" if bad else ""))
     out["sign_errors"] = bad_total
     # The logic writes mod just after each div rising edge; the divider counts
     # that modulus in the cycle that starts at the next div rising edge.
@@ -574,7 +592,7 @@ def measure_t(run, prep, text, e_lock):
     mods = sampled(data, "v(modv)", [t + 3e-9 for t in div_edges[:-1]])
     expect = run.path(name + "_expect.txt")
     expect.write_text("".join(f"{round(m)}\n" for m in mods))
-    c = olmeas("counts", data, "v(xtop.dco)", "v(div)", "--expect", expect, "--from", div_edges[1] - 1e-12,
+    c = olmeas("counts", data, "v(xtop.dco)", "v(div)", "--expect", expect, "--from", (div_edges[0] + div_edges[1]) / 2,
                "--thr", run.vdd / 2, "--div-thr", run.vdd / 2)
     out["count_errors"] = int(c["count_errors"])
     log(f"run {name}: {int(c['cycles'])} divider cycles, moduli {min(mods):.0f}-{max(mods):.0f},"
@@ -595,7 +613,10 @@ def sampled(path, vec, times):
 
 def run_loop(run):
     """Fits first; then the settling run and T1, T2 side by side (three
-    ngspice runs, one thread each); then the measurements."""
+    ngspice runs, one thread each); then the measurements. A failed
+    simulation fails the bench; a measurement that finds no answer (no lock,
+    no closing of the loop) prints why, and its figures are missing, so that
+    their rows fail while the other runs' figures still count."""
     ntap = tdc_taps()
     hdr = choose_header(run)
     preps = [prep_settle(run, ntap, hdr),
@@ -603,15 +624,27 @@ def run_loop(run):
              prep_t(run, "t2", N_T2, ntap, hdr, E_LOCK_EST)]
     with ThreadPoolExecutor(len(preps)) as pool:
         texts = list(pool.map(lambda p: ngspice(run, p["name"], p["deck"]), preps))
-    e_lock = measure_settle(run, preps[0])
-    r1 = measure_t(run, preps[1], texts[1], e_lock)
-    r2 = measure_t(run, preps[2], texts[2], e_lock)
+    try:
+        e_lock = measure_settle(run, preps[0])
+    except SystemExit as why:
+        log(f"run settle ({run.corner}): no settling figure: {why}")
+        e_lock = None
+    results = {}
+    for prep, text in zip(preps[1:], texts[1:]):
+        try:
+            if e_lock is None:
+                raise SystemExit("the settling run gave no lock phase to judge signs against")
+            results[prep["name"]] = measure_t(run, prep, text, e_lock)
+        except SystemExit as why:
+            log(f"run {prep['name']} ({run.corner}): no figures: {why}")
     log(f"runs T1 (N = {N_T1}) and T2 (N = {N_T2}) at {run.corner}: every analog block as transistors"
-        " (schematic), logic co-simulated, ten reference cycles from reset")
-    print(f"count_errors = {r1['count_errors'] + r2['count_errors']}")
-    print(f"sign_errors = {r1['sign_errors'] + r2['sign_errors']}")
-    log(f"run T2 ({run.corner}): analog supply power (the seven blocks) over the ten cycles at N = 20")
-    print(f"power_mw = {r2['power_mw']:.3f}")
+        " (schematic), logic co-simulated, ten reference cycles after the loop closes")
+    if len(results) == 2:
+        print(f"count_errors = {results['t1']['count_errors'] + results['t2']['count_errors']}")
+        print(f"sign_errors = {results['t1']['sign_errors'] + results['t2']['sign_errors']}")
+    if "t2" in results:
+        log(f"run T2 ({run.corner}): analog supply power (the seven blocks) over the closed ten cycles at N = 20")
+        print(f"power_mw = {results['t2']['power_mw']:.3f}")
 
 
 def run_timing(run):

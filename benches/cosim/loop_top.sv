@@ -5,19 +5,21 @@
 //                    and tdc_in/ckr_in are unused (the first, all-behavioural
 //                    loop); else they come from the transistor blocks.
 //   BEH_DIV defined: the divider is behavioural (beh_div), div_in unused.
-// nstep rising asks for one APB write of NFRAC = N_STEP (the R10 step).
+// nstep rising asks for one APB write of STEP_DATA to STEP_ADDR: NFRAC = 20.0
+// for the R10 step, or CTRL = loop enable to close a loop started open.
 `timescale 1ns/1fs
 module loop_top #(
     parameter int          TDC_N       = 128,
     parameter real         TAU_NS      = 0.020,
     parameter logic [24:0] N_RESET     = 25'd20840448,  // 19.875 in 5.20
-    parameter logic [24:0] N_STEP      = 25'd20971520,  // 20.0
+    parameter logic [31:0] STEP_DATA   = 32'd20971520,  // NFRAC = 20.0
     parameter logic [7:0]  FTUNE_RESET = 8'd128,
     parameter logic [3:0]  BAND_RESET  = 4'd8,
     parameter logic [1:0]  HDR_RESET   = 2'd1,
     parameter logic [15:0] KINV_RESET  = 16'd32000,     // 125.0 LSB/UI in 8.8
     parameter int          DIV_READ    = 3,
-    parameter logic [5:0]  ADDR_NFRAC  = 6'h00   // NFRAC, rtl/regs.sv
+    parameter logic        LOOP_EN_RESET = 1'b1,
+    parameter logic [5:0]  STEP_ADDR   = 6'h00   // NFRAC (rtl/regs.sv); CTRL is 6'h14
 ) (
     input  logic             ref_clk,
     input  logic             dco,
@@ -70,11 +72,12 @@ module loop_top #(
 
     olispan_ctrl #(
         .TDC_N(TDC_N), .N_RESET(N_RESET), .FTUNE_RESET(FTUNE_RESET),
-        .BAND_RESET(BAND_RESET), .HDR_RESET(HDR_RESET), .KINV_RESET(KINV_RESET)
+        .BAND_RESET(BAND_RESET), .HDR_RESET(HDR_RESET), .KINV_RESET(KINV_RESET),
+        .LOOP_EN_RESET(LOOP_EN_RESET)
     ) u_ctrl (
         .ckr(ckr), .div(div), .pclk(pclk), .rst_n(rst_n),
-        .psel(psel), .penable(penable), .pwrite(1'b1), .paddr(ADDR_NFRAC),
-        .pwdata({7'd0, N_STEP}), .prdata(prdata), .pready(pready),
+        .psel(psel), .penable(penable), .pwrite(1'b1), .paddr(STEP_ADDR),
+        .pwdata(STEP_DATA), .prdata(prdata), .pready(pready),
         .tdc_q(tdc_q), .en(en), .hdr(hdr), .band(band), .fine(fine),
         .dith(dith), .mod(mod), .lock(lock), .lol(lol)
     );

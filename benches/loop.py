@@ -447,7 +447,41 @@ quit
 
 
 
-E_LOCK_EST = 0.5           # locked phase against the ideal timeline (UI), to place REF before the settling run tells
+T_TDC_CK = 0.15e-9         # TDC: ref pin to its flops' clock (the TDC's note tdc-t-valid: 0.15-0.18 ns)
+
+
+def refbuf_delay(run):
+    """refbuf's delay from the 50 ohm REF source's mid-edge to ref's, loaded
+    as in the loop (TDC ref pin 9.4 fF, retime d, wire)."""
+    deck = f"""* Olispan refbuf delay at {run.corner}
+.include {run.header}
+.include {run.netlist}
+vdda vdda 0 {run.vdd}
+{reference(run.vdd, 5e-9)}
+xrefbuf ref_in 0 0 ref vdda 0 refbuf
+cload ref 0 22f
+.control
+set num_threads=1
+option method=trap
+tran 2p 30n 0 5p
+meas tran dly trig v(refsrc) val={run.vdd / 2} rise=2 targ v(ref) val={run.vdd / 2} rise=2
+echo refdly = $&dly
+quit
+.endc
+.end
+"""
+    text = ngspice(run, "refbuf_delay", deck)
+    m = re.search(r"(?m)^refdly = ([-+0-9.eE]+)\s*$", text)
+    if not m or not 0 < float(m[1]) < 5e-9:
+        raise SystemExit(f"refbuf delay not measured: see {run.path('refbuf_delay.log')}")
+    return float(m[1])
+
+
+def lock_phase_estimate(run, f):
+    """Where the loop will lock against the ideal timeline (UI): the TDC holds
+    the DCO half a period from its sampling instant, which lags the REF source
+    by refbuf's delay and the TDC's clock tree."""
+    return (0.5 - (refbuf_delay(run) + T_TDC_CK) * f) % 1.0
 
 
 def rising_edges(path, vec, thr):
@@ -510,7 +544,9 @@ def prep_settle(run, ntap, hdr):
     t_end = T_SETTLE_END + (STEP_TAIL if WITH_STEP else 0)
     f_pre = f_lock - FINE_OFFSET_HZ
     phase_at_10ns = f_pre * 10e-9 - 0.5
-    ref_delay = 10e-9 + ((E_LOCK_EST + 0.4 - phase_at_10ns) % 1.0) / f_pre - 50e-12
+    e_est = lock_phase_estimate(run, f_lock)
+    log(f"lock phase estimate at {run.corner}: {e_est:.3f} UI (refbuf delay and TDC clock)")
+    ref_delay = 10e-9 + ((e_est + 0.4 - phase_at_10ns) % 1.0) / f_pre - 50e-12
     return {"name": "settle", "deck": settle_deck(run, vvp, table, ntap, ref_delay, t_end), "t0": ref_delay + 50e-12}
 
 
@@ -620,8 +656,8 @@ def run_loop(run):
     ntap = tdc_taps()
     hdr = choose_header(run)
     preps = [prep_settle(run, ntap, hdr),
-             prep_t(run, "t1", N_T1, ntap, hdr, E_LOCK_EST),
-             prep_t(run, "t2", N_T2, ntap, hdr, E_LOCK_EST)]
+             prep_t(run, "t1", N_T1, ntap, hdr, lock_phase_estimate(run, N_T1 * F_REF)),
+             prep_t(run, "t2", N_T2, ntap, hdr, lock_phase_estimate(run, N_T2 * F_REF))]
     with ThreadPoolExecutor(len(preps)) as pool:
         texts = list(pool.map(lambda p: ngspice(run, p["name"], p["deck"]), preps))
     try:

@@ -391,6 +391,8 @@ set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
 set xtrtol=7
 option method=trap bypass=1 klu
+* keep only what is measured: a whole-circuit record of 2 us runs to gigabytes
+save v(refsrc) v(dco) v(ftune) v(ckr)
 tran 10p {t_end} 0 {TMAX}
 set wr_singlescale
 set wr_vecnames
@@ -435,6 +437,8 @@ set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
 set xtrtol=7
 option method=trap bypass=1 klu
+* keep only what is measured: a whole-circuit record runs to gigabytes
+save v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv) vdda#branch
 tran 10p {t_end} 0 {TMAX} uic
 meas tran iavg avg i(vdda) from={t_avg[0]} to={t_avg[1]}
 set wr_singlescale

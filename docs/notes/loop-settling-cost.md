@@ -18,3 +18,9 @@ cycle for the settling deck at tt, `stiming` runs); stopping the TDC chain
 outright gives 69 s with the sparse solver, so gating the chain to a window
 around REF would save at most about 40%. The settling run is still about an
 hour a corner, so CI runs well past its 30-minute aim.
+
+**Later.** ngspice cuts trtol from 7 to 1 as soon as XSPICE devices (the
+bridges and the co-simulation) are in a deck; `set xtrtol=7` keeps the
+standard truncation tolerance of a transistor deck: 64 time points a
+nanosecond instead of 170, 44 s a reference cycle (run `stiming`, shared
+machine). The loop decks use it.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the lock transient of a settling run (benches/loop.py) as a PNG.
 
-    python3 benches/plot_lock.py RUN_FOLDER OUT.png
+    python3 benches/plot_lock.py RUN_FOLDER OUT.png [LABEL]
 
 RUN_FOLDER holds settle_phase.txt (olmeas phase --dump: time and phase error
 in UI against the ideal N x 50 MHz timeline, from DCO edges) and settle.txt
@@ -24,6 +24,7 @@ def columns(path):
 
 def main():
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    label = sys.argv[3] if len(sys.argv) > 3 else folder.name
     _, phase = columns(folder / "settle_phase.txt")
     head, wave = columns(folder / "settle.txt")
     k = head.index("v(ftune)")
@@ -35,7 +36,7 @@ def main():
     ft = [r[k] for r in wave[::step]]
     fig, (a, b) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     a.plot(t_ph, e, ".-", ms=2, lw=0.6)
-    a.axhspan(-0.05, 0.05, color="g", alpha=0.15, label="lock window +-0.05 UI")
+    a.axhspan(-1 / 16, 1 / 16, color="g", alpha=0.15, label="lock window +-1/16 UI")
     a.set_ylabel("phase error (UI)")
     a.legend(loc="upper right", fontsize=7)
     a.grid(alpha=0.3)
@@ -43,7 +44,7 @@ def main():
     b.set_ylabel("DCO tuning word")
     b.set_xlabel("time (us)")
     b.grid(alpha=0.3)
-    fig.suptitle(f"Olispan settling run ({folder.name}): DCO edges against N x 50 MHz; "
+    fig.suptitle(f"Olispan settling run ({label}): DCO edges against N x 50 MHz; "
                  "schematic TDC/refbuf/retime, behavioural DCO and divider", fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -38,8 +38,8 @@ ref_in ─► refbuf ──ref──┬─────────────�
 ## Results
 
 Every figure below is a **schematic** figure: no block is drawn or extracted
-yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test),
-on this commit; a block bench's figures come from `signoff sim` of that bench
+yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
+.ci/run on a clean clone of commit 1b5d441, whose code this commit keeps); a block bench's figures come from `signoff sim` of that bench
 (`make blocks`).
 
 | figure | value | run | kind |
@@ -51,7 +51,7 @@ on this commit; a block bench's figures come from `signoff sim` of that bench
 | duty cycle (duty) | 50.1–51.6% over 10 mismatch samples at each of tt, slow, fast, sf, fs (limit 45–55) | CI run, bench `duty` | schematic |
 | lock at tt (lock_tt) | **not met**: the phase slipped cycles through the whole 1.8 µs run (about −5000 ppm); the cause is not found yet (note loop-tt-no-lock) | CI run, bench `loop`, settling run at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated; N = 19.875 from presets 2 MHz low, REF placed 0.4 UI from the estimated lock phase; lock window ±1/16 UI | schematic |
 | frequency over the 1 µs hold (lock_freq) | not measured: no lock, so no hold | the same run | schematic |
-| divider counts (lock_count) | not printed by the bench, which prints the ten-cycle figures only with the settling run's lock phase; read from the same runs' waveforms with the bench's own code: 0 count errors in T1 (moduli 15–17, 13 cycles) and T2 (moduli 20, 13 cycles) | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20) at tt, every block as transistors | schematic |
+| divider counts (lock_count) | not printed by the bench, which prints the ten-cycle figures only with the settling run's lock phase; read from the same runs' waveforms with the bench's own code: 0 count errors in T1 (moduli 15–17, 14 divider cycles) and T2 (modulus 20, 14 divider cycles) | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20) at tt, every block as transistors | schematic |
 | correction sign (lock_sign) | not printed (as above); read against the estimated lock phase: 5 cycles marked, all near the detector's wrap or after a start about 6 MHz off (note loop-t-runs-start) | the same runs | schematic |
 | analog power at 1000 MHz (power) | not printed (as above); read from T2's supply current: 11.4 mW (limit 25) | CI run, bench `loop`, run T2 at tt: the seven blocks' supply over the ten closed cycles | schematic |
 | DCO and bias power | 5.67 mW at tt near 1000 MHz (plan ≤ 8) | CI run, bench `dco` | schematic |

@@ -56,10 +56,10 @@ yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
 | analog power at 1000 MHz (power) | not printed (as above); read from T2's supply current: 11.4 mW (limit 25) | CI run, bench `loop`, run T2 at tt: the seven blocks' supply over the ten closed cycles | schematic |
 | DCO and bias power | 5.67 mW at tt near 1000 MHz (plan ≤ 8) | CI run, bench `dco` | schematic |
 | one reference cycle of the whole transistor deck (R11) | 164 s at tt, 217 s at fast (sparse solver, trtol 1, shared machine); 67 s at tt with KLU and trtol 7 | runs `timing` of benches/loop.py (`make timing`) | — |
-| settling run at slow and fast (lock_all) | slow: not settled in time for a 1 µs hold (0.07 UI off its final phase at 0.97 µs); fast: see the note loop-tt-no-lock | CI run, bench `loop` | schematic |
+| settling run at slow and fast (lock_all) | slow: not settled in time for a 1 µs hold (0.07 UI off its final phase at 0.97 µs); fast: not locked (0.85 UI off its final phase at 1.79 µs) | CI run, bench `loop` | schematic |
 | logic bench (logic_bench) | 0 failures (R1, R3, R5, lock, decoder cases) | CI run, bench `logic` (Icarus) | RTL |
 | reset test (logic_reset) | 0 unknown outputs | CI run, bench `reset` (Icarus) | RTL |
-| CI time | about 80 minutes on 8 cores (aim 30 minutes; over 60 is a defect: the settling runs, note loop-settling-cost) | .ci/run on a clean clone | — |
+| CI time | 94 minutes on 8 cores, with one other simulation running beside it (aim 30 minutes; over 60 is a defect: the settling runs, the fast one about 95 minutes; note loop-settling-cost) | .ci/run on a clean clone | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
 the model's agreement with the transistors and the logic's flow are not built

@@ -24,3 +24,8 @@ bridges and the co-simulation) are in a deck; `set xtrtol=7` keeps the
 standard truncation tolerance of a transistor deck: 64 time points a
 nanosecond instead of 170, 44 s a reference cycle (run `stiming`, shared
 machine). The loop decks use it.
+
+**CI run.** With all three corners side by side, the loop bench took about
+70 minutes at tt and slow and about 95 at fast, and the whole of CI 94
+minutes: a defect against its 30-minute aim, caused by the settling runs.
+The loop bench's limit is set at 90 minutes so that CI stays inside its own.

@@ -1,34 +1,53 @@
-Olispan DCO bench: frequency over header, band and fine codes (wire 0.25 and 1.2 C_min)
-* Code selection, for reuse (e.g. the loop's behavioural fit):
+Olispan DCO bench: frequency over header, band and fine codes, drift after a code change
+* Cells dco and bias (spice/dco.spice, spice/bias.spice), transistors.
+* Code selection, for reuse (e.g. a behavioural fit):
 *   .param hdr  = header code 0..3   (pins hdr1:hdr0, 1 = leg on = faster)
 *   .param band = band code 0..15    (pins band3:band0, 1 = varactor on = slower)
 *   .param fine = fine code 0..255   (pins fine7:fine0, 1 = varactor on = slower)
 *   .param wire = wire-load estimate on each ring node, multiple of C_min
 *   .param sweep = 1: the full sweep below, printing the figures;
-*   .param sweep = 0: one measurement at (hdr, band, fine, wire), printing f_mhz and power_mw.
-* Method: en high and codes static from t = 0, ring kicked by .ic on one ring node,
-* frequency from out's rising edges 4 to 10 (vdd/2), power from the vdd source over
-* the same whole periods (DCO + bias). Stop time by count: 12 periods of the expected
-* frequency plus 2 ns (sweep: 0.7x the last measured frequency, 0.4x of the lowest
-* after the switch to wire 1.2; single point: 400 MHz, i.e. 32 ns), so no measure
-* fails; a run that still fails stops the deck with an error.
-* Code pins are driven from DC levels through 1 kohm (a kit buffer's output
-* resistance order); out is loaded by 50 fF, the stated equivalent of the TDC
-* chain input (10 fF), divider (5 fF), retime clock (5 fF), outbuf input (~20 fF)
-* and 10 fF of wire.
-* Figures (wire 0.25 unless named _w12):
-*   f_low_mhz, f_high_mhz: lowest / highest over all header, band, fine codes;
-*   overlap_pct: least overlap of adjacent bands over the narrower band, all headers;
-*   operating header = the fastest code whose band 15 at fine 255 is <= 780 MHz
-*     (the rule the sequencer must use); hdr_1000, band_1000: its band holding 1000 MHz;
-*   fine_lsb_mhz: mean LSB over the fine range of that band; power_mw: DCO + bias there;
-*   fine_margin_mhz: fine range - band step - 29 MHz (R7), least over the bands meeting
-*     780-1020 MHz at the operating header (fine_margin_all_mhz: over every header);
-*   cover_margin_mhz, cover_w12_margin_mhz: best header's min(f(band 0, fine 0) - 1020,
-*     780 - f(band 15, fine 255)), > 0 when some header covers 780-1020 MHz;
-*   f_low_w12_mhz, f_high_w12_mhz: the same extremes with wire 1.2 (header extremes).
+*   .param sweep = 0: one measurement at (hdr, band, fine, wire): f_mhz, power_mw.
+* Method: en high and codes static from t = 0, ring kicked by .ic on one ring
+* node. The bias and vv settle within ~60 periods of the start (the ring leaves its
+* metastable DC point), so the frequency is read from out's rising edges 40 to 50
+* (vdd/2) and power from the vdd source over the same whole periods (DCO + bias).
+* Stop time by count: 53 periods of 0.8x the last measured frequency plus 2 ns
+* (doubled up to three times if a measure still fails; then the deck stops with an
+* error). Code pins are driven from DC levels through 1 kohm (a kit buffer's output
+* resistance order); out is loaded by 45 fF: TDC chain input, divider, retime
+* clock and outbuf input (~30 fF) and 15 fF of wire.
+* Runs: wire 0.25: every header code x every band x fine 0, 128, 255 (192 runs);
+* wire 1.2: every header code at (band 0, fine 0) and (band 15, fine 255) (8 runs);
+* drift: one 2.4 us run at wire 0.25 (below).
+* Header/band rule (the loop bench and acquisition use it): for a target f, h(f) is
+* the slowest header code whose band 0 at mid fine (128) reaches f; the band is the
+* one of h(f) whose mid-fine frequency is nearest f.
+* Figures (wire 0.25 unless named _w12; MHz unless named otherwise):
+*   f_low_mhz, f_high_mhz: lowest / highest over all codes (locked rows);
+*   overlap_pct: least overlap of adjacent bands over the narrower band's fine
+*     range, every header code (locked row band_overlap; plan >= 35);
+*   hstep1..hstep3: f(h, band 0, fine 128) / f(h-1, band 0, fine 128);
+*   span_h0..span_h3: f(h, band 0, fine 128) / f(h, band 15, fine 128);
+*   hdr_1000, band_1000, hdr_794: h(1000), its band, h(794);
+*   f_visit_max_mhz: f(h(1000), band 0, fine 0), the highest frequency acquisition
+*     may visit; f_visit_min_mhz: f(header 0, band 15, fine 255), the lowest;
+*   fine_lsb_mhz: (f(fine 0) - f(fine 255))/255 at (h(1000), band_1000);
+*   fine_gain_ratio: largest / smallest fine LSB over the bands the loop uses
+*     (h(f) and its band, f = 796..1000 MHz by 2 MHz);
+*   fine_margin_mhz: least of fine range - band step - 29 MHz (4 search + 5 spread
+*     + 20 drift) over those bands and their neighbours in the same header code
+*     (band step between mid-fine frequencies; fine range the smaller of the two);
+*   power_mw: DCO + bias at (h(1000), band_1000, fine 128);
+*   cover_margin_mhz, cover_w12_margin_mhz: min(f_high - 1020, 780 - f_low) at wire
+*     0.25 and 1.2 (> 0: the codes cover 780-1020 MHz);
+*   f_low_w12_mhz, f_high_w12_mhz: the extremes with wire 1.2;
+*   drift_mhz, drift_lsb: f(2 us after a code change) - f(100 ns after), each over
+*     40 periods, in MHz and in fine LSBs (plan: |drift| <= 0.1 LSB). The change:
+*     (h(1000), band_1000 xor 15, fine 127) -> (h(1000), band_1000, fine 128) at
+*     150 ns, so every band and fine switch toggles (pins through 1 kohm, 50 ps
+*     source edges); f_drift_100ns_mhz, f_drift_2us_mhz are the two readings.
 .param vdd=1.8
-.param hdr=3 band=8 fine=128 wire=0.25 sweep=1
+.param hdr=0 band=8 fine=128 wire=0.25 sweep=1
 .csparam vddc={vdd}
 .csparam hdrc={hdr}
 .csparam bandc={band}
@@ -68,26 +87,23 @@ Vf7 pf7 0 {vdd*floor(fine/128)}
 Rf7 pf7 f7 1k
 Xbias en vbp vdd 0 bias
 Xdut vbp h0 h1 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 out vdd 0 dco wire={wire}
-Cload out 0 50f
+Cload out 0 45f
 .ic v(xdut.n1)=0
 .control
 set num_threads=1
 let vd = vddc
 let vh = vd/2
-* one measurement: expects tst (stop time); leaves fm (MHz), pm (mW), ok
 let fest = 500e6
-let nrun = 0
 if sweepc = 0
-  let fest = 400e6
-  let tst = 2e-9 + 12/fest
+  let tst = 2e-9 + 53/fest
   let ok = 0
   let tries = 0
   while (ok = 0) & (tries < 3)
     tran 1p $&tst 0 15p
     let ta = -1
     let tb = -1
-    meas tran ta when v(out)=$&vh rise=4
-    meas tran tb when v(out)=$&vh rise=10
+    meas tran ta when v(out)=$&vh rise=40
+    meas tran tb when v(out)=$&vh rise=50
     if (ta > 0) & (tb > ta)
       let ok = 1
     else
@@ -98,7 +114,7 @@ if sweepc = 0
   if ok = 1
     let iav = 0
     meas tran iav avg i(vdd) from=$&ta to=$&tb
-    let f_mhz = 6/(tb-ta)/1e6
+    let f_mhz = 10/(tb-ta)/1e6
     let power_mw = -iav*vd*1e3
     print f_mhz
     print power_mw
@@ -109,18 +125,16 @@ if sweepc = 0
   quit 0
 end
 * ---- full sweep ----
-* wire 0.25: every header code, every band, fine 0 and 255 (128 runs);
-* wire 1.2: every header code at (band 0, fine 0) and (band 15, fine 255) (8 runs).
 let fa = vector(64)
+let fm = vector(64)
 let fb = vector(64)
-let pa = vector(64)
-let pb = vector(64)
+let pm = vector(64)
 let wa = vector(4)
 let wb = vector(4)
 let nfail = 0
 let phase = 0
-let fm = 0
-let pm = 0
+let fx = 0
+let px = 0
 let tst = 0
 let ok = 0
 let tries = 0
@@ -128,17 +142,22 @@ let k = 0
 let h = 0
 let b = 0
 let fc = 0
+let c = 0
 let v0 = 0
 let v1 = 0
 let v2 = 0
 let v3 = 0
 let j = 0
-let njob = 128
+let njob = 192
 while phase < 2
   if phase = 0
-    let h = floor(j/32)
-    let b = floor(j/2) - 16*floor(j/32)
-    let fc = 255*(j - 2*floor(j/2))
+    let h = floor(j/48)
+    let b = floor(j/3) - 16*h
+    let c = j - 3*floor(j/3)
+    let fc = 128*c
+    if c = 2
+      let fc = 255
+    end
   else
     let h = floor(j/2)
     let b = 15*(j - 2*floor(j/2))
@@ -156,41 +175,49 @@ while phase < 2
   alter vb1 dc = v1
   alter vb2 dc = v2
   alter vb3 dc = v3
-  let v0 = vd*fc/255
+  let v0 = vd*(fc-2*floor(fc/2))
   alter vf0 dc = v0
+  let v0 = vd*(floor(fc/2)-2*floor(fc/4))
   alter vf1 dc = v0
+  let v0 = vd*(floor(fc/4)-2*floor(fc/8))
   alter vf2 dc = v0
+  let v0 = vd*(floor(fc/8)-2*floor(fc/16))
   alter vf3 dc = v0
+  let v0 = vd*(floor(fc/16)-2*floor(fc/32))
   alter vf4 dc = v0
+  let v0 = vd*(floor(fc/32)-2*floor(fc/64))
   alter vf5 dc = v0
+  let v0 = vd*(floor(fc/64)-2*floor(fc/128))
   alter vf6 dc = v0
+  let v0 = vd*floor(fc/128)
   alter vf7 dc = v0
-  let tst = 2e-9 + 12/fest
+  let tst = 2e-9 + 53/fest
   let ok = 0
   let tries = 0
   while (ok = 0) & (tries < 3)
     tran 1p $&tst 0 15p
     let ta = -1
     let tb = -1
-    meas tran ta when v(out)=$&vh rise=4
-    meas tran tb when v(out)=$&vh rise=10
+    meas tran ta when v(out)=$&vh rise=40
+    meas tran tb when v(out)=$&vh rise=50
     if (ta > 0) & (tb > ta)
       let ok = 1
     else
       let tst = tst*2
+      destroy all
     end
     let tries = tries + 1
   end
-  let fm = 0
-  let pm = 0
+  let fx = 0
+  let px = 0
   if ok = 1
     let iav = 0
     meas tran iav avg i(vdd) from=$&ta to=$&tb
-    let fm = 6/(tb-ta)/1e6
-    let pm = -iav*vd*1e3
-    let fest = 0.7*fm*1e6
+    let fx = 10/(tb-ta)/1e6
+    let px = -iav*vd*1e3
+    let fest = 0.8*fx*1e6
     if phase = 1
-      let fest = 0.4*fm*1e6
+      let fest = 0.6*fx*1e6
     end
   else
     let nfail = nfail + 1
@@ -198,18 +225,21 @@ while phase < 2
   end
   let k = h*16 + b
   if phase = 0
-    if fc = 0
-      let fa[k] = fm
-      let pa[k] = pm
-    else
-      let fb[k] = fm
-      let pb[k] = pm
+    if c = 0
+      let fa[k] = fx
+    end
+    if c = 1
+      let fm[k] = fx
+      let pm[k] = px
+    end
+    if c = 2
+      let fb[k] = fx
     end
   else
     if fc = 0
-      let wa[h] = fm
+      let wa[h] = fx
     else
-      let wb[h] = fm
+      let wb[h] = fx
     end
   end
   destroy all
@@ -219,7 +249,7 @@ while phase < 2
     let j = 0
     let njob = 8
     if phase = 1
-      let fest = 0.4*vecmin(fb)*1e6
+      let fest = 0.45*vecmin(fb)*1e6
       alterparam wire = 1.2
       reset
     end
@@ -229,134 +259,209 @@ if nfail > 0
   echo "dco bench: $&nfail runs did not oscillate"
   quit 1
 end
-* ---- figures ----
+* ---- figures from the table ----
 let f_low_mhz = vecmin(fb)
 let f_high_mhz = vecmax(fa)
 let f_low_w12_mhz = vecmin(wb)
 let f_high_w12_mhz = vecmax(wa)
-* coverage: for some header code, band 0/fine 0 >= 1020 and band 15/fine 255 <= 780
-let cover_margin_mhz = -1e3
-let cover_w12_margin_mhz = -1e3
+let cover_margin_mhz = f_high_mhz - 1020
+if 780 - f_low_mhz < cover_margin_mhz
+  let cover_margin_mhz = 780 - f_low_mhz
+end
+let cover_w12_margin_mhz = f_high_w12_mhz - 1020
+if 780 - f_low_w12_mhz < cover_w12_margin_mhz
+  let cover_w12_margin_mhz = 780 - f_low_w12_mhz
+end
 let overlap_pct = 1e3
-let fine_margin_mhz = 1e3
-let fine_margin_all_mhz = 1e3
-let step_max_mhz = 0
-let best = 1e9
-let kbest = 0
-let hsel = 0
-let d = 0
 let h = 0
 while h < 4
-  let m = fa[h*16] - 1020
-  if 780 - fb[h*16+15] < m
-    let m = 780 - fb[h*16+15]
-  end
-  if m > cover_margin_mhz
-    let cover_margin_mhz = m
-  end
-  let m = wa[h] - 1020
-  if 780 - wb[h] < m
-    let m = 780 - wb[h]
-  end
-  if m > cover_w12_margin_mhz
-    let cover_w12_margin_mhz = m
-  end
   let b = 0
-  while b < 16
+  while b < 15
     let k = h*16 + b
-    if b < 15
-      let w0 = fa[k] - fb[k]
-      let w1 = fa[k+1] - fb[k+1]
-      let wn = w0
-      if w1 < wn
-        let wn = w1
-      end
-      let ov = 100*(fa[k+1] - fb[k])/wn
-      if ov < overlap_pct
-        let overlap_pct = ov
-      end
-      let st = fa[k] - fa[k+1]
-      if (fb[k] <= 1020) & (fa[k+1] >= 780)
-        let fmg = wn - st - 29
-        if fmg < fine_margin_all_mhz
-          let fine_margin_all_mhz = fmg
-        end
-      end
+    let wn = fa[k] - fb[k]
+    if fa[k+1] - fb[k+1] < wn
+      let wn = fa[k+1] - fb[k+1]
+    end
+    let ov = 100*(fa[k+1] - fb[k])/wn
+    if ov < overlap_pct
+      let overlap_pct = ov
     end
     let b = b + 1
   end
   let h = h + 1
 end
-* operating header (the rule the sequencer should use): the fastest header code whose
-* band 15 at fine 255 still reaches <= 780 MHz, so 1000 MHz sits at the most bank
-* capacitance (smallest fine LSB); then the band whose range holds 1000 MHz, nearest
-* its centre.
-let hsel = 0
-let h = 0
-while h < 4
-  if fb[h*16+15] <= 780
-    let hsel = h
+let hstep1 = fm[16]/fm[0]
+let hstep2 = fm[32]/fm[16]
+let hstep3 = fm[48]/fm[32]
+let span_h0 = fm[0]/fm[15]
+let span_h1 = fm[16]/fm[31]
+let span_h2 = fm[32]/fm[47]
+let span_h3 = fm[48]/fm[63]
+* h(f): slowest header whose band 0 at mid fine reaches f
+let hdr_1000 = -1
+let hdr_794 = -1
+let h = 3
+while h >= 0
+  if fm[h*16] >= 1000
+    let hdr_1000 = h
   end
-  let h = h + 1
-end
-let b = 0
-while b < 16
-  let k = hsel*16 + b
-  let d = abs((fa[k]+fb[k])/2 - 1000)
-  if (fb[k] <= 1000) & (fa[k] >= 1000) & (d < best)
-    let best = d
-    let kbest = k
+  if fm[h*16] >= 794
+    let hdr_794 = h
   end
-  let b = b + 1
+  let h = h - 1
 end
-if best > 1e8
-  echo "dco bench: no band holds 1000 MHz at the operating header code"
+if (hdr_1000 < 0) | (hdr_794 < 0)
+  echo "dco bench: no header code reaches 1000 MHz (or 794 MHz) at band 0, fine 128"
   quit 1
 end
-* fine range against band step + 29 MHz (R7), at the operating header, bands meeting 780-1020 MHz
-let b = 0
-while b < 15
-  let k = hsel*16 + b
-  if (fb[k] <= 1020) & (fa[k+1] >= 780)
-    let w0 = fa[k] - fb[k]
-    let w1 = fa[k+1] - fb[k+1]
-    let wn = w0
-    if w1 < wn
-      let wn = w1
+* bands the loop uses: f = 796..1000 MHz by 2; fine gain and fine margin there
+let used = vector(64)
+let used = used*0
+let ff = 796
+let band_1000 = 0
+while ff <= 1000
+  let hf = 3
+  let h = 3
+  while h >= 0
+    if fm[h*16] >= ff
+      let hf = h
     end
-    let st = fa[k] - fa[k+1]
-    if st > step_max_mhz
-      let step_max_mhz = st
+    let h = h - 1
+  end
+  let best = 1e9
+  let bf = 0
+  let b = 0
+  while b < 16
+    if abs(fm[hf*16+b] - ff) < best
+      let best = abs(fm[hf*16+b] - ff)
+      let bf = b
     end
-    let fmg = wn - st - 29
-    if fmg < fine_margin_mhz
-      let fine_margin_mhz = fmg
+    let b = b + 1
+  end
+  let used[hf*16+bf] = 1
+  if ff = 1000
+    let band_1000 = bf
+  end
+  let ff = ff + 2
+end
+let gmax = 0
+let gmin = 1e9
+let fine_margin_mhz = 1e3
+let k = 0
+while k < 64
+  if used[k] = 1
+    let g = (fa[k] - fb[k])/255
+    if g > gmax
+      let gmax = g
+    end
+    if g < gmin
+      let gmin = g
+    end
+    let b = k - 16*floor(k/16)
+    let nb = -1
+    while nb <= 1
+      if (b + nb >= 0) & (b + nb <= 15)
+        let wn = fa[k] - fb[k]
+        if fa[k+nb] - fb[k+nb] < wn
+          let wn = fa[k+nb] - fb[k+nb]
+        end
+        let fmg = wn - abs(fm[k] - fm[k+nb]) - 29
+        if fmg < fine_margin_mhz
+          let fine_margin_mhz = fmg
+        end
+      end
+      let nb = nb + 2
     end
   end
-  let b = b + 1
+  let k = k + 1
 end
-let fine_lsb_mhz = (fa[kbest] - fb[kbest])/255
-let hdr_1000 = floor(kbest/16)
-let band_1000 = kbest - 16*hdr_1000
-let power_mw = pa[kbest]
-if abs(fb[kbest]-1000) < abs(fa[kbest]-1000)
-  let power_mw = pb[kbest]
+let fine_gain_ratio = gmax/gmin
+let kop = hdr_1000*16 + band_1000
+let fine_lsb_mhz = (fa[kop] - fb[kop])/255
+let power_mw = pm[kop]
+let f_visit_max_mhz = fa[hdr_1000*16]
+let f_visit_min_mhz = fb[15]
+* ---- drift after a code change (wire 0.25) ----
+alterparam wire = 0.25
+reset
+let tc = 150e-9
+let te = tc + 50e-12
+let v0 = vd*(hdr_1000-2*floor(hdr_1000/2))
+let v1 = vd*floor(hdr_1000/2)
+alter vh0 dc = v0
+alter vh1 dc = v1
+let bb = 15 - band_1000
+let b = band_1000
+let v0 = vd*(bb-2*floor(bb/2))
+let v1 = vd*(b-2*floor(b/2))
+alter vb0 pwl = [ 0 $&v0 $&tc $&v0 $&te $&v1 ]
+let v0 = vd*(floor(bb/2)-2*floor(bb/4))
+let v1 = vd*(floor(b/2)-2*floor(b/4))
+alter vb1 pwl = [ 0 $&v0 $&tc $&v0 $&te $&v1 ]
+let v0 = vd*(floor(bb/4)-2*floor(bb/8))
+let v1 = vd*(floor(b/4)-2*floor(b/8))
+alter vb2 pwl = [ 0 $&v0 $&tc $&v0 $&te $&v1 ]
+let v0 = vd*floor(bb/8)
+let v1 = vd*floor(b/8)
+alter vb3 pwl = [ 0 $&v0 $&tc $&v0 $&te $&v1 ]
+* fine 127 -> 128: bits 0-6 fall, bit 7 rises
+alter vf0 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf1 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf2 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf3 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf4 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf5 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf6 pwl = [ 0 $&vd $&tc $&vd $&te 0 ]
+alter vf7 pwl = [ 0 0 $&tc 0 $&te $&vd ]
+let t1 = tc + 100e-9
+let t2 = tc + 2e-6
+let tst = t2 + 60/(0.8*fm[kop]*1e6)
+tran 1p $&tst 0 15p
+let d1a = -1
+let d1b = -1
+let d2a = -1
+let d2b = -1
+meas tran d1a when v(out)=$&vh rise=1 td=$&t1
+meas tran d1b when v(out)=$&vh rise=41 td=$&t1
+meas tran d2a when v(out)=$&vh rise=1 td=$&t2
+meas tran d2b when v(out)=$&vh rise=41 td=$&t2
+if (d1a > t1) & (d1b > d1a) & (d2a > t2) & (d2b > d2a)
+  let f_drift_100ns_mhz = 40/(d1b-d1a)/1e6
+  let f_drift_2us_mhz = 40/(d2b-d2a)/1e6
+  let drift_mhz = f_drift_2us_mhz - f_drift_100ns_mhz
+  let drift_lsb = drift_mhz/fine_lsb_mhz
+else
+  echo "dco bench: the drift run's measures failed"
+  quit 1
 end
 print f_low_mhz
 print f_high_mhz
 print overlap_pct
-print fine_lsb_mhz
-print power_mw
-print f_low_w12_mhz
-print f_high_w12_mhz
-print cover_margin_mhz
-print cover_w12_margin_mhz
-print fine_margin_mhz
-print fine_margin_all_mhz
-print step_max_mhz
+print hstep1
+print hstep2
+print hstep3
+print span_h0
+print span_h1
+print span_h2
+print span_h3
 print hdr_1000
 print band_1000
-echo "table: index = header*16 + band; fa = f(fine 0), fb = f(fine 255), MHz, wire 0.25"
-print fa fb
+print hdr_794
+print f_visit_max_mhz
+print f_visit_min_mhz
+print fine_lsb_mhz
+print fine_gain_ratio
+print fine_margin_mhz
+print power_mw
+print cover_margin_mhz
+print cover_w12_margin_mhz
+print f_low_w12_mhz
+print f_high_w12_mhz
+print f_drift_100ns_mhz
+print f_drift_2us_mhz
+print drift_mhz
+print drift_lsb
+echo "table: index = header*16 + band; fa, fm, fb = f at fine 0, 128, 255 (MHz), wire 0.25"
+print fa fm fb
 .endc
 .end

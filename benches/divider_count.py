@@ -1,21 +1,27 @@
 #!/usr/bin/env python3
 """Post script of bench `divider` (benches/divider.sp); schematic figures.
 
-Reads the hi (1.35 GHz, late write), he (1.35 GHz, early write) and lo
-(600 MHz, early write) waveforms
-that the deck wrote with wrdata into $SIGNOFF_DIR, finds rising crossings of
+Reads the hi (1.2 f_hi, late write), he (1.2 f_hi, early write), mi (their
+geometric middle, late write), lo (0.8 f_lo, early write) and ho (0.8 f_lo
+at 125 C, early write) waveforms and the target frequencies
+(divider_targets.txt: hi, mid, lo, hot) that the deck wrote into
+$SIGNOFF_DIR, finds rising crossings of
 in and out at vdd/2, counts input rising edges between successive out rising
 edges and compares each count with the modulus on the mod pins at the out
 edge that starts it (a word written after out edge k sets the count from out
 edge k+1 to k+2; see spice/divider.spice).  The first 3 counts are start-up
-and are not judged.  Prints figures as "name = number"; prints nothing and
-exits 1 when a file is missing or holds too few cycles.
+and are not judged.  Every word 8..31 must be judged in every run, and each
+run's input frequency must be its target within 0.5%.  Prints figures as
+"name = number"; prints nothing and exits 1 when a file is missing, a run
+holds too few counts or misses a word, or a frequency is off its target.
 """
 import os
 import sys
 
 SKIP = 3          # start-up counts not judged
-MIN_CYCLES = 25   # a run must judge at least this many counts
+MIN_CYCLES = 30   # a run must judge at least this many counts (the 30 words)
+WORDS = set(range(8, 32))   # every word must be judged in every run
+RUNS = (("hi", 0), ("he", 0), ("mi", 1), ("lo", 2), ("ho", 3))  # run, target
 
 
 def load(path):
@@ -79,6 +85,7 @@ def judge(path):
     period = (tin[-1] - tin[0]) / (len(tin) - 1)
     errors = 0
     judged = 0
+    words = set()
     worst = []
     highs = []
     lows = []
@@ -91,6 +98,7 @@ def judge(path):
             if value_at(t, m, ts) > th:
                 word |= 1 << i
         judged += 1
+        words.add(word)
         if count != word:
             errors += 1
             worst.append((a, word, count))
@@ -106,7 +114,7 @@ def judge(path):
             nxt = [e for e in edges if tout[k] < e < tout[k + 1]]
             if nxt:
                 lat.append(nxt[-1] - tout[k])
-    return dict(errors=errors, judged=judged, period=period, worst=worst,
+    return dict(errors=errors, judged=judged, words=words, period=period, worst=worst,
                 lat_max=max(lat) if lat else None,
                 high=min(highs) if highs else None,
                 low=min(lows) if lows else None)
@@ -114,8 +122,17 @@ def judge(path):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
+    tpath = os.path.join(d, "divider_targets.txt")
+    if not os.path.exists(tpath):
+        sys.stderr.write("missing %s\n" % tpath)
+        return 1
+    with open(tpath) as f:
+        targets = [float(x) for x in f.read().split()]
+    if len(targets) != 4 or min(targets) <= 0:
+        sys.stderr.write("bad targets %r\n" % targets)
+        return 1
     res = {}
-    for name in ("hi", "he", "lo"):
+    for name, it in RUNS:
         path = os.path.join(d, "divider_%s.txt" % name)
         if not os.path.exists(path):
             sys.stderr.write("missing %s\n" % path)
@@ -124,15 +141,28 @@ def main():
         if r["judged"] < MIN_CYCLES or r["high"] is None or r["lat_max"] is None:
             sys.stderr.write("%s: only %d counts judged\n" % (name, r["judged"]))
             return 1
+        missing = sorted(WORDS - r["words"])
+        if missing:
+            sys.stderr.write("%s: words never judged: %s\n" % (name, missing))
+            return 1
+        f = 1.0 / r["period"]
+        if abs(f / targets[it] - 1) > 0.005:
+            sys.stderr.write("%s: input at %.1f MHz, target %.1f MHz\n"
+                             % (name, f * 1e-6, targets[it] * 1e-6))
+            return 1
         for a, w, c in r["worst"][:5]:
             sys.stderr.write("%s: count at %.3f ns was %d, word %d\n" % (name, a * 1e9, c, w))
+        sys.stderr.write("%s: %.1f MHz, %d counts judged, %d errors\n"
+                         % (name, f * 1e-6, r["judged"], r["errors"]))
         res[name] = r
     print("count_errors = %d" % sum(r["errors"] for r in res.values()))
     print("counts_judged = %d" % sum(r["judged"] for r in res.values()))
-    print("f_in_mhz = %.1f" % (1e-6 / res["hi"]["period"]))
-    print("f_low_mhz = %.1f" % (1e-6 / res["lo"]["period"]))
-    print("write_late_ns = %.3f" % (res["hi"]["lat_max"] * 1e9))
-    print("write_early_ns = %.3f" % (max(res["he"]["lat_max"], res["lo"]["lat_max"]) * 1e9))
+    print("fin_hi_mhz = %.1f" % (1e-6 / res["hi"]["period"]))
+    print("fin_mid_mhz = %.1f" % (1e-6 / res["mi"]["period"]))
+    print("fin_lo_mhz = %.1f" % (1e-6 / res["lo"]["period"]))
+    print("fin_hot_mhz = %.1f" % (1e-6 / res["ho"]["period"]))
+    print("write_late_ns = %.3f" % (max(res["hi"]["lat_max"], res["mi"]["lat_max"]) * 1e9))
+    print("write_early_ns = %.3f" % (max(res[n]["lat_max"] for n in ("he", "lo", "ho")) * 1e9))
     print("out_high_min_periods = %.3f" % min(r["high"] for r in res.values()))
     print("out_low_min_periods = %.3f" % min(r["low"] for r in res.values()))
     return 0

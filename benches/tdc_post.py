@@ -1,24 +1,47 @@
 #!/usr/bin/env python3
 """Post script of bench `tdc` (benches/tdc.sp): reads tdc_chain.txt, tdc_1g.txt
 and tdc_800m.txt from $SIGNOFF_DIR and prints the TDC's figures as
-"name = number".  Exits non-zero (printing nothing more) if a file is missing
-or a figure can't be formed.  Schematic figures.
+"name = number". Exits non-zero (printing nothing more) if a file is missing
+or a figure can't be formed. Schematic figures; under `--samples` each run is
+one fixed-seed mismatch sample.
 
-Chain (run A): the time each node d_j crosses vdd/2 for the first (rising
-`in`) and second (falling `in`) edge; a flop compares d_i and d_(i+1), so tap
-i switches at theta_i = (t(d_i) + t(d_(i+1)))/2.  tau = least-squares slope
-of theta over i; INL_i = residual / tau; DNL_i = (theta_(i+1) - theta_i)/tau - 1.
-INL fundamental: the amplitude of INL's Fourier component of one 1 GHz DCO
-period (T/tau taps), the component that folds into a spur (design review R9).
+Chain and clock (run A). Tap i's flop compares d_i with d_(i+1): the edge
+reaches it at theta_i, the zero crossing of d_i - d_(i+1); its clock arrives
+at s_i, the rising crossing of vdd/2 on its spine node c_(i+1). Its switching
+delay T_i = (theta_i - t_in) - (s_i - t_ref) (t_in, t_ref: the pins' edges)
+is the ref-to-in delay at which the code boundary sits at tap i. For each
+edge (rising, falling `in`): tau = least-squares slope of T_i over i (the tap
+the code sees, clock spine included); INL_i = residual / tau; DNL_i =
+(T_(i+1) - T_i)/tau - 1. The chain's own tap (slope of theta) and the clock
+skew along the spine are printed beside it.
+INL fundamental (design review F8, plan: <= 0.03 tap): the loop's error
+eps counts taps from REF back to the last DCO edge, so at DCO period T it
+reads taps 0..P, P = T/tau. Over those taps, INL is fitted by a constant, a
+slope (gain: absorbed by g and the LMS) and a sinusoid of period P; the
+sinusoid's amplitude is the fundamental. Printed: the worst over rising and
+falling edges and T = 1/796, 1/900, 1/1000 MHz (inl_fund_taps), and the same
+fit over the whole chain (inl_fund_chain_taps).
+Not in T_i: each StrongARM's own input offset and aperture mismatch (the
+flop is timed by its clock node's crossing); note tdc-inl-spine gives their
+size from the kit's mismatch.
+
+Gate (run A): gate_stop_ns = ref rising (pin) to g falling (the NAND3's
+stop input). Run B: the loop cycle (ref high 10 ns) checks that d(N) is quiet
+once the chain has drained (stopped_dn_edges), and every sample of runs B
+and C gives the restart: the first edge that na passes after g rises, plus
+na's delay to d(N) (from run A), is when the whole chain carries the DCO
+again; chain_fill_ns is that time after ref falls (worst sample) and
+fill_margin_ns its margin to the next ref rising edge (worst sample).
 
 Decoding (runs B, C): q sampled just before each next ref edge; each 1->0
 (rising `in` edge) or 0->1 (falling edge) boundary b, between taps b-1 and b,
 is matched to the `in` edge it shows; b - 0.5 is fitted against the delay
 from that `in` edge to ref (pin crossings): the slope's inverse is the tap
-delay seen through the flops (it must equal the chain's tau), the residual is
+delay seen through the flops (it must equal tau from run A), the residual is
 the decoding error (quantization +-0.5 tap plus INL).
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -38,8 +61,8 @@ def load(name):
     with open(p) as f:
         head = f.readline().split()
     a = np.loadtxt(p, skiprows=1)
-    if a.ndim != 2 or a.shape[0] < 10:
-        fail(f"{name} is empty")
+    if a.ndim != 2 or a.shape[0] < 10 or a.shape[1] != len(head):
+        fail(f"{name} is empty or malformed")
     return head, a
 
 
@@ -56,73 +79,111 @@ def crossings(t, v, th, rising=None):
     return np.array(out)
 
 
-# ---------------------------------------------------------------- chain (A)
+def first(c, after, what):
+    c = c[c > after]
+    if len(c) == 0:
+        fail(f"no {what} after {after * 1e9:.3f} ns")
+    return c[0]
+
+
+# ---------------------------------------------------------------- run A
 head, a = load("tdc_chain.txt")
+col = {h: k for k, h in enumerate(head)}
 t = a[:, 0]
-iin = a[:, 1]
-vin = a[:, 2]
-vdd = float(np.percentile(vin, 95))   # the `in` high level (= vdd)
-dcols = a[:, 3:]
-nd = dcols.shape[1]          # d0..dN
-N = nd - 1
-tin_r = crossings(t, vin, vdd / 2, True)
-tin_f = crossings(t, vin, vdd / 2, False)
-if len(tin_r) < 1 or len(tin_f) < 1:
-    fail("no `in` edge in run A")
+dcol = [col[f"v(xdut.d{j})"] for j in range(10000) if f"v(xdut.d{j})" in col]
+N = len(dcol) - 2                     # d0..d(N+1)
+scol = [k for k, h in enumerate(head) if re.fullmatch(r"v\(xdut\.c(k?)\d+\)", h)]
+if N < 8 or len(scol) != N + 1:
+    fail(f"run A: {len(dcol)} chain and {len(scol)} spine columns")
+iin = a[:, col["vin#branch"]]
+vin = a[:, col["v(in)"]]
+vref = a[:, col["v(ref)"]]
+vg = a[:, col["v(xdut.g)"]]
+vdd = float(np.percentile(vin, 95))
 t_en = 1.05e-9
-tc = np.zeros((2, nd))
-for j in range(nd):
-    c = crossings(t, dcols[:, j], vdd / 2)
+tin_r = first(crossings(t, vin, vdd / 2, True), t_en, "`in` rising edge")
+tin_f = first(crossings(t, vin, vdd / 2, False), t_en, "`in` falling edge")
+t_ref = first(crossings(t, vref, vdd / 2, True), t_en, "ref rising edge")
+theta = np.zeros((2, N))
+for i in range(N):
+    c = crossings(t, a[:, dcol[i]] - a[:, dcol[i + 1]], 0.0)
     c = c[c > t_en]
     if len(c) < 2:
-        fail(f"d{j} crossed {len(c)} times in run A (2 expected)")
-    tc[:, j] = c[:2]
-theta = 0.5 * (tc[:, :-1] + tc[:, 1:])      # [edge, tap]
+        fail(f"tap {i}: {len(c)} input crossings in run A (2 expected)")
+    if c[1] > t_ref:
+        fail(f"tap {i}: the falling edge reaches it {(c[1] - t_ref) * 1e9:.3f} ns after ref (run A's ref is too early)")
+    theta[:, i] = c[:2]
+s = np.array([first(crossings(t, a[:, scol[i + 1]], vdd / 2, True), t_ref - 0.2e-9, f"clock at tap {i}")
+              for i in range(N)])
+T = np.vstack([theta[0] - tin_r, theta[1] - tin_f]) - (s - t_ref)
 idx = np.arange(N)
-taus, inls, dnls = [], [], []
+taus, taus_chain, inls, dnls = [], [], [], []
 for e in range(2):
-    p = np.polyfit(idx, theta[e], 1)
-    tau_e = p[0]
-    taus.append(tau_e)
-    inls.append((theta[e] - np.polyval(p, idx)) / tau_e)
-    dnls.append(np.diff(theta[e]) / tau_e - 1)
+    p = np.polyfit(idx, T[e], 1)
+    taus.append(p[0])
+    taus_chain.append(np.polyfit(idx, theta[e], 1)[0])
+    inls.append((T[e] - np.polyval(p, idx)) / p[0])
+    dnls.append(np.diff(T[e]) / p[0] - 1)
 tau = float(np.mean(taus))
-inl = np.array(inls)
-dnl = np.array(dnls)
-P = 1e-9 / tau                               # taps in one 1 GHz period
-fund = max(abs(2.0 / N * np.sum(inl[e] * np.exp(-2j * np.pi * idx / P))) for e in range(2))
-# rising- and falling-edge offset (duty distortion through head + chain), taps
-rf_off = float(np.mean(theta[1] - theta[0]) - (tin_f[0] - tin_r[0])) / tau
-# `in` pin: charge drawn on the first rising edge (gate, Miller, wire)
-w = (t > tin_r[0] - 0.15e-9) & (t < tin_r[0] + 0.35e-9)
+inl, dnl = np.array(inls), np.array(dnls)
+
+
+def fund(y, P):
+    """Amplitude of the period-P sinusoid in y, fitted with a constant and a slope."""
+    i = np.arange(len(y))
+    A = np.column_stack([np.ones_like(i, float), i, np.cos(2 * np.pi * i / P), np.sin(2 * np.pi * i / P)])
+    c, *_ = np.linalg.lstsq(A, y, rcond=None)
+    return float(np.hypot(c[2], c[3]))
+
+
+f_list = (796e6, 900e6, 1000e6)
+fw, fc = [], []
+for e in range(2):
+    for f in f_list:
+        P = 1.0 / (f * tau)
+        fw.append(fund(inl[e, :min(N, int(np.floor(P)) + 1)], P))
+        fc.append(fund(inl[e], P))
+rf_off = float(np.mean(T[1] - T[0])) / tau          # falling vs rising edge, taps
+t_stop = first(crossings(t, vg, vdd / 2, False), t_ref, "g falling edge") - t_ref
+w = (t > tin_r - 0.15e-9) & (t < tin_r + 0.35e-9)
 c_in = -np.trapezoid(iin[w], t[w]) / vdd
+# na to d(N): the first edge (in rising after en)
+t_na = first(crossings(t, a[:, col["v(xdut.na)"]], vdd / 2, False), t_en, "na falling edge")
+na_dn = first(crossings(t, a[:, dcol[N]], vdd / 2), t_na, f"d{N} edge") - t_na
 
 
-# ---------------------------------------------------------- sweeps (B, C)
+# ---------------------------------------------------------- runs B, C
 def sweep(name):
     head, a = load(name)
+    col = {h: k for k, h in enumerate(head)}
     t = a[:, 0]
-    iref, vref, vin, idd = a[:, 1], a[:, 2], a[:, 3], a[:, 4]
-    q = a[:, 5:]
-    if q.shape[1] != N:
-        fail(f"{name}: {q.shape[1]} q columns, chain has {N} taps")
+    iref, vref, vin, idd = (a[:, col[k]] for k in ("vref2#branch", "v(ref)", "v(in)", "vd#branch"))
+    vg, vdn, vna = a[:, col["v(xdut.g)"]], a[:, col[f"v(xdut.d{N})"]], a[:, col["v(xdut.na)"]]
+    qc = [col[f"q{i}"] for i in range(N) if f"q{i}" in col]
+    if len(qc) != N:
+        fail(f"{name}: {len(qc)} q columns, chain has {N} taps")
+    q = a[:, qc]
     tr = crossings(t, vref, vdd / 2, True)
+    tf = crossings(t, vref, vdd / 2, False)
     ir = crossings(t, vin, vdd / 2, True)
     ifl = crossings(t, vin, vdd / 2, False)
-    T = float(np.mean(np.diff(ir)))
     if len(tr) < 8:
         fail(f"{name}: {len(tr)} ref edges")
     w = (t > tr[0] - 0.15e-9) & (t < tr[0] + 0.45e-9)
     c_ref = -np.trapezoid(iref[w], t[w]) / vdd
+    gr = crossings(t, vg, vdd / 2, True)
+    gf = crossings(t, vg, vdd / 2, False)
+    dn = crossings(t, vdn, vdd / 2)
+    nac = crossings(t, vna, vdd / 2)
     obs = []      # (type, b, delta0) delta0 = ref - latest in edge of that type
     tvalid, tcore, hold_err, bubbles, bubble_taps = 0.0, 0.0, 0, 0, 0
+    fills, margins = [], []
     for k in range(len(tr) - 1):
         t0, t1 = tr[k], tr[k + 1]
         w = (t > t0) & (t < t1)
         j1 = np.searchsorted(t, t1 - 30e-12)
         raw = q[j1] > vdd / 2
-        # bubble correction (majority of 3, as a decoder would do): an
-        # isolated tap against both neighbours is a bubble
+        # bubble correction (majority of 3, as a decoder would do)
         code = raw.copy()
         code[1:-1] = (raw[:-2].astype(int) + raw[1:-1] + raw[2:]) >= 2
         nb = int(np.sum(code != raw))
@@ -132,8 +193,6 @@ def sweep(name):
         near = set()
         for b in list(bnd) + [0, N]:        # an edge may sit at either end
             near.update((b - 2, b - 1, b, b + 1))
-        # last q transition after this ref edge: all taps, and the taps
-        # more than one tap away from an edge (not metastable)
         for i in range(N):
             c = crossings(t[w], q[w, i], vdd / 2)
             if len(c):
@@ -150,33 +209,43 @@ def sweep(name):
             if len(prev) == 0:
                 continue
             obs.append((typ, b, t0 - prev[-1]))
-    # power: chain alone before the first ref edge, whole periods of `in`
-    return dict(t=t, idd=idd, tr=tr, ir=ir, T=T, obs=obs, tvalid=tvalid, tcore=tcore, c_ref=c_ref, bubble_taps=bubble_taps,
-                hold=hold_err, bubbles=bubbles)
+        # restart after ref falls: the first edge na passes after g rises
+        # (g rising releases na at once if `in` is high), then na to d(N)
+        f = tf[(tf > t0) & (tf < t1)]
+        if len(f) != 1:
+            fail(f"{name}: {len(f)} ref falling edges between samples at {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+        g1 = gr[(gr > f[0]) & (gr < t1)]
+        if len(g1) != 1:
+            fail(f"{name}: g did not rise once between ref falling at {f[0] * 1e9:.2f} ns and the next ref edge")
+        n1 = nac[(nac > g1[0] - 0.05e-9) & (nac < t1)]
+        if len(n1) == 0:
+            fail(f"{name}: na passed no edge between the restart at {g1[0] * 1e9:.2f} ns and the next ref edge")
+        full = n1[0] + na_dn
+        fills.append(full - f[0])
+        margins.append(t1 - full)
+    return dict(t=t, idd=idd, tr=tr, tf=tf, ir=ir, gf=gf, gr=gr, dn=dn, obs=obs, tvalid=tvalid, tcore=tcore,
+                c_ref=c_ref, bubble_taps=bubble_taps, hold=hold_err, bubbles=bubbles,
+                T=float(np.mean(np.diff(ir))), fills=fills, margins=margins)
 
 
 runs = [sweep("tdc_1g.txt"), sweep("tdc_800m.txt")]
-# match each boundary to its `in` edge (whole periods back), then fit
 rows = []
 for r, run in enumerate(runs):
-    T = run["T"]
+    Tp = run["T"]
     for typ in (0, 1):
         o = [(b, d0) for (ty, b, d0) in run["obs"] if ty == typ]
         if not o:
             continue
         b = np.array([x[0] for x in o], float)
         d0 = np.array([x[1] for x in o])
-        # offset c: delta = c + (b - 0.5) tau + m T; circular mean over obs
-        ph = 2 * np.pi * (d0 - (b - 0.5) * tau) / T
-        c = np.angle(np.mean(np.exp(1j * ph))) * T / (2 * np.pi)
-        m = np.round((c + (b - 0.5) * tau - d0) / T)
-        delta = d0 + m * T
-        for bb, dd in zip(b, delta):
+        ph = 2 * np.pi * (d0 - (b - 0.5) * tau) / Tp
+        c = np.angle(np.mean(np.exp(1j * ph))) * Tp / (2 * np.pi)
+        m = np.round((c + (b - 0.5) * tau - d0) / Tp)
+        for bb, dd in zip(b, d0 + m * Tp):
             rows.append((r, typ, bb, dd))
 rows = np.array(rows)
 if len(rows) < 20:
     fail("too few decoded boundaries")
-# common slope, one offset per (run, edge type)
 groups = sorted(set((int(x[0]), int(x[1])) for x in rows))
 A = np.zeros((len(rows), 1 + len(groups)))
 A[:, 0] = rows[:, 3] * 1e12
@@ -185,25 +254,33 @@ for g, key in enumerate(groups):
     A[sel, 1 + g] = 1
 y = rows[:, 2] - 0.5
 sol, *_ = np.linalg.lstsq(A, y, rcond=None)
-slope = sol[0]                       # taps per ps
 res = y - A @ sol
-tau_code = 1.0 / slope               # ps
+tau_code = 1.0 / sol[0]              # ps
 
-# power at the loop's 50 MHz ref: chain alone + energy per sample x 50 MHz
+# run B: the loop cycle (ref rises, high 10 ns, low 10 ns, rises): power, stop
 B = runs[0]
-t, idd, tr, ir, T = B["t"], B["idd"], B["tr"], B["ir"], B["T"]
-win0 = ir[(ir > 4.9e-9) & (ir < tr[0] - 0.1e-9)]
+t, idd, tr, ir = B["t"], B["idd"], B["tr"], B["ir"]
+if not (abs(tr[0] - 10e-9) < 0.3e-9 and abs(tr[1] - 30e-9) < 0.3e-9):
+    fail("run B: the loop cycle's ref edges are not at 10 and 30 ns")
+win0 = ir[(ir > 3e-9) & (ir < tr[0] - 0.1e-9)]
 if len(win0) < 2:
     fail("no whole `in` period before the first ref edge")
-s0, s1 = win0[0], win0[-1]
-sel = (t >= s0) & (t <= s1)
-p_chain = -np.trapezoid(idd[sel], t[sel]) / (s1 - s0) * vdd
-n_s = len(tr) - 2
-u0, u1 = tr[0] - 0.2e-9, tr[n_s] - 0.2e-9
-sel = (t >= u0) & (t <= u1)
-p_sweep = -np.trapezoid(idd[sel], t[sel]) / (u1 - u0) * vdd
-e_sample = (p_sweep - p_chain) * (u1 - u0) / n_s
-p50 = p_chain + e_sample * 50e6
+sel = (t >= win0[0]) & (t <= win0[-1])
+p_chain = -np.trapezoid(idd[sel], t[sel]) / (win0[-1] - win0[0]) * vdd
+sel = (t >= tr[0]) & (t <= tr[1])
+p_loop = -np.trapezoid(idd[sel], t[sel]) / (tr[1] - tr[0]) * vdd
+g_stop = B["gf"][(B["gf"] > tr[0]) & (B["gf"] < tr[0] + 3e-9)]
+g_run = B["gr"][(B["gr"] > tr[0] + 3e-9) & (B["gr"] < tr[1])]
+if len(g_stop) != 1 or len(g_run) != 1:
+    fail("run B: g did not fall once after ref rose and rise once after it fell (loop cycle)")
+quiet0 = g_stop[0] + N * tau + 0.5e-9          # drained: span plus margin
+if quiet0 > g_run[0] - 1e-9:
+    fail("run B: the loop cycle is too short to see the chain stopped")
+stopped_edges = int(np.sum((B["dn"] > quiet0) & (B["dn"] < g_run[0])))
+fills = B["fills"] + runs[1]["fills"]
+margins = B["margins"] + runs[1]["margins"]
+if len(fills) < 10:
+    fail(f"only {len(fills)} restarts measured")
 
 if not (5e-12 < tau < 100e-12):
     fail(f"tau {tau} out of range")
@@ -211,11 +288,19 @@ print(f"n_taps = {N}")
 print(f"tap_ps = {tau * 1e12:.3f}")
 print(f"tap_rise_ps = {taus[0] * 1e12:.3f}")
 print(f"tap_fall_ps = {taus[1] * 1e12:.3f}")
+print(f"tap_chain_ps = {np.mean(taus_chain) * 1e12:.3f}")
 print(f"span_ns = {N * tau * 1e9:.4f}")
+print(f"ck_delay_ns = {(np.mean(s) - t_ref) * 1e9:.4f}")
+print(f"ck_skew_ps = {(np.max(s) - np.min(s)) * 1e12:.3f}")
 print(f"inl_taps = {np.max(np.abs(inl)):.4f}")
-print(f"inl_fund_taps = {fund:.4f}")
+print(f"inl_fund_taps = {max(fw):.4f}")
+print(f"inl_fund_chain_taps = {max(fc):.4f}")
 print(f"dnl_taps = {np.max(np.abs(dnl)):.4f}")
 print(f"rise_fall_offset_taps = {rf_off:.3f}")
+print(f"gate_stop_ns = {t_stop * 1e9:.4f}")
+print(f"stopped_dn_edges = {stopped_edges}")
+print(f"chain_fill_ns = {max(fills) * 1e9:.4f}")
+print(f"fill_margin_ns = {min(margins) * 1e9:.4f}")
 print(f"decode_tap_ps = {tau_code:.3f}")
 print(f"decode_ratio = {tau_code / (tau * 1e12):.4f}")
 print(f"decode_err_taps = {np.max(np.abs(res)):.3f}")
@@ -230,5 +315,4 @@ print(f"t_valid_core_ns = {max(r['tcore'] for r in runs) * 1e9:.4f}")
 print(f"cin_ff = {c_in * 1e15:.3f}")
 print(f"cref_ff = {runs[0]['c_ref'] * 1e15:.3f}")
 print(f"power_chain_mw = {p_chain * 1e3:.4f}")
-print(f"energy_sample_pj = {e_sample * 1e12:.4f}")
-print(f"power_mw = {p50 * 1e3:.4f}")
+print(f"power_mw = {p_loop * 1e3:.4f}")

@@ -76,17 +76,17 @@ XMa0p3 na0p1 b0 na0p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 XMa0n1 xa0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down, minimum
 XMa0n2 xa0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down, minimum
 XMa0p4 ya0 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-2 precharge
-XMa0n3 ya0 xa0 na0n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-2 evaluate, 2 in series
-XMa0n4 na0n3 ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-2 clock foot
-XMa0p5 a0 ya0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stage-3 pull-up: a0 drives ~25 fF of cell-1 clocks
+XMa0n3 ya0 xa0 na0n3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-2 evaluate, 2 in series: 1.5x, ck0 to a0 is half the one-period path ck0-a0-c1-FB0 (critical at slow)
+XMa0n4 na0n3 ck0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-2 clock foot, as a0n3
+XMa0p5 a0 ya0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stage-3 pull-up: a0 drives ~25 fF of cell-1 clocks; its rise starts the critical path
 XMa0n5 a0 ck0 na0n5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stage-3 clock, 2 in series
 XMa0n6 na0n5 ya0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stage-3 pull-down
 Cwa0 a0 vss 4f $ * estimate
 * --- FB0: bb0+ = NAND3(a0, c1, mod0); b0 = /bb0 ---
-XMb0p1 xb0 ck0 nb0p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-1 clock pmos next to x (no charge sharing into x)
-XMb0p2 nb0p1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND pull-up, parallel: minimum
-XMb0p3 nb0p1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND pull-up
-XMb0p4 nb0p1 mod0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND pull-up
+XMb0p1 xb0 ck0 nb0p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-1 clock pmos next to x (no charge sharing into x): wide, xb0 must rise within the ck0 low phase after c1 falls
+XMb0p2 nb0p1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, parallel: 2x minimum, c1 falls late in the ck0 low phase
+XMb0p3 nb0p1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up (c1: the late input)
+XMb0p4 nb0p1 mod0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up
 XMb0n1 xb0 a0 nb0n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-down, 3 in series
 XMb0n2 nb0n1 c1 nb0n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c1 arrives last: middle of the stack
 XMb0n3 nb0n2 mod0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static bit at the foot
@@ -99,9 +99,9 @@ XMb0n7 nb0n6 yb0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.18
 XMb0in b0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter to b0, light load
 XMb0ip b0 bb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 * --- FC0: cb0+ = NAND2(a0, c1); c0 = /cb0 ---
-XMc0p1 xc0 ck0 nc0p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-1 clock pmos next to x (no charge sharing into x)
-XMc0p2 nc0p1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND pull-up, parallel
-XMc0p3 nc0p1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND pull-up
+XMc0p1 xc0 ck0 nc0p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-1 clock pmos next to x (no charge sharing into x): wide, as b0p1
+XMc0p2 nc0p1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, parallel: 2x minimum, as b0p2
+XMc0p3 nc0p1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up (c1: the late input)
 XMc0n1 xc0 c1 nc0n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-down, late input on top
 XMc0n2 nc0n1 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-down
 XMc0p5 yc0 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ stage-2 precharge
@@ -150,13 +150,13 @@ XMc1p3 nc1p1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMc1n1 xc1 c2 nc1n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-down
 XMc1n2 nc1n1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-down
 XMc1p5 yc1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-2 precharge
-XMc1n4 yc1 xc1 nc1n4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage-2 evaluate, fast: critical path
-XMc1n5 nc1n4 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage-2 clock foot
-XMc1p6 cb1 yc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-3 drives the c1 inverter
+XMc1n4 yc1 xc1 nc1n4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-2 evaluate: a0 to c1 is the other half of the critical path
+XMc1n5 nc1n4 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-2 clock foot, as c1n4
+XMc1p6 cb1 yc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stage-3 drives the c1 inverter: fast cb1 rise (c1 fall)
 XMc1n6 cb1 a0 nc1n6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-3 clock
 XMc1n7 nc1n6 yc1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-3 pull-down
-XMc1in c1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c1 drives FB0, FC0 and the out gate
-XMc1ip c1 cb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
+XMc1in c1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ c1 drives FB0, FC0 and the out gate (~12 fF)
+XMc1ip c1 cb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 2x n
 Cwc1 c1 vss 2f $ * estimate
 
 * ================= cell 2 (clock a1, up to 340 MHz) =======================
@@ -301,34 +301,30 @@ XMfmk3n fmk4 mq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMmbn mb mq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter to mb
 XMmbp mb mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 
-* ================= out: static flop on the input clock ====================
-* dn = /(a0.c1 + c0): o+ = a0.c1 + c0 -> high for the two input edges E, E+1
-XMo1n dn a0 no1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 pull-down a0.c1, series
-XMo2n no1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 pull-down
-XMo3n dn c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI21 pull-down c0 (not critical)
-XMo1p no2 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 pull-up a0 || c1
-XMo2p no2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 pull-up
-XMo3p dn c0 no2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 pull-up, series c0
-* master latch: transparent while ck0 low
-XMt1n dn ckb0 om1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate n
-XMt1p dn ck0 om1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate p
-XMi1n om2 om1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master inverter
-XMi1p om2 om1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-XMf1p nf1p om2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper (clocked inverter), weak
-XMf2p om1 ckb0 nf1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper on while ck0 high
-XMf2n om1 ck0 nf1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper on while ck0 high
-XMf1n nf1n om2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, weak
-* slave latch: transparent while ck0 high
-XMt2n om2 ck0 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate n
-XMt2p om2 ckb0 os1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate p
-XMi2n os2 os1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave inverter
-XMi2p os2 os1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-XMg1p ng1p os2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, weak
-XMg2p os1 ck0 ng1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper on while ck0 low
-XMg2n os1 ckb0 ng1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper on while ck0 low
-XMg1n ng1n os2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, weak
-* output driver: out = /os2 into the logic's clock buffer (~5 fF) and wire
-XMon out os2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ~60 ps edges into 15 fF
-XMop out os2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
+* ================= out: TSPC flop on the input clock =====================
+* ob+ = /(a0.c1 + c0), out = /ob: o+ = a0.c1 + c0 -> high for the two input
+* edges E, E+1.  The same flop as FC0 (a static master-slave flop here lost
+* its sample when a0 fell right after ck0 rose, and missed setup at slow
+* above 1.55 GHz: docs/notes/divider-out-flop.md).
+* --- stage 1: xo = /(a0.c1 + c0) while ck0 low ---
+XMo1p xo ck0 no1p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stage-1 clock pmos next to x (no charge sharing into x), 3 in series: wide
+XMo2p no1p c0 no2p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-up, series c0 (low when xo must rise)
+XMo3p no2p a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-up a0 || c1: xo must rise within the ck0 low phase after c1 falls (critical at slow)
+XMo4p no2p c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-up, as o3p
+XMo1n xo c1 no1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down a0.c1, late input on top (as FC0)
+XMo2n no1n a0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down a0.c1
+XMo3n xo c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down c0: c0 is high a whole period before it is read
+* --- stage 2: yo = /xo while ck0 high, precharged while ck0 low ---
+XMo5p yo ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ stage-2 precharge
+XMo4n yo xo no4n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-2 evaluate
+XMo5n no4n ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-2 clock foot
+* --- stage 3: ob = /yo while ck0 high ---
+XMo6p ob yo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage-3 drives the output inverter (~4 fF)
+XMo6n ob ck0 no6n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-3 clock
+XMo7n no6n yo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage-3 pull-down
+Cwxo xo vss 1f $ * estimate
+* output driver: out = /ob into the logic's clock buffer (~5 fF) and wire
+XMon out ob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ~60 ps edges into 15 fF
+XMop out ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
 Cwout out vss 3f $ * estimate
 .ends divider

@@ -21,7 +21,7 @@
 + q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
 + q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 + q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79
-+ q80 q81 q82 q83 q84 q85 q86 q87 q88 q89 q90 q91
++ q80 q81 q82 q83 q84 q85 q86 q87
 + vdd vss
 xrefbuf ref_in dith0 dith1 ref vdd vss refbuf
 xbias en vbp vdd vss bias
@@ -32,7 +32,7 @@ xtdc ref dco en
 + q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
 + q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 + q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79
-+ q80 q81 q82 q83 q84 q85 q86 q87 q88 q89 q90 q91
++ q80 q81 q82 q83 q84 q85 q86 q87
 + vdd vss tdc
 xdiv dco mod0 mod1 mod2 mod3 mod4 div vdd vss divider
 xretime ref dco ckr vdd vss retime

@@ -1,0 +1,28 @@
+# dco: header that tunes, replica bias (F5)
+
+Seen (F5): the always-on base leg (100 um, gate near 0.17 V) was nearly a short,
+so header codes stepped +31%, +10%, +5% and the bands had to carry 3x.
+
+Fix: the header is a current source. Every leg is made of one unit (PMOS
+4 um x 0.5 um); bias.spice is a constant-gm (beta-multiplier) bias whose PMOS
+diode is a replica of two header units, so vbp (~0.6 V) tracks the header's own
+PMOS and a leg in saturation carries units/2 times the bias current. With a
+vdd-referenced bias (diode + resistor) the header-0 frequency moved ~25% from
+slow to fast; with the constant-gm bias ~8% (scratch decks, schematic), which is
+what lets header 0 hold 1000 MHz at every corner: h(1000) = 0 at tt, slow and
+fast in bench dco (wire 0.25), the highest visited frequency is header 0,
+band 0, fine 0 (1.07-1.13 GHz).
+
+Header steps are near-geometric in current (106/156/216/266 units: 1.47, 1.38,
+1.23) and compressed in frequency at the top, most at slow (1.31, 1.18, 1.05),
+where header 3 nears the unstarved ring (vv 1.5 V of 1.71 V). With two binary
+legs and a base leg the current steps are B, B+a, B+b, B+a+b, which no choice
+makes geometric; the base leg is the largest leg, not "well below the others":
+the bottom of the range (header 0 must reach 1000 MHz at band 0 at every corner)
+and its top (header 3 with wire 1.2 at slow) fix the base and the total, and a
+small base leg would make the first step >= 1.6x. Told to the lead.
+
+Open: header 3 with wire 1.2 C_min at slow reaches 992 MHz (bench dco, slow,
+build/h-dco/slow, 100 base units), short of the plan's 1020; the ring (L = 0.15,
+the minimum) is nearly unstarved there, so more header does not buy it; C_min
+itself grew (note dco-cmin-rederived).

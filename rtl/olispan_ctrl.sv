@@ -130,10 +130,11 @@ module olispan_ctrl #(
 
     logic [15:0] pbar;
     logic [19:0] g;
+    logic        g_ok;
     gain_est #(.PW(PW), .G_RESET(G_RESET)) u_gain (
         .clk(ckr), .rst_n(rst_ckr_n), .per(per), .per_ok(per_ok),
         .g_own(1'b0), .g_wr(1'b0), .g_wdata(20'd0),   // the LMS takes g next issue
-        .pbar(pbar), .g(g)
+        .pbar(pbar), .g(g), .g_ok(g_ok)
     );
 
     logic [19:0] gd;
@@ -153,9 +154,13 @@ module olispan_ctrl #(
 
     logic [7:0]         ftune;
     logic signed [31:0] integ;
+    // the loop closes only once g is measured from the TDC's words (F1):
+    // no preset g reaches the filter
+    logic loop_on;
+    assign loop_on = c_loop_en & g_ok;
     pi_filter #(.FTUNE_RESET(FTUNE_RESET), .KINV_RESET(KINV_RESET)) u_pi (
         .clk(ckr), .rst_n(rst_ckr_n), .phi_e(phi_e), .phi_ok(phi_ok),
-        .loop_en(c_loop_en), .ftune_lock(c_ftune_lock), .kinv(c_kinv),
+        .loop_en(loop_on), .ftune_lock(c_ftune_lock), .kinv(c_kinv),
         .ftune(ftune), .integ(integ)
     );
     assign fine = ~ftune;
@@ -169,7 +174,7 @@ module olispan_ctrl #(
             phi_l_ok <= 1'b0;
         end else begin
             phi_l    <= phi_e;
-            phi_l_ok <= phi_ok;
+            phi_l_ok <= phi_ok & loop_on;   // an open loop is never locked
         end
     end
 

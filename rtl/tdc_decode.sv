@@ -8,9 +8,11 @@
 // eps = position of the first rising edge: taps from REF back to the last
 //       DCO rising edge (the edge lies between taps eps and eps+1, a
 //       constant half-tap offset that the loop absorbs).
-// per = period in taps: second rising edge - first, when the word holds a
-//       whole period; else twice the half period, from the first rising
-//       edge and the falling edge beyond it, or the falling edge before it.
+// per = period in taps, from whole periods only (design review F9: a
+//       doubled half period carries the ring's duty error): second rising
+//       edge - first, or, when the word holds no second rising edge, the
+//       falling edge after the first rising edge - the falling edge before
+//       it; per_ok is low when the word holds no whole period.
 // Priority search by log-depth prefix ORs (vector shifts), one-hot vectors
 // and OR encoders; written as vector operations so that event-driven
 // simulators evaluate it quickly.
@@ -93,11 +95,8 @@ module tdc_decode #(
         if (r1_ok && r2_ok) begin
             per    = PW'(r2) - PW'(r1);
             per_ok = 1'b1;
-        end else if (r1_ok && f1_ok) begin
-            per    = PW'({f1 - r1, 1'b0});
-            per_ok = 1'b1;
-        end else if (r1_ok && f0_ok) begin
-            per    = PW'({r1 - f0, 1'b0});
+        end else if (r1_ok && f1_ok && f0_ok) begin
+            per    = PW'(f1) - PW'(f0);
             per_ok = 1'b1;
         end
     end

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Self-checking logic bench (Icarus): builds tb/tb_olispan.sv with rtl/*.sv
-# into build/tb/ and runs each case (two at a time). Prints every case's
-# figures, then "failures = N" (failed cases) as the last figure line.
+# into build/tb/ and runs each case (two at a time), then the d_cosim 40-bit
+# case (tests/cases/cosim/run.sh). Prints every case's figures, then
+# "failures = N" (failed cases, plus the 40-bit case's failed patterns) as
+# the last figure line.
 # Exits 0 even when N > 0; non-zero only if it could not build or run.
 set -u
 cd "$(dirname "$0")/.."
@@ -42,5 +44,15 @@ for c in $cases; do
     n=$(grep '^case_failures = ' "$out/$c.log" | awk '{print $3}')
     failures=$((failures + n))
 done
+# d_cosim 40-bit case (issue 6, part 1): a 40-bit word through ngspice's
+# Icarus link in ports of 8 and 32 bits, ten patterns; each pattern that does
+# not come back whole is a failure (tests/cases/cosim/run.sh).
+echo "--- case cosim40"
+if ! bash tests/cases/cosim/run.sh >"$out/cosim40.log" 2>&1; then
+    cat "$out/cosim40.log"; echo "case cosim40 did not finish"; exit 3
+fi
+cat "$out/cosim40.log"
+n=$(awk '/^cosim40_failures = /{print $3}' "$out/cosim40.log")
+failures=$((failures + n))
 echo "failures = $failures"
 exit 0

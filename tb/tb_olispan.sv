@@ -585,9 +585,10 @@ module tb_olispan #(
     task automatic case_dec();
         real x, p, ph, pmax;
         logic [TDC_N-1:0] wq;
-        int  n, eps_err, per_err, exp_eps, seed, b;
-        logic ok;
+        int  n, eps_err, per_err, exp_eps, seed, b, n_whole;
+        logic ok, whole, none;
         seed = 12345;
+        n_whole = 0;
         // the chain spans at least 1.25 periods (Olispan architecture, tdc)
         pmax = $itor(TDC_N - 2) / 1.25;
         if (pmax > 65.0) pmax = 65.0;
@@ -615,13 +616,22 @@ module tb_olispan #(
                 eps_err = eps_err + 1;
                 if (eps_err <= 3) $display("  dec: x = %0.2f p = %0.2f eps = %0d", x, p, d_eps);
             end
-            if (!d_per_ok || ($itor(d_per) - p > 2.0) || (p - $itor(d_per) > 2.0)) begin
+            // per from whole periods only (F9): a second rising edge (x + p),
+            // or falling edges on both sides of the first (x - p/2, x + p/2),
+            // inside the word; words within two taps of that limit are not
+            // judged for per_ok
+            whole = (x + p < TDC_N - 3) || (x - p / 2.0 > 2.0 && x + p / 2.0 < TDC_N - 3);
+            none  = (x + p > TDC_N + 1) && (x - p / 2.0 < 0.0 || x + p / 2.0 > TDC_N + 1);
+            if (whole) n_whole = n_whole + 1;
+            if ((whole && (!d_per_ok || ($itor(d_per) - p > 2.0) || (p - $itor(d_per) > 2.0)))
+                || (none && d_per_ok)) begin
                 per_err = per_err + 1;
-                if (per_err <= 3) $display("  dec: x = %0.2f p = %0.2f per = %0d", x, p, d_per);
+                if (per_err <= 3) $display("  dec: x = %0.2f p = %0.2f per = %0d per_ok = %0d", x, p, d_per, d_per_ok);
             end
         end
         $display("dec_words = %0d", n);
         $display("dec_eps_errors = %0d", eps_err);
+        $display("dec_whole_words = %0d", n_whole);
         $display("dec_per_errors = %0d", per_err);
         ok = (eps_err == 0) && (per_err == 0);
         report("dec", ok);

@@ -1,28 +1,43 @@
 #!/usr/bin/env python3
 """Olispan loop bench: the closed loop in ngspice with the logic co-simulated.
 
-    python3 benches/loop.py loop     block fit, settling run, ten-cycle runs T1 and T2
+    python3 benches/loop.py loop     fits, then runs S, T1 and T2 side by side
+    python3 benches/loop.py fstep    fits, then run F (the frequency step)
+    python3 benches/loop.py timing   R11: cost of the whole transistor deck
     python3 benches/loop.py behav    the first loop: every analog block behavioural
 
 Run by signoff as the command bench `loop` (signoff/olispan.toml), which sets
 SIGNOFF_HEADER (models at the corner), SIGNOFF_NETLIST (the seven blocks as
 transistors), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER/_VDD/_TEMP.
+The decks are files in benches/ (loop_dco.sp, loop_delays.sp, loop_settle.sp,
+loop_t.sp, loop_behav.sp); this script writes each run's parameter file
+(run.inc or fit.inc: the corner's models and netlists, parameters, fitted
+tables, the TDC's bridges and the logic) into the run's own folder, runs the
+deck there, one ngspice thread a run, and measures.
 
-Runs (Olispan architecture, "Benches and sign-off"; design review R1, R7, R10, R11):
-  fit     the DCO's frequency against its tuning word at the corner, from the
-          transistor DCO (dco + bias) at the band and header codes the loop uses,
-          for the behavioural DCO of the settling run.
-  settle  behavioural DCO (d_osc, fitted above) and divider (beh_div); refbuf,
-          TDC, retime and outbuf as transistors; logic in d_cosim. Starts at
-          N = 19.875 from preset codes with a phase error of at least 1/4 UI and a
-          2 MHz fine offset, steps N to 20 at T_STEP (R10). -> settle_us,
-          freq_err_ppm.
-  T1, T2  every analog block as transistors, ten reference cycles started near
-          lock with a phase error: T1 at N = 15.875 (moduli 14-18 across 16),
-          T2 at N = 20 -> count_errors, sign_errors, power_mw (T2).
-Lock figures come from DCO edges against the ideal N x 50 MHz timeline, never
-from the logic's own phase error (R1). Every figure names its run on the
-comment line before it.
+Runs (Olispan architecture, "Benches and sign-off"; design review R1, R7,
+R10, R11, F1, F2, F7, F12):
+  fits    the transistor DCO as the loop loads it (the analog top, codes from
+          kit buffers, REF high): header, band and fine tables by short dwells,
+          then, for T1 and T2, the preset word read from the operating point
+          at the time the loop closes; refbuf's and the divider's delays, once.
+  S       behavioural DCO (d_osc on the fitted fine table) and divider (its
+          delay fitted above); refbuf, TDC and retime as transistors; logic in
+          d_cosim. N = 19.875, from the fitted lock word with a phase error of
+          about 0.33 UI when the loop closes; ends 1 us after the logic's lock
+          rises, at 1.5 us at the earliest, 2.6 us at the latest.
+          -> settle_us, freq_err_ppm
+  F       as S, started at the lock phase; N steps by 1/16 to 19.9375 0.1 us
+          after the loop closes; 1.5 us sampled (make fstep; its model side
+          comes with the model).
+  T1, T2  every analog block as transistors, ten reference cycles after the
+          loop closes: T1 at N = 15.875 (moduli 14-18 across 16) starting
+          0.15 UI late, T2 at N = 20 (1000 MHz) 0.15 UI early.
+          -> count_errors, sign_errors, power_mw (T2)
+The loop closes once the logic has measured the TDC's gain from its words
+(rtl/gain_est.sv); no preset gain enters a run. Lock figures come from DCO
+edges against the ideal N x 50 MHz timeline, never from the logic's own phase
+error (R1). Each run's figures are printed whatever the other runs gave.
 """
 
 import math
@@ -30,33 +45,60 @@ import os
 import re
 import subprocess
 import sys
+import time
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 OLMEAS = ROOT / "build" / "model" / "olmeas"
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-TDC_N = 128               # taps of spice/tdc.spice
 FRAC_BITS = 20
-N_SETTLE = 19.875         # settling run, before the step (R10)
-N_STEP = 20.0             # after the step
+N_S = 19.875               # runs S and F
+N_F = N_S + 1 / 16         # run F after its step (F12)
 N_T1, N_T2 = 15.875, 20.0
-T_RESET = 20e-9           # rst_n released here; the loop closes from the presets
-T_SETTLE_END = 1.8e-6     # settling run: from reset to here at N = 19.875 (settle, then at least the 1 us hold)
-WITH_STEP = os.environ.get("LOOP_STEP") == "1"   # R10 step after T_SETTLE_END (the long make target)
-T_STEP = T_SETTLE_END
-STEP_TAIL = 1.5e-6        # the step response, sampled until 1.5 us after it
-LOCK_WINDOW_UI = 1 / 16   # lock window: the lock detector's threshold, +-1/16 UI (62.5 ps at 1 GHz) about the final phase
-HOLD_S = 1.0e-6           # the final phase is the mean over the last 1 us before the step
-FINE_OFFSET_HZ = 2e6      # the settling run's preset is 2 MHz off the lock code
-T_CYCLES = 10             # ten reference cycles for T1 and T2
-T_CLOSE_REQ = 40e-9       # T1/T2: the DCO and bias have settled from rest; the write that closes the loop starts
-T_PLACE = 120e-9          # T1/T2: REF is placed for the start error from here; the loop closes at about 140-160 ns
-TMAX = 20e-12             # 50 steps a 1 GHz cycle (known here, ngspice)
+LOCK_WINDOW_UI = 1 / 16    # the lock detector's window, +-1/16 UI about the final phase
+HOLD_S = 1.0e-6            # the lock is held at least 1 us to the end of the run
+S_MIN_END, S_CAP = 1.5e-6, 2.6e-6
+S_START_UI = 0.33          # S: phase error when the loop closes (>= 1/4 UI required)
+T_START_UI = 0.15          # T1 late by this, T2 early
+T_CYCLES = 10
+F_STEP_AFTER = 0.1e-6      # F: the step, this long after the loop closes
+F_TAIL = 1.5e-6
+RESET_AFTER_REF = 10e-9    # reset is released this long after REF's first edge
+T_PAUSE = 35e-9            # T runs: REF is placed at this time, from the ring's start
+T_REF_LO = 40e-9           # T runs: REF's first edge lies in [T_REF_LO, T_REF_LO + 20 ns)
+# The logic's start-up, counted in REF edges from the first (index 0): with
+# reset released 10 ns after REF edge 0, R (the predicted phase) pairs with
+# REF edge J_R at 0, and the first word from a closed loop answers REF edge
+# J_CLOSE (rtl/gain_est.sv: two seed periods, one division). Each run checks
+# both against the logic's trace and fails if they moved.
+J_R = 2
+J_CLOSE = 11
+# TDC: ref pin to its flops' clock at each corner (bench tdc, schematic); it
+# only places REF for a run's start error, which each run then measures
+T_TDC_CK = {"tt": 0.207e-9, "slow": 0.256e-9, "fast": 0.170e-9}
+C_TDC_IN = 3.4e-15         # TDC: its in pin's load on the DCO (tdc bench)
+C_TDC_REF = 9.4e-15        # TDC: its ref pin's load on refbuf (tdc bench)
+FIT_START = 30e-9          # fits: the first dwell starts here (bias and ring settled)
+FIT_DWELL = 20e-9          # one code point; its frequency is read over the last 12 ns
+FIT_READ = 12e-9
+# header fits: one deck a header code, read from 160 ns. From the operating
+# point that the sign-off's ngspice settings give, header codes 1-3 start
+# slow and reach their frequency only after ~140 ns at tt (header 1: 983 MHz
+# in the first 20 ns, 1318 at 120-140 ns, 1328 from 140 ns; note
+# loop-fit-header-start); header 0 reads 1001 MHz from 30 ns and 1003.5
+# from 160 ns. The fine tables are read from 160 ns too; the band sweep,
+# which only picks the band nearest the target, from 30 ns.
+FIT_START_HDR = 160e-9
+TMAX_T = 20e-12            # transistor DCO decks: 50 steps a 1 GHz cycle (known here)
+TDC_WORD_PORTS = 4         # the TDC word crosses d_cosim in 32-bit ports (F1)
+T_CAL = 5                  # T runs: open-loop cycles before closing that locate the TDC's reading
 
 
 def log(*words):
@@ -68,424 +110,72 @@ class Run:
 
     def __init__(self):
         env = os.environ
-        self.dir = Path(env.get("SIGNOFF_DIR", ROOT / "build" / "loop" / env.get("SIGNOFF_CORNER", "tt"))).resolve()
-        self.dir.mkdir(parents=True, exist_ok=True)
         self.corner = env.get("SIGNOFF_CORNER", "tt")
+        self.dir = Path(env.get("SIGNOFF_DIR", ROOT / "build" / "loop" / self.corner)).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(env.get("SIGNOFF_VDD", "1.8"))
         self.header = env.get("SIGNOFF_HEADER", "")
         self.netlist = env.get("SIGNOFF_NETLIST", "")
+        self.costs = []
 
-    def path(self, name):
-        return self.dir / name
+    def folder(self, name):
+        d = self.dir / name
+        d.mkdir(parents=True, exist_ok=True)
+        return d
 
 
-def ngspice(run, name, deck):
-    """Write and run one deck; fail on any ngspice error."""
-    path = run.path(name + ".sp")
-    path.write_text(deck)
-    logf = run.path(name + ".log")
+# ---------------------------------------------------------------------------
+# Running decks
+
+def run_deck(run, name, deck, inc_name, inc_text):
+    """Write the run's parameter file into its own folder, run the deck file
+    from benches/ there (one thread), fail on any ngspice error, and record
+    the run's cost."""
+    d = run.folder(name)
+    (d / inc_name).write_text(inc_text)
+    logf = d / "ngspice.log"
+    t0 = time.time()
     with open(logf, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=run.dir, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(BENCHES / deck)], cwd=d, stdout=out,
+                              stderr=subprocess.STDOUT)
+    minutes = (time.time() - t0) / 60
     text = logf.read_text(errors="replace")
+    stopped = "condition met" in text
     bad = [line for line in text.splitlines()
-           if re.search(r"(?i)^\s*error|fatal|could not find a valid modelname|simulation interrupted|timestep too small", line)]
+           if re.search(r"(?i)^\s*error|fatal|could not find a valid modelname|timestep too small"
+                        r"|^\s*simulation interrupted", line)
+           and not (stopped and "interrupted" in line)]
     if done.returncode != 0 or bad:
         raise SystemExit(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {logf}")
-    return text
+    xs = [line for line in text.splitlines() if line.startswith("XCHECK")]
+    if xs:
+        raise SystemExit(f"run {name}: a logic input was x or z after the first REF edge: {xs[0]}")
+    pts = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*([0-9]+)", text)
+    its = re.findall(r"(?m)^\s*Transient iterations\s*=\s*([0-9]+)", text)
+    end = re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)
+    cost = {"name": name, "minutes": minutes}
+    if pts and its:
+        cost["points"], cost["iterations"] = int(pts[-1]), int(its[-1])
+    run.costs.append(cost)
+    return d, text
 
 
-def measured(text, name):
-    """A .meas or print value from an ngspice log; a failed measure is an error."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
-    if not found:
-        raise SystemExit(f"measure {name} failed or was not printed")
-    return float(found[-1])
+def print_costs(run):
+    """Each run's minutes, time points a nanosecond and Newton iterations a
+    point (F2), as figures."""
+    for c in run.costs:
+        key = re.sub(r"\W", "_", c["name"])
+        print(f"cost_{key}_minutes = {c['minutes']:.2f}")
+        if "points" in c and c.get("t_ns"):
+            print(f"cost_{key}_points_per_ns = {c['points'] / c['t_ns']:.1f}")
+            print(f"cost_{key}_iterations_per_point = {c['iterations'] / max(1, c['points']):.2f}")
 
 
 def olmeas(*args):
     done = subprocess.run([str(OLMEAS), *map(str, args)], capture_output=True, text=True)
     if done.returncode != 0:
-        raise SystemExit(f"olmeas {' '.join(map(str, args))} failed: {done.stderr.strip()}")
+        raise SystemExit(f"olmeas {' '.join(map(str, args[:2]))} failed: {done.stderr.strip()}")
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", done.stdout)}
-
-
-def fixed(n):
-    """N as unsigned 5.20 fixed point."""
-    return int(round(n * (1 << FRAC_BITS)))
-
-
-def compile_cosim(run, name, defines, params):
-    """Icarus image of loop_top + olispan_ctrl for d_cosim."""
-    vvp = run.path(name + ".vvp")
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + \
-        sorted(str(p) for p in (ROOT / "benches" / "cosim").glob("*.sv"))
-    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_top"]
-    cmd += [f"-D{d}" for d in defines]
-    cmd += [f"-Ploop_top.{k}={v}" for k, v in params.items()]
-    done = subprocess.run(cmd + sources, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"iverilog failed: {done.stderr.strip()}")
-    return vvp
-
-
-# ---------------------------------------------------------------------------
-# Deck pieces
-
-def bridges(vdd):
-    # XSPICE bridges default to 1 ns of delay: set here (known here, ngspice).
-    return f"""
-.model a2d adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-.model d2a dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)
-"""
-
-
-IN_PORTS = ["ref_d", "dco_d", "ckr_d", "div_d", "pclk_d", "rstn_d", "nstep_d"]
-OUT_BITS = (["en", "hdr1", "hdr0"] + [f"band{i}" for i in (3, 2, 1, 0)] + [f"fine{i}" for i in range(7, -1, -1)]
-            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o"])
-
-
-def cosim_instance(vvp, tdc_nodes):
-    """d_cosim: one input vector, one output vector, most significant bit first."""
-    ins = " ".join(IN_PORTS + tdc_nodes)
-    outs = " ".join(f"{b}_d" for b in OUT_BITS)
-    return f"""
-.model vlog d_cosim simulation="ivlng" sim_args=["{vvp}"]
-acosim [{ins}] [{outs}] vlog
-"""
-
-
-def logic_sources(vdd, t_step):
-    """pclk (100 MHz), reset (released at T_RESET, with a falling edge at
-    0.5 ns so that the logic's asynchronous reset sees an event) and the
-    request for the bench's one APB write at t_step, with real edges."""
-    return f"""
-vpclk pclk 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
-vrst rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
-vstep nstep 0 pwl(0 0 {t_step} 0 {t_step + 100e-12} {vdd})
-aclk [pclk rstn nstep] [pclk_d rstn_d nstep_d] a2d
-"""
-
-
-def reference(vdd, delay):
-    """50 MHz square from a 50 ohm source with 100 ps edges, into refbuf's input."""
-    return f"""
-vref refsrc 0 pulse(0 {vdd} {delay} 100p 100p {T_REF / 2 - 100e-12} {T_REF})
-rref refsrc ref_in 50
-"""
-
-
-def behavioural_dco(table, vdd, node="dco_b"):
-    """d_osc driven by the tuning word ftune = 255 - fine (fine bit 1 = slower),
-    with the frequency table fitted from the transistor DCO at this corner."""
-    codes = " ".join(f"{c}" for c, _ in table)
-    freqs = " ".join(f"{f:.6e}" for _, f in table)
-    fine_sum = " + ".join(f"{1 << i}*v(fine{i}_a)" for i in range(8))
-    return f"""
-afine [{' '.join(f'fine{i}_d' for i in range(8))}] [{' '.join(f'fine{i}_a' for i in range(8))}] d2a
-bftune ftune 0 v = 255 - ({fine_sum}) / {vdd}
-.model dcob d_osc(cntl_array=[{codes}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
-aosc %v ftune dco_d dcob
-* the DCO's output edge, 45 ps as the transistor DCO's out at tt
-.model d2a_dco dac_bridge(out_low=0 out_high={vdd} t_rise=45e-12 t_fall=45e-12)
-adco [dco_d] [{node}] d2a_dco
-"""
-
-
-# ---------------------------------------------------------------------------
-# Runs
-
-def run_behav(run):
-    """The first loop: DCO d_osc with a nominal table, TDC, retime and divider
-    behavioural in the co-simulation; nothing but the logic is product."""
-    k_hz = 0.4e6
-    f_lock = N_SETTLE * F_REF
-    ft_lock = 128
-    ft_preset = ft_lock - round(FINE_OFFSET_HZ / k_hz)
-    table = [(c, f_lock + (c - ft_lock) * k_hz) for c in (0, 255)]
-    vvp = compile_cosim(run, "behav", ["BEH_TDC", "BEH_DIV"], {
-        "TDC_N": TDC_N, "N_RESET": fixed(N_SETTLE), "STEP_DATA": fixed(N_STEP), "FTUNE_RESET": ft_preset,
-        "KINV_RESET": int(round(F_REF / k_hz * 256))})
-    t_end = T_STEP + STEP_TAIL
-    deck = f"""* Olispan first loop: behavioural blocks, logic co-simulated
-{bridges(run.vdd)}
-{reference(run.vdd, 10e-9)}
-aref [refsrc] [ref_d] a2d
-{logic_sources(run.vdd, T_STEP)}
-{behavioural_dco(table, run.vdd)}
-vz0 zero 0 0
-azero [zero zero] [ckr_d div_d] a2d
-{cosim_instance(vvp, [])}
-.control
-set num_threads=1
-option method=trap
-tran 10p {t_end} 0 {TMAX}
-set wr_singlescale
-set wr_vecnames
-wrdata behav.txt v(refsrc) v(dco_b) v(ftune)
-.endc
-.end
-"""
-    ngspice(run, "behav", deck)
-    t0 = 10e-9 + 50e-12          # first REF source edge, mid-swing
-    m = olmeas("phase", run.path("behav.txt"), "v(dco_b)", "--n", N_SETTLE, "--fref", F_REF, "--t0", t0,
-               "--from", T_RESET, "--to", T_STEP, "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6,
-               "--dump", run.path("behav_phase.txt"))
-    log("run behav: behavioural DCO, TDC, retime and divider; logic co-simulated (model of the loop, not transistors)")
-    print(f"behav_settle_us = {m['settle_us']:.4f}")
-    print(f"behav_freq_err_ppm = {m['freq_err_ppm']:.3f}")
-
-
-
-def code_bits(prefix, value, width):
-    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
-
-
-def dco_point_deck(run, points, t_run=100e-9, wr=None, wrname="dcostart.txt"):
-    """Transistor DCO + bias at each (hdr, band, fine) point, codes from DC
-    levels through 1 kohm (static control pins), out loaded by the next
-    stages' estimate (TDC, divider, retime, outbuf inputs: 30 fF)."""
-    pins = ["hdr0", "hdr1"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
-    lines = [f"* Olispan DCO points at {run.corner}",
-             f".include {run.header}", f".include {run.netlist}",
-             f"vdd vdd 0 {run.vdd}", "ven en_s 0 {vdd}".replace("{vdd}", str(run.vdd)), "ren en_s en 1k",
-             "xbias en vbp vdd 0 bias",
-             "xdco vbp " + " ".join(f"{p}" for p in pins) + " out vdd 0 dco",
-             "cload out 0 30f"]
-    for p in pins:
-        lines += [f"v{p} {p}_s 0 0", f"r{p} {p}_s {p} 1k"]
-    lines += [".ic v(xdco.n1)=0", ".control", "set num_threads=1", "option method=trap"]
-    for k, (hdr, band, fine) in enumerate(points):
-        levels = code_bits("hdr", hdr, 2) | code_bits("band", band, 4) | code_bits("fine", fine, 8)
-        for p, b in levels.items():
-            lines.append(f"alter v{p} dc = {run.vdd * b}")
-        # From rest, as the loop decks start (uic, .ic kicks the ring): the
-        # bias settles in about 30 ns; the frequency is read over 15 periods
-        # from 60 ns.
-        lines += [f"tran 2p {t_run} 0 5p uic",
-                  f"meas tran ta{k} when v(out)={run.vdd / 2} td=60n rise=1",
-                  f"meas tran tb{k} when v(out)={run.vdd / 2} td=60n rise=16",
-                  f"echo fpt{k} = $&tb{k} $&ta{k}"]
-        if wr is not None and k == wr:
-            lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wrname} v(out)"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def fit_dco(run, points, name, wr=None, t_run=100e-9):
-    """Frequencies (Hz) of the transistor DCO at the given code points."""
-    text = ngspice(run, name, dco_point_deck(run, points, t_run=t_run, wr=wr, wrname=f"{name}_wave.txt"))
-    freqs = []
-    for k in range(len(points)):
-        m = re.search(rf"(?m)^fpt{k} = ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", text)
-        if not m:
-            raise SystemExit(f"DCO point {points[k]} gave no frequency: see {run.path(name + '.log')}")
-        tb, ta = float(m[1]), float(m[2])
-        if not tb > ta > 0:
-            raise SystemExit(f"DCO point {points[k]} did not oscillate: see {run.path(name + '.log')}")
-        freqs.append(15 / (tb - ta))
-    return freqs
-
-
-_BANDS = {}   # header code -> frequency of every band at mid fine, this corner
-_FINE = {}    # (header, band) -> frequencies at the fitted tuning words
-
-
-def choose_band(run, hdr, target_hz):
-    """The band whose mid-fine frequency lies nearest the target, and a fine
-    table (ftune -> Hz) across the whole fine range of that band."""
-    if hdr not in _BANDS:
-        _BANDS[hdr] = fit_dco(run, [(hdr, b, 127) for b in range(16)], f"fit_bands_h{hdr}")
-    f_mid = _BANDS[hdr]
-    band = min(range(16), key=lambda b: abs(f_mid[b] - target_hz))
-    ftunes = [0, 32, 64, 96, 128, 160, 192, 224, 255]
-    if (hdr, band) not in _FINE:
-        _FINE[hdr, band] = fit_dco(run, [(hdr, band, 255 - t) for t in ftunes], f"fit_fine_h{hdr}_b{band}")
-    return band, list(zip(ftunes, _FINE[hdr, band])), f_mid
-
-
-def ftune_for(table, f_hz):
-    """The tuning word nearest f_hz by the fitted table, and the table's slope there."""
-    best, slope = None, None
-    for (c0, f0), (c1, f1) in zip(table, table[1:]):
-        k = (f1 - f0) / (c1 - c0)
-        c = c0 + (f_hz - f0) / k
-        if c0 - 0.5 <= c <= c1 + 0.5 or best is None:
-            best, slope = c, k
-    return int(round(min(255, max(0, best)))), slope
-
-
-
-def tdc_taps():
-    """N, from the TDC subcircuit's q ports."""
-    text = (ROOT / "spice" / "tdc.spice").read_text()
-    head = re.search(r"(?ms)^\.subckt tdc (.*?)^(?!\+)", text)
-    return len(re.findall(r"\bq\d+\b", head[1]))
-
-
-def supplies(vdd):
-    # vdda feeds the seven analog blocks (the power figure); vddl feeds the
-    # kit buffers between the logic's bridges and the blocks' control pins.
-    return f"vdda vdda 0 {vdd}\nvddl vddl 0 {vdd}\n"
-
-
-def logic_to_pins(vdd, names, reset=None):
-    """Logic outputs through dac bridges and kit buffers (real edges) to pins.
-    Before the co-simulation's first event (the operating point) a bridge
-    holds its bit at the logic's reset value, so the blocks start from the
-    preset codes."""
-    reset = reset or {}
-    lines = [f".model d2a_r0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50e-12 t_fall=50e-12)",
-             f".model d2a_r1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50e-12 t_fall=50e-12)"]
-    for n in names:
-        lines.append(f"alg_{n} [{n}_d] [{n}_l] d2a_r{reset.get(n, 0)}")
-        lines.append(f"xb_{n} {n}_l 0 0 vddl vddl {n} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines)
-
-
-def reset_bits(hdr, band, ftune, n):
-    """The logic's outputs in reset with these presets (rtl/olispan_ctrl.sv):
-    en high, the header and band codes, fine = ~ftune, dither off, mod = int(N)."""
-    bits = {"en": 1} | code_bits("hdr", hdr, 2) | code_bits("band", band, 4) | \
-        code_bits("fine", 255 - ftune, 8) | code_bits("mod", int(n), 5)
-    return bits
-
-
-def pins_to_logic(nodes, names):
-    return f"apl [{' '.join(nodes)}] [{' '.join(names)}] a2d"
-
-
-def phase_args(n, t0, t_from, t_to):
-    return ["--n", n, "--fref", F_REF, "--t0", t0, "--from", t_from, "--to", t_to,
-            "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6]
-
-
-def wrap(x):
-    return (x + 0.5) % 1.0 - 0.5
-
-
-def settle_deck(run, vvp, table, ntap, ref_delay, t_end):
-    q = [f"q{i}" for i in range(ntap)]
-    return f"""* Olispan settling run at {run.corner}: behavioural DCO and divider, refbuf/TDC/retime/outbuf transistors
-.include {run.header}
-.include {run.netlist}
-.include {KIT_CELLS}
-{supplies(run.vdd)}
-{bridges(run.vdd)}
-{reference(run.vdd, ref_delay)}
-xrefbuf ref_in dith0 dith1 ref vdda 0 refbuf
-{behavioural_dco(table, run.vdd, "dco")}
-* outbuf is outside the loop: its input load is in the DCO fit, and it is
-* simulated in the ten-cycle runs and the duty bench.
-xtdc ref dco en {' '.join(q)} vdda 0 tdc
-xretime ref dco ckr vdda 0 retime
-CwDco dco 0 15f
-CwRef ref 0 10f
-{pins_to_logic(q + ['ckr'], [n + '_d' for n in q] + ['ckr_d'])}
-vz0 zero 0 0
-azero [zero zero] [ref_d div_d] a2d
-{logic_sources(run.vdd, T_STEP)}
-{logic_to_pins(run.vdd, ['en', 'dith0', 'dith1'], {'en': 1})}
-{cosim_instance(vvp, [n + '_d' for n in reversed(q)])}
-.control
-set num_threads=1
-* XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
-set xtrtol=7
-option method=trap bypass=1 klu
-* keep only what is measured: a whole-circuit record of 2 us runs to gigabytes
-save v(refsrc) v(dco) v(ftune) v(ckr)
-tran 10p {t_end} 0 {TMAX}
-set wr_singlescale
-set wr_vecnames
-wrdata settle.txt v(refsrc) v(dco) v(ftune) v(ckr)
-quit
-.endc
-.end
-"""
-
-
-def t_deck(run, name, vvp, ntap, ref_delay, t_end, t_avg, reset):
-    q = [f"q{i}" for i in range(ntap)]
-    ctl = ["en", "hdr0", "hdr1"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)] + \
-        ["dith0", "dith1"] + [f"mod{i}" for i in range(5)]
-    top_ports = ("ref_in en hdr0 hdr1 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 "
-                 "dith0 dith1 mod0 mod1 mod2 mod3 mod4 clk_out ckr div " + " ".join(q) + " vdda 0")
-    # the words as the logic drives them (its bridges' outputs, clean rails),
-    # bit by bit at mid-swing: the block pins carry the DCO's ripple
-    fine_sum = " + ".join(f"{1 << i}*u(v(fine{i}_l)-{run.vdd / 2})" for i in range(8))
-    mod_sum = " + ".join(f"{1 << i}*u(v(mod{i}_l)-{run.vdd / 2})" for i in range(5))
-    return f"""* Olispan {name} at {run.corner}: every analog block as transistors, logic co-simulated
-.include {run.header}
-.include {run.netlist}
-.include {ROOT}/spice/olispan_analog.spice
-.include {KIT_CELLS}
-{supplies(run.vdd)}
-{bridges(run.vdd)}
-{reference(run.vdd, ref_delay)}
-xtop {top_ports} olispan_analog
-cclk clk_out 0 200f
-{pins_to_logic(q + ['ckr', 'div'], [n + '_d' for n in q] + ['ckr_d', 'div_d'])}
-vz0 zero 0 0
-azero [zero zero] [ref_d dco_d] a2d
-{logic_sources(run.vdd, T_CLOSE_REQ)}
-{logic_to_pins(run.vdd, ctl, reset)}
-{cosim_instance(vvp, [n + '_d' for n in reversed(q)])}
-bft ftune 0 v = 255 - ({fine_sum})
-bmod modv 0 v = {mod_sum}
-.ic v(xtop.xdco.n1)=0
-.control
-set num_threads=1
-* XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
-set xtrtol=7
-option method=trap bypass=1 klu
-* keep only what is measured: a whole-circuit record runs to gigabytes
-save v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv) vdda#branch
-tran 10p {t_end} 0 {TMAX} uic
-meas tran iavg avg i(vdda) from={t_avg[0]} to={t_avg[1]}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv)
-quit
-.endc
-.end
-"""
-
-
-
-T_TDC_CK = 0.15e-9         # TDC: ref pin to its flops' clock (the TDC's note tdc-t-valid: 0.15-0.18 ns)
-
-
-def refbuf_delay(run):
-    """refbuf's delay from the 50 ohm REF source's mid-edge to ref's, loaded
-    as in the loop (TDC ref pin 9.4 fF, retime d, wire)."""
-    deck = f"""* Olispan refbuf delay at {run.corner}
-.include {run.header}
-.include {run.netlist}
-vdda vdda 0 {run.vdd}
-{reference(run.vdd, 5e-9)}
-xrefbuf ref_in 0 0 ref vdda 0 refbuf
-cload ref 0 22f
-.control
-set num_threads=1
-option method=trap
-tran 2p 30n 0 5p
-meas tran dly trig v(refsrc) val={run.vdd / 2} rise=2 targ v(ref) val={run.vdd / 2} rise=2
-echo refdly = $&dly
-quit
-.endc
-.end
-"""
-    text = ngspice(run, "refbuf_delay", deck)
-    m = re.search(r"(?m)^refdly = ([-+0-9.eE]+)\s*$", text)
-    if not m or not 0 < float(m[1]) < 5e-9:
-        raise SystemExit(f"refbuf delay not measured: see {run.path('refbuf_delay.log')}")
-    return float(m[1])
-
-
-def lock_phase_estimate(run, f):
-    """Where the loop will lock against the ideal timeline (UI): the TDC holds
-    the DCO half a period from its sampling instant, which lags the REF source
-    by refbuf's delay and the TDC's clock tree."""
-    return (0.5 - (refbuf_delay(run) + T_TDC_CK) * f) % 1.0
 
 
 def rising_edges(path, vec, thr):
@@ -493,152 +183,6 @@ def rising_edges(path, vec, thr):
     if m.returncode != 0:
         raise SystemExit(f"olmeas edges failed: {m.stderr.strip()}")
     return [float(x) for x in re.findall(r"(?m)^edge = ([-+0-9.eE]+)", m.stdout)]
-
-
-def dco_phase(edges, t):
-    """DCO phase in UI at time t, from its rising edges (edge 0 at phase 0)."""
-    for i in range(len(edges) - 1):
-        if edges[i] <= t < edges[i + 1]:
-            return i + (t - edges[i]) / (edges[i + 1] - edges[i])
-    raise SystemExit(f"no DCO edges around {t}")
-
-
-def ref_delay_for(edges, n, e_target, t_after=25e-9):
-    """A REF source delay D in [0, T_REF) such that, at the first REF edge
-    after t_after (when the ring has left its start-up), the phase error
-    against the ideal timeline from the first REF edge is e_target (mod 1)."""
-    if len(edges) < 6 or edges[-1] < t_after + T_REF / 2:
-        raise SystemExit(f"the DCO start-up run has too few rising edges ({len(edges)})")
-    for step in range(10000):
-        t0 = step * 2e-12 + 50e-12
-        k = math.ceil((t_after - t0) / T_REF)
-        t1 = t0 + k * T_REF
-        if t1 >= edges[-1]:
-            continue
-        if abs(wrap(dco_phase(edges, t1) - n * k - e_target)) < 0.004:
-            return t0 - 50e-12
-    raise SystemExit("no REF delay gives the wanted start phase")
-
-
-def choose_header(run):
-    """The header code the loop runs at: the fastest code whose slowest setting
-    (band 15, fine 255) still reaches 780 MHz or below, which keeps the fine
-    LSB and the fine range's margin (the DCO's note "dco-header-choice")."""
-    f = fit_dco(run, [(h, 15, 255) for h in range(4)], "fit_header")
-    ok = [h for h in range(4) if f[h] <= 780e6]
-    hdr = max(ok) if ok else 0
-    log(f"header at {run.corner}: band 15, fine 255 gives " + ", ".join(f"{x / 1e6:.0f}" for x in f)
-        + f" MHz for codes 0-3: code {hdr}")
-    return hdr
-
-
-def prep_settle(run, ntap, hdr):
-    """Fit the behavioural DCO at this corner and write the settling run."""
-    f_lock = N_SETTLE * F_REF
-    band, table, _ = choose_band(run, hdr, f_lock)
-    ft_lock, k_hz = ftune_for(table, f_lock)
-    ft_preset = max(0, ft_lock - round(FINE_OFFSET_HZ / k_hz))
-    log(f"fit at {run.corner}: header {hdr}, band {band}, lock word {ft_lock}, {k_hz / 1e6:.3f} MHz/LSB,"
-        f" preset {ft_preset} (2 MHz below)")
-    vvp = compile_cosim(run, "settle", ["BEH_DIV"], {
-        "TDC_N": ntap, "N_RESET": fixed(N_SETTLE), "STEP_DATA": fixed(N_STEP), "FTUNE_RESET": ft_preset,
-        "BAND_RESET": band, "HDR_RESET": hdr, "KINV_RESET": int(round(F_REF / k_hz * 256))})
-    # The behavioural DCO starts at t = 0, its first rising edge half a period
-    # in; REF is placed so that the start lies about 0.4 UI from the lock phase.
-    t_end = T_SETTLE_END + (STEP_TAIL if WITH_STEP else 0)
-    f_pre = f_lock - FINE_OFFSET_HZ
-    phase_at_10ns = f_pre * 10e-9 - 0.5
-    e_est = lock_phase_estimate(run, f_lock)
-    log(f"lock phase estimate at {run.corner}: {e_est:.3f} UI (refbuf delay and TDC clock)")
-    ref_delay = 10e-9 + ((e_est + 0.4 - phase_at_10ns) % 1.0) / f_pre - 50e-12
-    return {"name": "settle", "deck": settle_deck(run, vvp, table, ntap, ref_delay, t_end), "t0": ref_delay + 50e-12}
-
-
-def measure_settle(run, prep):
-    m = olmeas("phase", run.path("settle.txt"), "v(dco)", *phase_args(N_SETTLE, prep["t0"], T_RESET, T_SETTLE_END),
-               "--dump", run.path("settle_phase.txt"))
-    seq = [tuple(map(float, line.split()[:2])) for line in run.path("settle_phase.txt").read_text().splitlines()
-           if line and line[0] not in "#t"]
-    first = next(e for t, e in seq if t + prep["t0"] >= T_RESET)
-    init_err = wrap(first - m["final_ui"])
-    log(f"run settle ({run.corner}): behavioural DCO and divider fitted at this corner; refbuf, TDC and retime"
-        " as transistors (schematic); logic co-simulated; N = 19.875")
-    log(f"run settle: start {init_err:+.3f} UI from the lock phase, preset 2 MHz below the lock word;"
-        f" lock window +-{LOCK_WINDOW_UI:.4f} UI; final phase {m['final_ui']:.4f} UI")
-    if abs(init_err) < 0.25:
-        raise SystemExit(f"settling run started only {init_err:+.3f} UI from its lock phase (needs >= 1/4 UI)")
-    print(f"init_err_ui = {abs(init_err):.4f}")
-    print(f"settle_us = {m['settle_us'] - (T_RESET - prep['t0']) * 1e6:.4f}")
-    print(f"freq_err_ppm = {abs(m['freq_err_ppm']):.3f}")
-    return m["final_ui"] % 1.0
-
-
-def prep_t(run, name, n, ntap, hdr, e_est):
-    """A ten-cycle transistor run at N = n. The loop starts open at the preset
-    word (the DCO and its bias settle from rest); an APB write closes it at
-    about T_CLOSE_REQ + 0.1 us. REF is placed so that the DCO is then about
-    0.3 UI behind the lock phase (e_est)."""
-    f = n * F_REF
-    band, table, _ = choose_band(run, hdr, f)
-    ft, k_hz = ftune_for(table, f)
-    # The DCO alone at these codes, from rest, shows where its edges fall.
-    fit_dco(run, [(hdr, band, 255 - ft)], f"{name}_start", wr=0, t_run=T_PLACE + 2 * T_REF)
-    edges = rising_edges(run.path(f"{name}_start_wave.txt"), "v(out)", run.vdd / 2)
-    ref_delay = ref_delay_for(edges, n, wrap(e_est - 0.3), t_after=T_PLACE)
-    vvp = compile_cosim(run, name, [], {
-        "TDC_N": ntap, "N_RESET": fixed(n), "STEP_DATA": 2, "STEP_ADDR": 0x14, "LOOP_EN_RESET": 0,
-        "FTUNE_RESET": ft, "BAND_RESET": band, "HDR_RESET": hdr, "KINV_RESET": int(round(F_REF / k_hz * 256))})
-    t_end = T_PLACE + (T_CYCLES + 3) * T_REF
-    log(f"run {name} at {run.corner}: N = {n}, header {hdr}, band {band}, preset word {ft}")
-    return {"name": name, "n": n, "ftune": ft, "t0": ref_delay + 50e-12, "t_end": t_end,
-            "deck": t_deck(run, name, vvp, ntap, ref_delay, t_end, (T_PLACE, t_end), reset_bits(hdr, band, ft, n))}
-
-
-def measure_t(run, prep, text, e_lock):
-    """count errors over the run; sign errors over the ten cycles after the
-    loop closes: the tuning word's departure from its preset against the
-    phase error from DCO edges (relative to the settling run's lock phase),
-    counted where the error lies outside the lock window and the word has
-    moved. The first cycle is the REF sample behind the first change of the
-    word after the closing write (one reference cycle of logic latency)."""
-    name, n, t0 = prep["name"], prep["n"], prep["t0"]
-    data = run.path(name + ".txt")
-    edges = rising_edges(data, "v(xtop.dco)", run.vdd / 2)
-    grid = [T_CLOSE_REQ + i * 0.5e-9 for i in range(int((prep["t_end"] - T_CLOSE_REQ) / 0.5e-9) - 1)]
-    words = sampled(data, "v(ftune)", grid)
-    moved = [t for t, w in zip(grid, words) if abs(w - prep["ftune"]) >= 0.5]
-    if not moved:
-        raise SystemExit(f"run {name}: the tuning word never left its preset after the closing write")
-    k0 = math.floor((moved[0] - t0) / T_REF)          # last REF edge before the first change
-    first = t0 + (k0 - 1) * T_REF                      # the sample that change answers
-    if first + (T_CYCLES + 1) * T_REF > prep["t_end"]:
-        raise SystemExit(f"run {name}: the loop closed too late for ten cycles")
-    ft_seq = sampled(data, "v(ftune)", [first + (k + 2) * T_REF - 1e-9 for k in range(T_CYCLES)])
-    out, bad_total = {}, 0
-    for k in range(T_CYCLES):
-        tk = first + k * T_REF
-        e = wrap(dco_phase(edges, tk) - n * F_REF * (tk - t0) - e_lock)
-        dev = round(ft_seq[k]) - prep["ftune"]
-        bad = abs(e) > LOCK_WINDOW_UI and dev != 0 and (dev > 0) == (e > 0)
-        bad_total += bad
-        log(f"run {name}: cycle {k + 1} ({tk * 1e9:.1f} ns): phase error {e:+.3f} UI, tuning word {dev:+d}"
-            " from preset" + (" (grows the error)" if bad else ""))
-    out["sign_errors"] = bad_total
-    # The logic writes mod just after each div rising edge; the divider counts
-    # that modulus in the cycle that starts at the next div rising edge.
-    div_edges = [t for t in rising_edges(data, "v(div)", run.vdd / 2) if t > T_RESET + 2 * T_REF]
-    if len(div_edges) < 4:
-        raise SystemExit(f"run {name}: too few divider edges ({len(div_edges)})")
-    mods = sampled(data, "v(modv)", [t + 3e-9 for t in div_edges[:-1]])
-    expect = run.path(name + "_expect.txt")
-    expect.write_text("".join(f"{round(m)}\n" for m in mods))
-    c = olmeas("counts", data, "v(xtop.dco)", "v(div)", "--expect", expect, "--from", (div_edges[0] + div_edges[1]) / 2,
-               "--thr", run.vdd / 2, "--div-thr", run.vdd / 2)
-    out["count_errors"] = int(c["count_errors"])
-    log(f"run {name}: {int(c['cycles'])} divider cycles, moduli {min(mods):.0f}-{max(mods):.0f},"
-        f" {out['count_errors']} counted otherwise")
-    out["power_mw"] = -measured(text, "iavg") * run.vdd * 1e3
-    return out
 
 
 def sampled(path, vec, times):
@@ -651,77 +195,856 @@ def sampled(path, vec, times):
     return vals
 
 
-def run_loop(run):
-    """Fits first; then the settling run and T1, T2 side by side (three
-    ngspice runs, one thread each); then the measurements. A failed
-    simulation fails the bench; a measurement that finds no answer (no lock,
-    no closing of the loop) prints why, and its figures are missing, so that
-    their rows fail while the other runs' figures still count."""
-    ntap = tdc_taps()
-    hdr = choose_header(run)
-    preps = [prep_settle(run, ntap, hdr),
-             prep_t(run, "t1", N_T1, ntap, hdr, lock_phase_estimate(run, N_T1 * F_REF)),
-             prep_t(run, "t2", N_T2, ntap, hdr, lock_phase_estimate(run, N_T2 * F_REF))]
-    with ThreadPoolExecutor(len(preps)) as pool:
-        texts = list(pool.map(lambda p: ngspice(run, p["name"], p["deck"]), preps))
+def fixed(n):
+    """N as unsigned 5.20 fixed point."""
+    return int(round(n * (1 << FRAC_BITS)))
+
+
+def wrap(x):
+    return (x + 0.5) % 1.0 - 0.5
+
+
+def tdc_taps():
+    """N, from the TDC subcircuit's q ports."""
+    text = (ROOT / "spice" / "tdc.spice").read_text()
+    head = re.search(r"(?ms)^\.subckt tdc (.*?)^(?!\+)", text)
+    return len(re.findall(r"\bq\d+\b", head[1]))
+
+
+def compile_cosim(run, name, defines, params):
+    """Icarus image of loop_top + olispan_ctrl for d_cosim."""
+    vvp = run.folder(name) / "logic.vvp"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + \
+        sorted(str(p) for p in (BENCHES / "cosim").glob("*.sv"))
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_top"]
+    cmd += [f"-D{d}" for d in defines]
+    cmd += [f"-Ploop_top.{k}={v}" for k, v in params.items()]
+    done = subprocess.run(cmd + sources, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
+# ---------------------------------------------------------------------------
+# Parameter files
+
+def kit_cells(run):
+    """The kit cells the decks use (sky130_fd_sc_hd__buf_2, transistors),
+    copied from the kit's SPICE into the run folder: the whole library takes
+    ngspice much longer to read."""
+    path = run.dir / "kit_cells.spice"
+    if not path.exists():
+        text = Path(KIT_CELLS).read_text()
+        m = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends\b", text)
+        if not m:
+            raise SystemExit(f"sky130_fd_sc_hd__buf_2 not found in {KIT_CELLS}")
+        path.write_text(f"* copied by benches/loop.py from {KIT_CELLS}\n{m[0]}\n")
+    return path
+
+
+def corner_head(run, analog_top=False):
+    lines = [f".include {run.header}", f".include {run.netlist}", f".include {kit_cells(run)}"]
+    if analog_top:
+        lines.append(f".include {ROOT / 'spice' / 'olispan_analog.spice'}")
+    lines.append(f".param vdd={run.vdd}")
+    lines.append(f".csparam vdd_c={run.vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def bridge_models(vdd, resets=None):
+    """XSPICE bridges (their delays set: the default is 1 ns, known here);
+    d2a_<pin> holds the logic's reset value of that pin before its first
+    event, so the blocks start from the preset codes."""
+    out = [f".model a2d adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+           f".model d2a dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)",
+           f".model d2a_r0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50e-12 t_fall=50e-12)",
+           f".model d2a_r1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50e-12 t_fall=50e-12)"]
+    for pin, bit in (resets or {}).items():
+        out.append(f".model d2a_{pin} dac_bridge(out_low=0 out_high={vdd} out_undef={vdd * bit}"
+                   " t_rise=50e-12 t_fall=50e-12)")
+    return "\n".join(out) + "\n"
+
+
+IN_PORTS = ["ref_d", "dco_d", "ckr_d", "div_d", "pclk_d", "rstn_d", "nstep_d"]
+OUT_BITS = (["en", "hdr1", "hdr0"] + [f"band{i}" for i in (3, 2, 1, 0)] + [f"fine{i}" for i in range(7, -1, -1)]
+            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o"])
+
+
+def logic_block(vvp, ntap, tdc_line, q_source):
+    """The TDC (or nothing), its bridges and the co-simulated logic. The word
+    crosses in four 32-bit ports, most significant first; bits at or above N
+    read a tied-low node (F1)."""
+    if ntap > 32 * TDC_WORD_PORTS:
+        raise SystemExit(f"the TDC has {ntap} taps: more than the logic's {32 * TDC_WORD_PORTS}-bit word ports")
+    q = [f"q{i}" for i in range(ntap)]
+    word = [f"q{b}_d" if b < ntap else "zero_d" for b in range(32 * TDC_WORD_PORTS - 1, -1, -1)]
+    lines = [tdc_line,
+             "vzero zero 0 0",
+             "azero [zero] [zero_d] a2d"]
+    if q_source:
+        lines.append(f"aq [{' '.join(q)}] [{' '.join(n + '_d' for n in q)}] a2d")
+    # d_cosim delays its outputs by 1 ns unless told (tests/cases/cosim)
+    lines += [f'.model vlog d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12',
+              f"acosim [{' '.join(IN_PORTS + word)}] [{' '.join(b + '_d' for b in OUT_BITS)}] vlog"]
+    return "\n".join(lines) + "\n"
+
+
+def reset_bits(hdr, band, ftune, n):
+    """The logic's outputs in reset with these presets (rtl/olispan_ctrl.sv):
+    en high, the header and band codes, fine = ~ftune, dither off, mod = int(N)."""
+    bits = {}
+    for prefix, value, width in (("hdr", hdr, 2), ("band", band, 4), ("fine", 255 - ftune, 8), ("mod", int(n), 5)):
+        for i in range(width):
+            bits[f"{prefix}{i}"] = (value >> i) & 1
+    return bits
+
+
+def top_instance(ntap):
+    q = " ".join(f"q{i}" for i in range(ntap))
+    return ("xtop ref_in en hdr0 hdr1 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
+            f" dith0 dith1 mod0 mod1 mod2 mod3 mod4 clk_out ckr div {q} vdda 0 olispan_analog")
+
+
+# ---------------------------------------------------------------------------
+# Fits: the transistor DCO as the loop loads it
+
+def code_levels(vdd, hdr, band, fine):
+    bits = {}
+    for prefix, value, width in (("hdr", hdr, 2), ("band", band, 4), ("fine", fine, 8)):
+        for i in range(width):
+            bits[f"{prefix}{i}"] = (value >> i) & 1
+    return bits
+
+
+def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START):
+    """Run the DCO at each (hdr, band, fine bits) point for one dwell, from the
+    operating point of the first; return the frequency over the end of each
+    dwell (Hz) and the run's folder."""
+    t_stop = t_stop or start + FIT_DWELL * len(points)
+    pins = {}
+    for k, (h, b, f) in enumerate(points):
+        for p, bit in code_levels(run.vdd, h, b, f).items():
+            pins.setdefault(p, []).append(bit)
+    lines = [corner_head(run),
+             bridge_models(run.vdd),
+             f".param c_tdc_in={C_TDC_IN}",
+             f".csparam t_stop={t_stop}"]
+    # code levels: piecewise constant with 50 ps steps (then the kit buffer's edge)
+    for p, bits in pins.items():
+        pwl = [f"0 {run.vdd * bits[0]}"]
+        for k in range(1, len(points)):
+            if bits[k] != bits[k - 1]:
+                tk = start + k * FIT_DWELL
+                pwl.append(f"{tk - 50e-12:.4e} {run.vdd * bits[k - 1]} {tk:.4e} {run.vdd * bits[k]}")
+        lines.append(f"v{p} {p}_l 0 pwl({' '.join(pwl)})")
+    static = {"en_l": 1, "dith0_l": 0, "dith1_l": 0}
+    static |= {f"mod{i}_l": (20 >> i) & 1 for i in range(5)}
+    for node, bit in static.items():
+        lines.append(f"v{node} {node} 0 {run.vdd * bit}")
+    d, _ = run_deck(run, name, "loop_dco.sp", "fit.inc", "\n".join(lines) + "\n")
+    freqs = []
+    for k in range(len(points)):
+        t_end = start + (k + 1) * FIT_DWELL if k < len(points) - 1 or t_stop is None else t_stop
+        t_end = min(t_end, t_stop)
+        m = olmeas("freq", d / "fit.txt", "v(dco)", "--from", t_end - FIT_READ, "--to", t_end,
+                   "--thr", run.vdd / 2)
+        if "freq_hz" not in m:
+            raise SystemExit(f"fit {name}: no frequency at point {points[k]}")
+        freqs.append(m["freq_hz"])
+    return freqs, d
+
+
+def fine_bits(ftune):
+    return 255 - ftune
+
+
+class Fits:
+    """The corner's DCO tables, fitted once, shared by the runs."""
+
+    def __init__(self, run, ntap):
+        self.run, self.ntap = run, ntap
+        self.band0 = None      # header -> band 0 at mid fine
+        self.bands = {}        # header -> 16 bands at mid fine
+        self.fine = {}         # (header, band) -> [(ftune, Hz)]
+
+    def headers(self):
+        # one deck a header code, from its own operating point: a header
+        # change kicks vbp, which then settles for about 0.1 us (bias)
+        with ThreadPoolExecutor(4) as pool:
+            f = [x[0][0] for x in pool.map(
+                lambda h: fit_points(self.run, f"fit_header{h}", [(h, 0, 128)], self.ntap,
+                                     start=FIT_START_HDR), range(4))]
+        self.band0 = f
+        log(f"fit ({self.run.corner}): band 0 at mid fine, headers 0-3: "
+            + ", ".join(f"{x / 1e6:.1f}" for x in f) + " MHz")
+
+    def header_for(self, f_hz):
+        """The slowest header whose band 0 at mid fine reaches f (the rule in
+        the Olispan block interfaces, dco)."""
+        for h in range(4):
+            if self.band0[h] >= f_hz:
+                return h
+        raise SystemExit(f"no header reaches {f_hz / 1e6:.1f} MHz at band 0 (fit {self.band0})")
+
+    def band_sweep(self, h):
+        f, _ = fit_points(self.run, f"fit_bands_h{h}", [(h, b, 128) for b in range(16)], self.ntap)
+        self.bands[h] = f
+        log(f"fit ({self.run.corner}): header {h}, bands 0-15 at mid fine: "
+            + ", ".join(f"{x / 1e6:.0f}" for x in f) + " MHz")
+
+    def band_for(self, h, f_hz):
+        return min(range(16), key=lambda b: abs(self.bands[h][b] - f_hz))
+
+    def fine_table(self, h, b):
+        words = [0, 64, 128, 192, 255]
+        # from 160 ns, like the headers: its five dwells then span 160-260 ns,
+        # about the time the loop closes (REF edge 11, ~250 ns)
+        f, _ = fit_points(self.run, f"fit_fine_h{h}_b{b}", [(h, b, fine_bits(w)) for w in words], self.ntap,
+                          start=FIT_START_HDR)
+        self.fine[h, b] = list(zip(words, f))
+        log(f"fit ({self.run.corner}): header {h}, band {b}, tuning words {words}: "
+            + ", ".join(f"{x / 1e6:.2f}" for x in f) + " MHz")
+
+
+def word_for(table, f_hz):
+    """The tuning word nearest f_hz by the fitted table, and the slope there (Hz/LSB)."""
+    for (c0, f0), (c1, f1) in zip(table, table[1:]):
+        if min(f0, f1) - 1 <= f_hz <= max(f0, f1) + 1:
+            k = (f1 - f0) / (c1 - c0)
+            return int(round(min(255, max(0, c0 + (f_hz - f0) / k)))), k
+    lo, hi = table[0], table[-1]
+    raise SystemExit(f"{f_hz / 1e6:.2f} MHz lies outside the fine range {lo[1] / 1e6:.2f}-{hi[1] / 1e6:.2f} MHz")
+
+
+def block_delays(run, ntap, f_div):
+    """refbuf's delay (REF source to ref, loaded as in the loop) and the
+    divider's (input to out), each measured once."""
+    inc = corner_head(run) + f".param f_div={f_div} c_tdc_ref={C_TDC_REF}\n"
+    d, text = run_deck(run, "delays", "loop_delays.sp", "run.inc", inc)
+    m = re.search(r"(?m)^refdly_s = ([-+0-9.eE]+)\s*$", text)
+    if not m or not 0 < float(m[1]) < 5e-9:
+        raise SystemExit(f"refbuf delay not measured: see {d / 'ngspice.log'}")
+    ref_dly = float(m[1])
+    ins = rising_edges(d / "div.txt", "v(divin)", run.vdd / 2)
+    outs = [t for t in rising_edges(d / "div.txt", "v(div)", run.vdd / 2) if t > 5e-9]
+    if len(outs) < 2:
+        raise SystemExit(f"divider delay not measured (out edges {len(outs)}): see {d}")
+    dly = []
+    for t in outs:
+        before = [x for x in ins if x < t]
+        if not before:
+            raise SystemExit("divider delay: no input edge before out")
+        dly.append(t - before[-1])
+    div_dly = sum(dly) / len(dly)
+    if not 0 < div_dly < 1 / f_div:
+        raise SystemExit(f"divider delay {div_dly} out of range")
+    periods = round((outs[1] - outs[0]) * f_div)
+    if periods != 20:
+        raise SystemExit(f"the divider counted {periods}, not 20, in the delay run")
+    log(f"delays ({run.corner}): refbuf {ref_dly * 1e12:.1f} ps (REF source to ref, loaded as in the loop);"
+        f" divider {div_dly * 1e12:.1f} ps (in to out at {f_div / 1e6:.1f} MHz)")
+    return ref_dly, div_dly
+
+
+# ---------------------------------------------------------------------------
+# Lock phase and REF placement
+
+def lock_phase(n, f_hz, d_eff):
+    """Where the loop locks against the ideal timeline from REF edge 0 (UI,
+    mod 1): the TDC reads the DCO's phase d_eff after each REF source edge j
+    and the logic holds that reading at R_j + 1/2, R_j = frac((j - J_R) N)."""
+    return (0.5 - n * J_R - f_hz * d_eff) % 1.0
+
+
+def phase_mod1(edges, t):
+    """The DCO's phase at t modulo one period, from its rising edges."""
+    for a, b in zip(edges, edges[1:]):
+        if a <= t < b:
+            return (t - a) / (b - a)
+    raise SystemExit(f"no DCO edges around {t * 1e9:.2f} ns")
+
+
+def place_ref(edges_of, n, e_lock, e_start, j_at, t_lo, t_hi):
+    """A REF source delay t_d in [t_lo, t_hi) (first edge's mid at t_d + 50 ps)
+    such that the phase error at REF edge j_at is e_start from e_lock."""
+    best = None
+    for step in range(int((t_hi - t_lo) / 1e-12)):
+        t0 = t_lo + step * 1e-12 + 50e-12
+        tj = t0 + j_at * T_REF
+        x = phase_mod1(edges_of, tj) - n * j_at
+        err = abs(wrap(x - e_lock - e_start))
+        if best is None or err < best[0]:
+            best = (err, t0 - 50e-12)
+        if err < 0.002:
+            break
+    if best[0] > 0.01:
+        raise SystemExit(f"no REF delay places the start error (best {best[0]:.3f} UI off)")
+    return best[1]
+
+
+# ---------------------------------------------------------------------------
+# The logic's trace
+
+def read_trace(path):
+    """Lines of benches/cosim/loop_top.sv's trace: a dict a ckr edge."""
+    keys = ["t_ps", "nref", "eps", "eps_ok", "per", "per_ok", "g", "g_ok", "r", "phi", "phi_ok",
+            "ftune", "loop_on", "lock"]
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        v = line.split()
+        if len(v) == len(keys) and v[1] == "0" and all(re.fullmatch(r"-?\d+|x+|z+", x) for x in v):
+            # a ckr edge before REF's first edge: the logic may still be in
+            # reset, its state unknown (x); after that edge any x fails
+            if not all(re.fullmatch(r"-?\d+", x) for x in v):
+                continue
+        if len(v) != len(keys) or not all(re.fullmatch(r"-?\d+", x) for x in v):
+            raise SystemExit(f"unparsed line in the logic's trace {path}: {line!r}")
+        rows.append(dict(zip(keys, map(int, v))))
+    if not rows:
+        raise SystemExit(f"the logic's trace {path} is empty")
+    return rows
+
+
+def trace_checks(rows, name, n, until_j=None):
+    """The REF edge whose reading first closes the loop, and a check that R
+    pairs with REF edges as J_R says. The trace line at the ckr edge after REF
+    edge j+1 (nref = j + 2) shows the word of REF edge j, the R subtracted from
+    it, and the loop state that word met."""
+    closed = [r for r in rows if r["loop_on"] == 1]
+    if not closed:
+        raise SystemExit(f"run {name}: the loop never closed (g never measured; see the trace)")
+    j_close = closed[0]["nref"] - 2
+    frac = fixed(n) & ((1 << FRAC_BITS) - 1)
+    for r in rows:
+        j = r["nref"] - 2
+        if until_j is not None and j >= until_j:
+            continue    # run F: N changes at the step
+        if j >= J_R + 1 and r["r"] != ((j - J_R) * frac) % (1 << FRAC_BITS):
+            raise SystemExit(f"run {name}: R = {r['r']} at REF edge {j}, not the value J_R = {J_R} predicts"
+                             " (the logic's reset timing moved)")
+    if j_close != J_CLOSE:
+        raise SystemExit(f"run {name}: the loop closed on REF edge {j_close}, not {J_CLOSE} as placed")
+    return j_close
+
+
+# ---------------------------------------------------------------------------
+# Run S and F (behavioural DCO and divider)
+
+def settle_inc(run, vvp, ntap, table, t_refdly, t_reset, t_step, t_cap, run_s):
+    codes = " ".join(f"{c}" for c, _ in table)
+    freqs = " ".join(f"{f:.6e}" for _, f in table)
+    q = " ".join(f"q{i}" for i in range(ntap))
+    return (corner_head(run) + bridge_models(run.vdd)
+            + f".param t_refdly={t_refdly:.6e} t_reset={t_reset:.6e} t_step={t_step:.6e}\n"
+            + f".csparam t_cap={t_cap:.6e}\n.csparam t_min={S_MIN_END:.6e}\n.csparam run_s={run_s}\n"
+            + f".model dcob d_osc(cntl_array=[{codes}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0"
+            " rise_delay=1e-13 fall_delay=1e-13)\n"
+            + f".model d2a_dco dac_bridge(out_low=0 out_high={run.vdd} t_rise=45e-12 t_fall=45e-12)\n"
+            + logic_block(vvp, ntap, f"xtdc ref dco en {q} vdda 0 tdc", True)
+            + "ackr [ckr zero] [ckr_d div_d] a2d\n")
+
+
+def dosc_edges(f_hz, t_end):
+    """d_osc's rising edges from t = 0 at a constant frequency: the first half
+    period low (init_phase 0), so rising edges at (m + 1/2)/f."""
+    return [(m + 0.5) / f_hz for m in range(int(t_end * f_hz) + 2)]
+
+
+def prep_s(run, fits, ntap, ref_dly, div_dly, mode):
+    """Run S (mode "S") or F (mode "F") at N = 19.875 from the fitted lock word."""
+    f_lock = N_S * F_REF
+    h = fits.header_for(N_F * F_REF if mode == "F" else f_lock)
+    b = fits.band_for(h, f_lock)
+    table = fits.fine[h, b]
+    word, k_hz = word_for(table, f_lock)
+    # the d_osc table's frequency at the preset word (linear between points)
+    f_pre = next(f0 + (f1 - f0) * (word - c0) / (c1 - c0)
+                 for (c0, f0), (c1, f1) in zip(table, table[1:]) if c0 <= word <= c1)
+    kinv = int(round(F_REF / abs(k_hz) * 256))
+    name = "s" if mode == "S" else "f"
+    vvp = compile_cosim(run, name, ["BEH_DIV"], {
+        "TDC_N": ntap, "N_RESET": fixed(N_S), "STEP_DATA": fixed(N_F), "FTUNE_RESET": word,
+        "BAND_RESET": b, "HDR_RESET": h, "KINV_RESET": kinv, "DIV_TCQ_NS": f"{div_dly * 1e9:.4f}"})
+    d_eff = ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt'])
+    e_lock = lock_phase(N_S, f_lock, d_eff)
+    e_start = S_START_UI if mode == "S" else 0.0
+    edges = dosc_edges(f_pre, 2 * (J_CLOSE + 2) * T_REF)
+    t_refdly = place_ref(edges, N_S, e_lock, e_start, J_CLOSE, 5e-9, 25e-9)
+    t0 = t_refdly + 50e-12
+    t_reset = t0 + RESET_AFTER_REF
+    t_close = t0 + J_CLOSE * T_REF
+    if mode == "S":
+        t_step, t_cap = 1.0, S_CAP
+    else:
+        t_step = t_close + F_STEP_AFTER
+        t_cap = t_step + F_TAIL + 2 * T_REF
+    log(f"run {name} ({run.corner}): header {h}, band {b}, lock word {word} ({k_hz / 1e6:.3f} MHz/LSB,"
+        f" {f_pre / 1e6:.3f} MHz), Kdco-hat for the logic {kinv / 256:.2f} LSB/UI; lock phase estimate"
+        f" {e_lock:.3f} UI; REF placed for {e_start:+.2f} UI at REF edge {J_CLOSE}")
+    inc = settle_inc(run, vvp, ntap, table, t_refdly, t_reset, t_step, t_cap, 1 if mode == "S" else 0)
+    return {"name": name, "mode": mode, "deck": "loop_settle.sp", "inc": inc, "t0": t0, "t_reset": t_reset,
+            "t_step": t_step, "e_lock": e_lock, "t_cap": t_cap}
+
+
+def measure_s(run, prep, d, text):
+    """settle_us and freq_err_ppm from DCO edges against the ideal timeline;
+    the start error against the run's own final phase."""
+    rows = read_trace(d / "trace.txt")
+    j_close = trace_checks(rows, "S", N_S)
+    t_end = float(re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)[-1])
+    lock_rise = re.findall(r"(?m)^lock_rise_s = ([-+0-9.eE]+)", text)
+    m = olmeas("phase", d / "wave.txt", "v(dco)", "--n", N_S, "--fref", F_REF, "--t0", prep["t0"],
+               "--from", prep["t_reset"], "--to", t_end, "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6,
+               "--thr", run.vdd / 2, "--dump", d / "phase.txt")
+    seq = read_phase_dump(d / "phase.txt")
+    final = m["final_ui"]
+    t_close = prep["t0"] + j_close * T_REF
+    e_close = next(e for t, e in seq if abs(t + prep["t0"] - t_close) < 1e-12 or t + prep["t0"] > t_close)
+    init_err = wrap(e_close - final)
+    log(f"run S ({run.corner}): behavioural DCO and divider fitted at this corner; refbuf, TDC and retime as"
+        " transistors (schematic); logic co-simulated; N = 19.875, from the fitted lock word")
+    log(f"run S: loop closed on REF edge {j_close} ({t_close * 1e6:.3f} us) {init_err:+.3f} UI from the final"
+        f" phase; lock window +-{LOCK_WINDOW_UI:.4f} UI; lock rose at "
+        + (f"{float(lock_rise[0]) * 1e6:.3f} us" if lock_rise else "no time (never)")
+        + f"; run ended at {t_end * 1e6:.3f} us; the estimate of the lock phase was"
+        f" {wrap(prep['e_lock'] - final):+.3f} UI off")
+    write_cycles(d, rows, seq, prep["t0"], final)
+    if abs(init_err) < 0.25:
+        raise SystemExit(f"run S started only {init_err:+.3f} UI from its lock phase (needs >= 1/4 UI)")
+    print(f"s_init_err_ui = {abs(init_err):.4f}")
+    if lock_rise:
+        print(f"s_lock_rise_us = {float(lock_rise[0]) * 1e6:.4f}")
+    print(f"freq_err_ppm = {abs(m['freq_err_ppm']):.3f}")
+    if "settle_us" not in m:
+        raise SystemExit("run S did not settle")
+    print(f"settle_us = {m['settle_abs_us'] - prep['t_reset'] * 1e6:.4f}")
+
+
+def read_phase_dump(path):
+    seq = []
+    for line in Path(path).read_text().splitlines():
+        v = line.split()
+        if v and re.fullmatch(r"[-+0-9.eE]+", v[0]):
+            seq.append((float(v[0]), float(v[1])))
+    if not seq:
+        raise SystemExit(f"empty phase dump {path}")
+    return seq
+
+
+def write_cycles(d, rows, seq, t0, final):
+    """What the logic saw and computed each reference cycle beside what the
+    DCO's edges say (cycles.txt in the run folder): REF edge, phase error from
+    edges against the final phase (UI), the logic's eps, per, g*eps, R, phi_e
+    (UI), ftune, loop on, lock."""
+    err = {round(t / T_REF): e for t, e in seq}
+    out = ["# j  err_edges_ui  eps  per  g_eps_ui  R_ui  phi_e_ui  ftune  loop_on  lock"]
+    for r in rows:
+        j = r["nref"] - 2
+        e = err.get(j)
+        ge = r["g"] * r["eps"] / (1 << FRAC_BITS) % 1.0
+        phi = (r["phi"] - (1 << 20) if r["phi"] >= 1 << 19 else r["phi"]) / (1 << FRAC_BITS)
+        out.append(f"{j:4d} {'%+.4f' % wrap(e - final) if e is not None else '   -   '} {r['eps']:4d} {r['per']:4d}"
+                   f" {ge:.4f} {r['r'] / (1 << FRAC_BITS):.4f} {phi:+.4f} {r['ftune']:4d} {r['loop_on']} {r['lock']}")
+    (d / "cycles.txt").write_text("\n".join(out) + "\n")
+
+
+def measure_f(run, prep, d, text):
+    """Run F: the transistor side of agree_freq (its model side comes with the
+    model): the phase error from DCO edges each reference cycle from the step
+    until 1.5 us after it, against the ideal timeline of the moduli the logic
+    applied. The logic takes the new N a few reference cycles after the APB
+    write; the trace's R (R at REF edge j + J_R is the ideal fractional phase
+    at REF edge j) gives the ideal timeline across the change, so the latency
+    of the register write is not counted as phase error."""
+    rows = read_trace(d / "trace.txt")
+    t0, ts = prep["t0"], prep["t_step"]
+    j_step = math.ceil((ts - t0) / T_REF)
+    trace_checks(rows, "F", N_S, until_j=j_step)
+    edges = rising_edges(d / "wave.txt", "v(dco)", run.vdd / 2)
+    r_of = {r["nref"] - 2: r["r"] / (1 << FRAC_BITS) for r in rows}
+    # the first REF edge whose interval ran the new N (R's increment changed)
+    frac_s = N_S % 1.0
+    j_new = next((j for j in sorted(r_of) if j - J_R >= j_step - 5 and j - 1 in r_of
+                  and abs(wrap(r_of[j] - r_of[j - 1] - frac_s)) > 1e-6), None)
+    if j_new is None:
+        raise SystemExit("run F: the logic never applied the new N (R's increment never changed)")
+    j_new -= J_R
+    out = [f"# t_step_s = {ts:.9e}",
+           f"# the logic applied N = {N_F} from REF edge {j_new} ({(t0 + j_new * T_REF - ts) * 1e9:.1f} ns after the write)",
+           "# t_from_step_s  err_ui (DCO edges against the ideal timeline of the moduli the logic applied)"]
+    phases = []
+    ideal = None
+    for j in range(j_step - 5, j_step + int(F_TAIL / T_REF) + 1):
+        if j + J_R not in r_of or j + J_R - 1 not in r_of:
+            break
+        inc = math.floor(N_S) + (r_of[j + J_R] - r_of[j + J_R - 1]) % 1.0
+        ideal = 0.0 if ideal is None else ideal + inc
+        tj = t0 + j * T_REF
+        phases.append((tj - ts, dco_phase(edges, tj) - ideal))
+    if len(phases) < 10:
+        raise SystemExit("run F: too few cycles after the step")
+    pre = [e for t, e in phases if t < 0]
+    ref = sum(pre) / len(pre)
+    peak = 0.0
+    for t, e in phases:
+        out.append(f"{t:.6e} {e - ref:+.5f}")
+        if t >= 0:
+            peak = max(peak, abs(e - ref))
+    (d / "fstep_phase.txt").write_text("\n".join(out) + "\n")
+    log(f"run F ({run.corner}): N 19.875 -> 19.9375 written at {ts * 1e6:.3f} us, applied from REF edge"
+        f" {j_new}; peak phase error {peak:.3f} UI; behavioural DCO and divider fitted at this corner,"
+        " refbuf/TDC/retime transistors (schematic)")
+    print(f"fstep_peak_ui = {peak:.4f}")
+
+
+def dco_phase(edges, t):
+    """DCO phase in UI at t, from rising edges (edge 0 at phase 0)."""
+    for i in range(len(edges) - 1):
+        if edges[i] <= t < edges[i + 1]:
+            return i + (t - edges[i]) / (edges[i + 1] - edges[i])
+    raise SystemExit(f"no DCO edges around {t}")
+
+
+# ---------------------------------------------------------------------------
+# Runs T1 and T2 (every block as transistors)
+
+def t_inc(run, vvp, ntap, hdr, band, word, n, place, t_end_rel=(J_CLOSE + T_CYCLES + 2.2) * T_REF,
+          pwr=((J_CLOSE + 1) * T_REF, (J_CLOSE + 1 + T_CYCLES) * T_REF)):
+    resets = reset_bits(hdr, band, word, n)
+    return (corner_head(run, analog_top=True) + bridge_models(run.vdd, resets)
+            + f".csparam t_pause={T_PAUSE:.6e}\n.csparam t_max={TMAX_T:.3e}\n"
+            + f".csparam t_ref_fit={place['t_ref_fit']:.6e}\n.csparam e_fit={place['e_fit']:.9e}\n"
+            + f".csparam f_fit={place['f_fit']:.9e}\n"
+            + f".csparam t_end_rel={t_end_rel:.6e}\n"
+            + f".csparam t_pwr0_rel={pwr[0]:.6e}\n.csparam t_pwr1_rel={pwr[1]:.6e}\n"
+            + "vzd dcoz 0 0\nadz [dcoz] [dco_d] a2d\n"
+            + logic_block(vvp, ntap, top_instance(ntap), True)
+            + "ack [ckr div] [ckr_d div_d] a2d\n")
+
+
+def probe_t(run, d, text, n, ntap):
+    """What an open-loop probe of the T deck shows at REF edge J_CLOSE: the
+    DCO's frequency over the three cycles before it, and the phase error
+    there against the lock phase that the TDC's readings locate (as
+    measure_t locates it)."""
+    t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    rows = read_trace(d / "trace.txt")
+    by_j = {r["nref"] - 2: r for r in rows}
+    r_c = by_j.get(J_CLOSE)
+    if r_c is None or not r_c["g_ok"]:
+        raise SystemExit(f"probe {d.name}: g is not measured by REF edge {J_CLOSE}")
+    g = r_c["g"] / (1 << FRAC_BITS)
+    edges = rising_edges(d / "wave.txt", "v(xtop.dco)", run.vdd / 2)
+    t_c = t0 + J_CLOSE * T_REF
+    win = [e for e in edges if t_c - 3 * T_REF <= e <= t_c]
+    f_open = (len(win) - 1) / (win[-1] - win[0])
+    offs = [wrap(phase_mod1(edges, t0 + j * T_REF) - g * by_j[j]["eps"])
+            for j in range(J_CLOSE - T_CAL, J_CLOSE) if j in by_j and by_j[j]["eps_ok"]]
+    if len(offs) < 3:
+        raise SystemExit(f"probe {d.name}: too few open-loop TDC words ({len(offs)})")
+    c = offs[0] + sum(wrap(o - offs[0]) for o in offs) / len(offs)
+    e_lock = (0.5 - n * J_R + c) % 1.0
+    e_now = wrap(phase_mod1(edges, t_c) - (n * J_CLOSE) % 1.0 - e_lock)
+    return f_open, e_now
+
+
+def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
+    """A ten-cycle transistor run. The preset word is first read from the
+    loaded DCO at the time the loop closes (fit deck) and REF placed for the
+    start error from that deck's edges (shifted in the run by the ring's own
+    start, loop_t.sp). Then the T deck itself runs open loop (the logic's
+    loop enable reset to 0) up to the closing time, up to twice: its DCO's
+    frequency before closing sets the word (by the fine slope) and, once the
+    word stands, its phase error at the closing edge against the lock phase
+    that its TDC readings locate moves REF. Both are deterministic in the
+    same deck, so the run starts where the probe shows."""
+    f = n * F_REF
+    h = fits.header_for(f)
+    b = fits.band_for(h, f)
+    word, k_hz = word_for(fits.fine[h, b], f)
+    t_close_est = T_REF_LO + 10e-9 + J_CLOSE * T_REF
+    f_pre = None
+    for attempt in (1, 2):
+        tag = f"{name}_preset" + ("" if attempt == 1 else "2")
+        _, dz = fit_points(run, tag, [(h, b, fine_bits(word))], ntap, t_stop=t_close_est + 2 * T_REF)
+        f_pre = olmeas("freq", dz / "fit.txt", "v(dco)", "--from", t_close_est - 3 * T_REF,
+                       "--to", t_close_est, "--thr", run.vdd / 2)["freq_hz"]
+        if abs(f_pre - f) <= 0.5 * abs(k_hz) or attempt == 2:
+            break
+        word2 = int(round(min(255, max(0, word + (f - f_pre) / k_hz))))
+        log(f"run {name} ({run.corner}): word {word} reads {f_pre / 1e6:.3f} MHz at the closing time;"
+            f" word {word2} by the fine slope")
+        word = word2
+    edges = rising_edges(dz / "fit.txt", "v(dco)", run.vdd / 2)
+    kinv = int(round(F_REF / abs(k_hz) * 256))
+    e_lock = lock_phase(n, f, ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt']))
+    t_ref_fit = place_ref(edges, n, e_lock, e_start, J_CLOSE, T_REF_LO, T_REF_LO + T_REF - 1.5e-9)
+    before = [e for e in edges if e < T_PAUSE]
+    place = {"t_ref_fit": t_ref_fit, "e_fit": before[-1], "f_fit": f_pre}
+
+    def params(w, loop_en):
+        return {"TDC_N": ntap, "N_RESET": fixed(n), "FTUNE_RESET": w, "BAND_RESET": b, "HDR_RESET": h,
+                "KINV_RESET": kinv, "LOOP_EN_RESET": loop_en}
+    for k in (1, 2):
+        tag = f"{name}_probe{k}"
+        vvp = compile_cosim(run, tag, [], params(word, 0))
+        # to just past REF edge J_CLOSE + 1: the trace line of edge J_CLOSE's word
+        inc = t_inc(run, vvp, ntap, h, b, word, n, place, t_end_rel=(J_CLOSE + 1) * T_REF + 5e-9,
+                    pwr=(0, T_REF))
+        d, text = run_deck(run, tag, "loop_t.sp", "run.inc", inc)
+        f_open, e_now = probe_t(run, d, text, n, ntap)
+        word2 = int(round(min(255, max(0, word + (f - f_open) / k_hz))))
+        log(f"run {name} ({run.corner}): probe {k}, word {word}: open loop {f_open / 1e6:.3f} MHz"
+            f" ({(f_open - f) / 1e6:+.3f} MHz from N f_ref), phase error {e_now:+.3f} UI at REF edge {J_CLOSE}")
+        if abs(f_open - f) <= 0.4e6 or word2 == word or k == 2:
+            break
+        word = word2
+    # REF later by dt moves the DCO's phase at the closing edge by f dt
+    dt = wrap(e_start - e_now) / f_open
+    place = dict(place, t_ref_fit=place["t_ref_fit"] + dt)
+    vvp = compile_cosim(run, name, [], params(word, 1))
+    log(f"run {name} ({run.corner}): N = {n}, header {h}, band {b}, preset word {word} (open loop"
+        f" {f_open / 1e6:.3f} MHz in the probe); REF moved {dt * 1e12:+.0f} ps for {e_start:+.2f} UI"
+        f" at REF edge {J_CLOSE}")
+    return {"name": name, "n": n, "word": word, "k_hz": k_hz, "e_start": e_start, "deck": "loop_t.sp",
+            "t_end": T_REF_LO + T_REF + (J_CLOSE + T_CYCLES + 2.2) * T_REF,
+            "inc": t_inc(run, vvp, ntap, h, b, word, n, place)}
+
+
+def measure_t(run, prep, d, text):
+    """count errors over the run; sign errors over the ten cycles after the
+    loop closes; power (T2). The phase error of each cycle is from DCO edges
+    against the lock phase, located from the open-loop cycles: the DCO's
+    phase at each REF source edge against the TDC's reading g*eps then, which
+    must agree within two taps from cycle to cycle."""
+    name, n = prep["name"], prep["n"]
+    t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    t_reset = t0 + RESET_AFTER_REF
+    rows = read_trace(d / "trace.txt")
+    j_close = trace_checks(rows, name, n)
+    wave = d / "wave.txt"
+    edges = rising_edges(wave, "v(xtop.dco)", run.vdd / 2)
+    by_j = {r["nref"] - 2: r for r in rows}
+    g_close = by_j[j_close]["g"] / (1 << FRAC_BITS)
+    # open-loop check (F7): the DCO within 0.5 MHz of N f_ref before the loop closes
+    t_c = t0 + j_close * T_REF
+    win = [e for e in edges if t_c - 3 * T_REF <= e <= t_c]
+    f_open = (len(win) - 1) / (win[-1] - win[0])
+    log(f"run {name} ({run.corner}): open loop before closing {f_open / 1e6:.3f} MHz"
+        f" ({(f_open - n * F_REF) / 1e6:+.3f} MHz from N f_ref)")
+    if abs(f_open - n * F_REF) > 0.5e6:
+        raise SystemExit(f"run {name}: the open-loop DCO is {(f_open - n * F_REF) / 1e6:+.3f} MHz from N f_ref")
+    # the TDC's reading offset, from the open-loop cycles with a valid word
+    offs = []
+    for j in range(j_close - T_CAL, j_close):
+        r = by_j.get(j)
+        if r is None or not r["eps_ok"]:
+            continue
+        x = phase_mod1(edges, t0 + j * T_REF)
+        offs.append(wrap(x - g_close * r["eps"]))
+    if len(offs) < 3:
+        raise SystemExit(f"run {name}: too few open-loop TDC words ({len(offs)}) to locate the lock phase")
+    c = offs[0] + sum(wrap(o - offs[0]) for o in offs) / len(offs)
+    spread = max(wrap(o - c) for o in offs) - min(wrap(o - c) for o in offs)
+    if spread > 2.5 * g_close:
+        raise SystemExit(f"run {name}: the TDC's readings disagree with the DCO's edges by {spread:.3f} UI"
+                         " from cycle to cycle (more than two taps)")
+    e_lock = (0.5 - n * J_R + c) % 1.0
+    # count errors: the modulus the logic set against the transistor divider's count
+    div_edges = [t for t in rising_edges(wave, "v(div)", run.vdd / 2) if t > t_reset + 2 * T_REF]
+    if len(div_edges) < 4:
+        raise SystemExit(f"run {name}: too few divider edges ({len(div_edges)})")
+    mods = sampled(wave, "v(modv)", [t + 3e-9 for t in div_edges[:-1]])
+    expect = d / "expect.txt"
+    expect.write_text("".join(f"{round(m)}\n" for m in mods))
+    cnt = olmeas("counts", wave, "v(xtop.dco)", "v(div)", "--expect", expect,
+                 "--from", (div_edges[0] + div_edges[1]) / 2, "--thr", run.vdd / 2, "--div-thr", run.vdd / 2)
+    log(f"run {name}: {int(cnt['cycles'])} divider cycles, moduli {min(mods):.0f}-{max(mods):.0f},"
+        f" {int(cnt['count_errors'])} counted otherwise")
+    def sign_part():
+        # the ten cycles: error at REF edge j from edges; the word that answers it
+        # (set at the ckr edge after REF edge j+1) read just before REF edge j+2
+        words = sampled(wave, "v(ftune)", [t0 + (j + 2) * T_REF - 1e-9 for j in range(j_close - 1, j_close + T_CYCLES)])
+        pre = prep["word"]
+        e_start = wrap(phase_mod1(edges, t_c) - (n * j_close) % 1.0 - e_lock)
+        log(f"run {name}: the loop closed on REF edge {j_close} with a phase error of {e_start:+.3f} UI"
+            f" (placed for {prep['e_start']:+.2f})")
+        print(f"{name}_start_err_ui = {e_start:+.4f}")
+        if abs(e_start) <= LOCK_WINDOW_UI or (e_start > 0) != (prep["e_start"] > 0):
+            raise SystemExit(f"run {name} started {e_start:+.3f} UI from its lock phase: not the correction"
+                             f" it must show (placed for {prep['e_start']:+.2f} UI)")
+        if round(words[0]) != pre:
+            raise SystemExit(f"run {name}: the word before closing is {words[0]:.0f}, not the preset {pre}")
+        period_pre = sum(b - a for a, b in zip(win, win[1:])) / (len(win) - 1)
+        bad_total = 0
+        for k in range(T_CYCLES):
+            j = j_close + k
+            tj = t0 + j * T_REF
+            e = wrap(phase_mod1(edges, tj) - (n * j) % 1.0 - e_lock)
+            w = round(words[k + 1])
+            dev = w - pre
+            # the DCO's period while that word holds (from 5 ns after it is set)
+            span = [x for x in edges if tj + T_REF + 5e-9 <= x <= tj + 2 * T_REF]
+            period = (span[-1] - span[0]) / (len(span) - 1)
+            lsb_s = abs(prep["k_hz"]) / (n * F_REF) ** 2
+            why = []
+            if abs(e) > LOCK_WINDOW_UI and dev != 0 and (dev > 0) == (e > 0):
+                why.append("its change from the preset grows the error")
+            if abs(e) > 2 * LOCK_WINDOW_UI and dev == 0:
+                why.append("the word stands still")
+            if abs(dev) >= 2 and (period - period_pre) * dev > 0.5 * lsb_s * abs(dev):
+                why.append("the DCO's period moves against the code")
+            bad_total += bool(why)
+            log(f"run {name}: cycle {k + 1} (REF edge {j}, {tj * 1e9:.1f} ns): phase error {e:+.3f} UI,"
+                f" word {w} ({dev:+d} from the preset), period {(period - period_pre) * 1e15:+.0f} fs"
+                + (f": {'; '.join(why)}" if why else ""))
+        return bad_total
+
+    # a run that does not start with the correction it was placed for gives
+    # no sign figure; its count errors and power still stand
     try:
-        e_lock = measure_settle(run, preps[0])
+        bad_total = sign_part()
     except SystemExit as why:
-        log(f"run settle ({run.corner}): no settling figure: {why}")
-        e_lock = None
-    results = {}
-    for prep, text in zip(preps[1:], texts[1:]):
+        log(f"run {name} ({run.corner}): no sign figure: {why}")
+        bad_total = None
+    return {"sign_errors": bad_total, "count_errors": int(cnt["count_errors"]),
+            "power_mw": -float(re.findall(r"(?m)^iavg\s*=\s*([-+0-9.eE]+)", text)[-1]) * run.vdd * 1e3}
+
+
+# ---------------------------------------------------------------------------
+
+def fit_all(run, ntap, targets):
+    """The fits: header sweep beside the block delays, then band sweeps and
+    fine tables for the headers and bands the targets need, in parallel."""
+    fits = Fits(run, ntap)
+    with ThreadPoolExecutor(2) as pool:
+        dl = pool.submit(block_delays, run, ntap, N_S * F_REF)
+        fits.headers()
+        delays = dl.result()
+    hs = sorted({fits.header_for(f) for f in targets})
+    with ThreadPoolExecutor(len(hs)) as pool:
+        list(pool.map(fits.band_sweep, hs))
+    hb = sorted({(fits.header_for(f), fits.band_for(fits.header_for(f), f)) for f in targets})
+    with ThreadPoolExecutor(len(hb)) as pool:
+        list(pool.map(lambda x: fits.fine_table(*x), hb))
+    return fits, delays
+
+
+def run_parallel(run, preps):
+    def one(p):
         try:
-            if e_lock is None:
-                raise SystemExit("the settling run gave no lock phase to judge signs against")
-            results[prep["name"]] = measure_t(run, prep, text, e_lock)
+            d, text = run_deck(run, p["name"], p["deck"], "run.inc", p["inc"])
+            tr = re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)
+            t_ns = (float(tr[-1]) if tr else p.get("t_end", 0)) * 1e9
+            for c in run.costs:
+                if c["name"] == p["name"]:
+                    c["t_ns"] = t_ns
+            return d, text, None
         except SystemExit as why:
-            log(f"run {prep['name']} ({run.corner}): no figures: {why}")
+            return None, None, str(why)
+    with ThreadPoolExecutor(len(preps)) as pool:
+        return list(pool.map(one, preps))
+
+
+def run_loop(run):
+    """Fits, then S, T1 and T2 side by side. Each run starts as soon as its
+    own preparation is done (S needs only the fitted table; T1 and T2 first
+    read their preset words from the loaded DCO, ~2 minutes each), and each
+    is measured as soon as it ends."""
+    ntap = tdc_taps()
+    fits, (ref_dly, div_dly) = fit_all(run, ntap, [N_S * F_REF, N_T1 * F_REF, N_T2 * F_REF])
+    jobs = [("s", lambda: prep_s(run, fits, ntap, ref_dly, div_dly, "S")),
+            ("t1", lambda: prep_t(run, fits, ntap, ref_dly, "t1", N_T1, -T_START_UI)),
+            ("t2", lambda: prep_t(run, fits, ntap, ref_dly, "t2", N_T2, +T_START_UI))]
+
+    def one(job):
+        name, make = job
+        try:
+            p = make()
+            (d, text, err), = run_parallel(run, [p])
+            if err:
+                raise SystemExit(err)
+            if name == "s":
+                measure_s(run, p, d, text)
+                return name, None
+            return name, measure_t(run, p, d, text)
+        except SystemExit as why:
+            log(f"run {name} ({run.corner}): no figures: {why}")
+            return name, None
+        except Exception:
+            # a fault in this script: the run gives no figures (its rows then
+            # fail as not measured); the other runs still report
+            log(f"run {name} ({run.corner}): no figures: the script failed:\n{traceback.format_exc()}")
+            return name, None
+
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        t_res = {k: v for k, v in pool.map(one, jobs) if k != "s" and v is not None}
     log(f"runs T1 (N = {N_T1}) and T2 (N = {N_T2}) at {run.corner}: every analog block as transistors"
         " (schematic), logic co-simulated, ten reference cycles after the loop closes")
-    if len(results) == 2:
-        print(f"count_errors = {results['t1']['count_errors'] + results['t2']['count_errors']}")
-        print(f"sign_errors = {results['t1']['sign_errors'] + results['t2']['sign_errors']}")
-    if "t2" in results:
-        log(f"run T2 ({run.corner}): analog supply power (the seven blocks) over the closed ten cycles at N = 20")
-        print(f"power_mw = {results['t2']['power_mw']:.3f}")
+    for k, v in t_res.items():
+        print(f"{k}_count_errors = {v['count_errors']}")
+        if v["sign_errors"] is not None:
+            print(f"{k}_sign_errors = {v['sign_errors']}")
+    # a row's figure only when both runs gave it
+    if len(t_res) == 2:
+        print(f"count_errors = {t_res['t1']['count_errors'] + t_res['t2']['count_errors']}")
+        if all(v["sign_errors"] is not None for v in t_res.values()):
+            print(f"sign_errors = {t_res['t1']['sign_errors'] + t_res['t2']['sign_errors']}")
+    if "t2" in t_res:
+        log(f"run T2 ({run.corner}): analog supply power (the seven blocks) over the ten closed cycles at N = 20")
+        print(f"power_mw = {t_res['t2']['power_mw']:.3f}")
+    print_costs(run)
+
+
+def run_fstep(run):
+    ntap = tdc_taps()
+    fits, (ref_dly, div_dly) = fit_all(run, ntap, [N_S * F_REF, N_F * F_REF])
+    p = prep_s(run, fits, ntap, ref_dly, div_dly, "F")
+    (d, text, err), = run_parallel(run, [p])
+    if err:
+        raise SystemExit(err)
+    measure_f(run, p, d, text)
+    print_costs(run)
 
 
 def run_timing(run):
-    """R11: wall time of one reference cycle (20 ns) of the whole transistor
-    deck (every block, logic co-simulated), netlist expansion apart."""
+    """R11: the cost of the whole transistor deck: T2's deck for three
+    reference cycles from the operating point."""
     ntap = tdc_taps()
-    vvp = compile_cosim(run, "timing", [], {"TDC_N": ntap})
-    t_start = 20e-9
-    deck = t_deck(run, "timing", vvp, ntap, 5e-9, t_start + T_REF, (t_start, t_start + T_REF),
-                  reset_bits(1, 8, 128, N_SETTLE))
-    deck = deck.replace("option method=trap bypass=1", "option method=trap bypass=1\nrusage all")
-    deck = deck.replace("quit\n.endc", "rusage all\nquit\n.endc")
-    text = ngspice(run, "timing", deck)
-    parse = sum(float(x) for x in re.findall(r"(?m)^(?:Subckt and Param expansion|Netlist parsing) time = ([0-9.eE+-]+)", text))
-    tran = measured(text, "Transient analysis time")
-    log(f"run timing ({run.corner}): whole transistor deck, {T_REF * 1e9 + 20:.0f} ns from start")
-    print(f"timing_parse_s = {parse:.1f}")
-    print(f"timing_tran_s_per_cycle = {tran * T_REF / (t_start + T_REF):.1f}")
+    vvp = compile_cosim(run, "timing", [], {"TDC_N": ntap, "N_RESET": fixed(N_T2)})
+    place = {"t_ref_fit": T_REF_LO, "e_fit": 0.0, "f_fit": 1e9}
+    inc = t_inc(run, vvp, ntap, 1, 8, 128, N_T2, place, t_end_rel=T_REF, pwr=(0, T_REF))
+    d, text = run_deck(run, "timing", "loop_t.sp", "run.inc", inc)
+    tran = re.findall(r"(?m)^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
+    if not tran:
+        raise SystemExit("run timing: no transient time printed")
+    run.costs[-1]["t_ns"] = (T_REF_LO + 2 * T_REF) * 1e9
+    log(f"run timing ({run.corner}): whole transistor deck, about 60 ns from the operating point")
+    print(f"timing_tran_s_per_cycle = {float(tran[-1]) * T_REF / (T_REF_LO + 2 * T_REF):.1f}")
+    print_costs(run)
 
 
-
-def run_settle_timing(run, gate):
-    """R11: wall time of one reference cycle of the settling run's deck
-    (behavioural DCO and divider, the rest transistors); gate=0 holds the TDC
-    chain stopped, to show what a gated chain would save."""
-    ntap = tdc_taps()
-    vvp = compile_cosim(run, "stiming", ["BEH_DIV"], {"TDC_N": ntap})
-    table = [(0, 960e6), (255, 1040e6)]
-    deck = settle_deck(run, vvp, table, ntap, 5e-9, 40e-9)
-    if not gate:
-        deck = deck.replace("xtdc ref dco en ", "xtdc ref dco 0 ")
-    deck = deck.replace("quit\n.endc", "rusage all\nquit\n.endc")
-    text = ngspice(run, "stiming", deck)
-    tran = measured(text, "Transient analysis time")
-    pts = measured(text, "Transient timepoints")
-    print(f"stiming_s_per_cycle = {tran / 2:.1f}")
-    print(f"stiming_points_per_ns = {pts / 40:.1f}")
+def run_behav(run):
+    """The first loop: DCO d_osc with a nominal table, TDC, retime and divider
+    behavioural in the co-simulation; nothing but the logic is product."""
+    k_hz = 0.4e6
+    f_lock = N_S * F_REF
+    table = [(0, f_lock - 128 * k_hz), (255, f_lock + 127 * k_hz)]
+    vvp = compile_cosim(run, "behav", ["BEH_TDC", "BEH_DIV"], {
+        "TDC_N": 128, "N_RESET": fixed(N_S), "FTUNE_RESET": 128, "KINV_RESET": int(round(F_REF / k_hz * 256))})
+    t_end = 2.0e-6
+    inc = (bridge_models(run.vdd) + f".param vdd={run.vdd}\n.csparam t_end={t_end}\n"
+           + f".model dcob d_osc(cntl_array=[0 255] freq_array=[{table[0][1]:.6e} {table[1][1]:.6e}]"
+           " duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)\n"
+           + logic_block(vvp, 0, "* no TDC: behavioural in the logic's bench top", False))
+    d, text = run_deck(run, "behav", "loop_behav.sp", "run.inc", inc)
+    t0 = 10e-9 + 50e-12
+    m = olmeas("phase", d / "wave.txt", "v(dco)", "--n", N_S, "--fref", F_REF, "--t0", t0,
+               "--from", 30e-9, "--to", t_end, "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6,
+               "--thr", run.vdd / 2)
+    log("run behav: behavioural DCO, TDC, retime and divider; logic co-simulated (a model, not transistors)")
+    print(f"behav_settle_us = {m['settle_us']:.4f}")
+    print(f"behav_freq_err_ppm = {m['freq_err_ppm']:.3f}")
 
 
 def main():
@@ -732,10 +1055,10 @@ def main():
         raise SystemExit(f"{OLMEAS} is missing: run make first")
     if mode == "behav":
         run_behav(run)
-    elif mode in ("stiming", "stiming_off"):
-        run_settle_timing(run, mode == "stiming")
     elif mode == "timing":
         run_timing(run)
+    elif mode == "fstep":
+        run_fstep(run)
     elif mode == "loop":
         run_loop(run)
     else:

@@ -1,0 +1,121 @@
+* Olispan loop bench, runs T1 and T2: ten reference cycles with every analog
+* block as transistors (the analog top, schematic, wire estimates), the logic
+* co-simulated in Icarus. From the operating point at the preset codes (the
+* logic's bridges hold its reset values until its first event); .ic kicks the
+* ring. The loop closes once the logic has measured the TDC's gain.
+* REF is placed from the ring's own start: the run pauses at t_pause, before
+* REF's first edge, reads its last DCO rising edge, shifts REF (and the
+* reset, 10 ns after REF's first edge) by the ring's start against the fit
+* deck's (benches/loop_dco.sp), whose edges placed REF for the start error,
+* and resumes. The ring's start from the operating point differs between
+* the two decks by a few nanoseconds (the logic's bridges set the codes at
+* its first event), while its frequency agrees.
+* benches/loop.py writes run.inc (models and netlists of the corner, the run's
+* parameters, the analog top's instance, the TDC's bridges and the logic) in
+* the run's own folder and runs this deck there.
+.include run.inc
+* vdda feeds the seven analog blocks (the power figure); vddl the kit buffers
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+* 50 MHz REF: a square with 100 ps edges from a 50 ohm source
+* (REF's delay and the reset are set at t_pause, see above)
+vref refsrc 0 pulse(0 {vdd} 200n 100p 100p {10n-100p} 20n)
+rref refsrc ref_in 50
+cclk clk_out 0 200f
+vpclk pclk 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+vrst rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 200n 0 200.1n {vdd})
+vz nstep 0 0
+aclk [pclk rstn nstep refsrc] [pclk_d rstn_d nstep_d ref_d] a2d
+* the logic's outputs to the blocks' pins: bridges (holding the reset value
+* before the first event), then kit buffers
+alg_en [en_d] [en_l] d2a_r1
+xb_en en_l 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
+alg_hdr0 [hdr0_d] [hdr0_l] d2a_hdr0
+xb_hdr0 hdr0_l 0 0 vddl vddl hdr0 sky130_fd_sc_hd__buf_2
+alg_hdr1 [hdr1_d] [hdr1_l] d2a_hdr1
+xb_hdr1 hdr1_l 0 0 vddl vddl hdr1 sky130_fd_sc_hd__buf_2
+alg_band0 [band0_d] [band0_l] d2a_band0
+xb_band0 band0_l 0 0 vddl vddl band0 sky130_fd_sc_hd__buf_2
+alg_band1 [band1_d] [band1_l] d2a_band1
+xb_band1 band1_l 0 0 vddl vddl band1 sky130_fd_sc_hd__buf_2
+alg_band2 [band2_d] [band2_l] d2a_band2
+xb_band2 band2_l 0 0 vddl vddl band2 sky130_fd_sc_hd__buf_2
+alg_band3 [band3_d] [band3_l] d2a_band3
+xb_band3 band3_l 0 0 vddl vddl band3 sky130_fd_sc_hd__buf_2
+alg_fine0 [fine0_d] [fine0_l] d2a_fine0
+xb_fine0 fine0_l 0 0 vddl vddl fine0 sky130_fd_sc_hd__buf_2
+alg_fine1 [fine1_d] [fine1_l] d2a_fine1
+xb_fine1 fine1_l 0 0 vddl vddl fine1 sky130_fd_sc_hd__buf_2
+alg_fine2 [fine2_d] [fine2_l] d2a_fine2
+xb_fine2 fine2_l 0 0 vddl vddl fine2 sky130_fd_sc_hd__buf_2
+alg_fine3 [fine3_d] [fine3_l] d2a_fine3
+xb_fine3 fine3_l 0 0 vddl vddl fine3 sky130_fd_sc_hd__buf_2
+alg_fine4 [fine4_d] [fine4_l] d2a_fine4
+xb_fine4 fine4_l 0 0 vddl vddl fine4 sky130_fd_sc_hd__buf_2
+alg_fine5 [fine5_d] [fine5_l] d2a_fine5
+xb_fine5 fine5_l 0 0 vddl vddl fine5 sky130_fd_sc_hd__buf_2
+alg_fine6 [fine6_d] [fine6_l] d2a_fine6
+xb_fine6 fine6_l 0 0 vddl vddl fine6 sky130_fd_sc_hd__buf_2
+alg_fine7 [fine7_d] [fine7_l] d2a_fine7
+xb_fine7 fine7_l 0 0 vddl vddl fine7 sky130_fd_sc_hd__buf_2
+alg_dith0 [dith0_d] [dith0_l] d2a_r0
+xb_dith0 dith0_l 0 0 vddl vddl dith0 sky130_fd_sc_hd__buf_2
+alg_dith1 [dith1_d] [dith1_l] d2a_r0
+xb_dith1 dith1_l 0 0 vddl vddl dith1 sky130_fd_sc_hd__buf_2
+alg_mod0 [mod0_d] [mod0_l] d2a_mod0
+xb_mod0 mod0_l 0 0 vddl vddl mod0 sky130_fd_sc_hd__buf_2
+alg_mod1 [mod1_d] [mod1_l] d2a_mod1
+xb_mod1 mod1_l 0 0 vddl vddl mod1 sky130_fd_sc_hd__buf_2
+alg_mod2 [mod2_d] [mod2_l] d2a_mod2
+xb_mod2 mod2_l 0 0 vddl vddl mod2 sky130_fd_sc_hd__buf_2
+alg_mod3 [mod3_d] [mod3_l] d2a_mod3
+xb_mod3 mod3_l 0 0 vddl vddl mod3 sky130_fd_sc_hd__buf_2
+alg_mod4 [mod4_d] [mod4_l] d2a_mod4
+xb_mod4 mod4_l 0 0 vddl vddl mod4 sky130_fd_sc_hd__buf_2
+* the words as the logic drives them (its bridges' outputs, clean rails), bit
+* by bit at mid-swing: the block pins carry the DCO's ripple
+bft ftune 0 v = 255 - (128*u(v(fine7_l)-{vdd/2}) + 64*u(v(fine6_l)-{vdd/2}) + 32*u(v(fine5_l)-{vdd/2})
++ + 16*u(v(fine4_l)-{vdd/2}) + 8*u(v(fine3_l)-{vdd/2}) + 4*u(v(fine2_l)-{vdd/2})
++ + 2*u(v(fine1_l)-{vdd/2}) + u(v(fine0_l)-{vdd/2}))
+bmod modv 0 v = 16*u(v(mod4_l)-{vdd/2}) + 8*u(v(mod3_l)-{vdd/2}) + 4*u(v(mod2_l)-{vdd/2})
++ + 2*u(v(mod1_l)-{vdd/2}) + u(v(mod0_l)-{vdd/2})
+.ic v(xtop.xdco.n1)=0
+.control
+set num_threads=1
+* XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
+set xtrtol=7
+option method=trap bypass=1 klu
+* keep only what is measured: a whole-circuit record runs to gigabytes
+save v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv) vdda#branch
+let tm = t_max
+let tp = t_pause
+stop when time > $&tp
+tran 10p 1u 0 $&tm
+* the ring's last rising edge before the pause, against the fit deck's
+let vh = vdd_c / 2
+meas tran elast when v(xtop.dco)=$&vh rise=last
+let sh = (elast - e_fit) * f_fit
+let sh = sh - floor(sh)
+let td = t_ref_fit + sh / f_fit
+let tr = td + 50p + 10n
+let tr2 = tr + 100p
+let vd = vdd_c
+alter @vref[pulse] = [ 0 $&vd $&td 100p 100p 9.9n 20n ]
+alter @vrst[pwl] = [ 0 $&vd 0.5n $&vd 0.6n 0 $&tr 0 $&tr2 $&vd ]
+echo t_refdly_s = $&td
+echo ring_shift_ui = $&sh
+let t0 = td + 50p
+let te = t0 + t_end_rel
+let p0 = t0 + t_pwr0_rel
+let p1 = t0 + t_pwr1_rel
+delete all
+stop when time > $&te
+resume
+meas tran iavg avg i(vdda) from=$&p0 to=$&p1
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv)
+quit
+.endc
+.end

@@ -11,7 +11,8 @@ first 20 ns, were not the circuit's steady state (1000.5 MHz read against
 1048.6 MHz after 50 ns). The transistor loop decks started the same way, and
 their control pins floated at mid-rail until the co-simulation's first event.
 
-**Fix.** Fit and loop decks start from the operating point with the preset
-codes: the bridges from the logic hold each bit at the logic's reset value
-until the first event (`out_undef`), `.ic` only kicks the ring, and the fit
-reads 15 periods after the first 20 ns.
+**Fix.** Fit and loop decks start from the operating point, `.ic` only kicks
+the ring, and the fit reads the DCO after its bias has settled. (This note
+first said that the logic's bridges hold each bit at its reset value until
+the first event, through `out_undef`; they do not, see the note
+"loop-t-ring-start". The fits now read the DCO at the time the loop closes.)

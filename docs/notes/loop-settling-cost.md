@@ -29,3 +29,18 @@ machine). The loop decks use it.
 70 minutes at tt and slow and about 95 at fast, and the whole of CI 94
 minutes: a defect against its 30-minute aim, caused by the settling runs.
 The loop bench's limit is set at 90 minutes so that CI stays inside its own.
+
+**This issue (F2).** The plan's limit for the loop bench is 60 minutes.
+What was done: the TDC chain carries the DCO only while REF is low (tdc
+bench: the chain stops 0.57 ns after REF rises at tt, no edge passes
+after); the fits run in parallel (four header decks, the block delays beside
+them, then one band sweep and the fine tables), each block delay once; S
+starts as soon as its own fit is done, beside the T runs' preset reads
+(previously S waited ~4 minutes for them). The bench prints each run's
+minutes, time points a nanosecond and iterations a point. Measured at tt
+(build/dev-loop4 and build/dev-loop5, shared machine): fits 3.2 minutes;
+S about 21.5 s a reference cycle alone on the machine and 25-29 s with
+seven other simulations beside it, so its ~100 cycles (loop closed at REF
+edge 13, lock about 0.75 µs later, 1 µs hold) take 36-48 minutes; T1 and T2
+13 minutes each. A wider step ceiling would halve S's points but moves the
+TDC's reading by 4% (note loop-s-step-ceiling), so S keeps 10 ps.

@@ -18,3 +18,24 @@ time, not a phase).
 the loop and at the time the loop closes, scale the lock phase with
 frequency for T1, and leave out of the sign count the cycles within the
 lock window of the wrap.
+
+**This issue (F7).** The fits now read the DCO as the loop loads it, and the
+T presets are read at the closing time (fit deck, one correction by the
+fine slope). That was not enough: in the loop bench at tt (build/dev-loop5,
+`signoff sim signoff/olispan.toml loop --corner tt`), T1's open-loop DCO was
+still 0.99 MHz from N·f_ref before closing (the run fails past 0.5 MHz) and
+T2 started −0.07 UI from its lock phase where it was placed for +0.15 UI
+(T1: +0.31 UI where placed for −0.15). Two causes: the fit deck's loads are
+estimates, and the transistor DCO's frequency wanders by about ±2 MHz over
+hundreds of nanoseconds at constant codes (a copy of the fit deck held at
+one word for 700 ns, tt: 996.7 to 1000.3 MHz in 20 ns windows; note
+dco-drift); and the lock-phase estimate (refbuf delay plus the TDC's clock
+delay) misses the TDC's own offset, by up to 0.46 UI.
+
+**Fix.** Each T run first probes its own deck: the same deck, codes and
+REF, with the logic's loop enable reset to 0, run to just past the closing
+edge. The probe's DCO frequency over the three cycles before closing sets
+the word (by the fine slope, up to two probes), and its phase error at the
+closing edge, against the lock phase that its own TDC words locate (as the
+run's measurement does), moves REF. The deck is deterministic, so the run
+then starts where the probe showed. Results: README (CI run).

@@ -1,18 +1,44 @@
 # Olispan: build from source, test, and the long runs.
 #   make          build the measurement tool and the logic's images
-#   make test     known-answer tests, logic bench, reset test, then the
-#                 whole sign-off (signoff run signoff/olispan.toml)
-#   make lock     the tt settling run, and the lock transient plot
+#   make smoke    before anything long: the kit check (SKY130's combined
+#                 library loads in ngspice) and the d_cosim smoke deck (a
+#                 40-bit word through ngspice's Icarus link); seconds
+#   make test     smoke, known-answer tests, logic bench, reset test, then the
+#                 whole sign-off of each configuration in signoff/
+#                 (signoff run signoff/NAME.toml; olispan.toml last)
+#   make lock     the tt settling run (the loop bench at tt) and its plot,
+#                 docs/plots/lock_tt.png
+#   make fstep    run F of the loop bench at tt (N steps by 1/16) and its plot,
+#                 docs/plots/fstep_tt.png
+#   make loop     the loop bench alone at tt, slow and fast (as CI runs it)
 #   make behav    the first loop: every analog block behavioural, tt
-#   make blocks   the block benches (tdc, divider, refbuf, retime) at tt, slow, fast
+#   make blocks   the block benches (tdc, divider, refbuf, retime) at tt, slow,
+#                 fast, and the tdc bench's two mismatch samples at each
 #   make timing   R11: one reference cycle of the whole transistor deck, tt and fast
+# Run folders: build/signoff/<target>/spec/<bench>/<corner>/ (signoff sim --out).
+# No target needs an environment variable. The loop bench's script reads
+# LOOP_MODE (benches/loop.py: loop, fstep, timing, behav), which only the
+# recipes below set; signoff passes it through to the bench.
 SHELL := /bin/bash
-PYTHON ?= python3
+# The Python of every recipe and bench: the system's, where apt installs
+# numpy and matplotlib (.ci/run). A python3 found earlier in PATH (pyenv, a
+# virtualenv) may lack them, so build/bin/python3 points here and leads PATH,
+# also for the benches that signoff starts (their commands say python3).
+PYTHON ?= $(firstword $(wildcard /usr/bin/python3) $(shell command -v python3))
+export PATH := $(CURDIR)/build/bin:$(PATH)
 RTL := $(sort $(wildcard rtl/*.sv))
+# Each sign-off configuration (not the locked limits it includes); the long
+# one, olispan.toml, last, so that the short ones report first.
+CONFIGS := $(filter-out signoff/olispan.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/olispan.toml
 
-.PHONY: all model logic test kat logic-bench reset-test signoff lock behav blocks timing clean
+.PHONY: all model logic pyshim smoke test kat logic-bench reset-test signoff \
+        lock fstep loop behav blocks timing clean
 
-all: model logic
+all: pyshim model logic
+
+pyshim:
+	@mkdir -p build/bin
+	@ln -sfn $(PYTHON) build/bin/python3
 
 model:
 	$(MAKE) -C model
@@ -24,6 +50,9 @@ build/logic/olispan_ctrl.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s olispan_ctrl -o $@ $(RTL)
 
+smoke:
+	bash tb/smoke.sh
+
 kat: model
 	$(MAKE) -C model test
 
@@ -33,14 +62,26 @@ logic-bench: logic
 reset-test: logic
 	bash tb/run_reset.sh
 
+# Every configuration runs, whatever an earlier one gave; the target fails
+# if any verdict is FAIL or ERROR (signoff exits non-zero on those only).
 signoff: all
-	signoff run signoff/olispan.toml
+	@status=0; for c in $(CONFIGS); do \
+	  echo "==== signoff run $$c"; \
+	  signoff run $$c || status=1; \
+	done; exit $$status
 
-test: kat logic-bench reset-test signoff
+test: smoke kat logic-bench reset-test signoff
 
 lock: all
-	signoff sim signoff/olispan.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/olispan.sim.loop/spec/loop/tt docs/plots/lock_tt.png
+	signoff sim signoff/olispan.toml loop --corner tt --out build/signoff/lock
+	$(PYTHON) benches/plot_lock.py build/signoff/lock/spec/loop/tt/s docs/plots/lock_tt.png
+
+fstep: all
+	LOOP_MODE=fstep signoff sim signoff/olispan.toml loop --corner tt --out build/signoff/fstep
+	$(PYTHON) benches/plot_fstep.py build/signoff/fstep/spec/loop/tt/f docs/plots/fstep_tt.png
+
+loop: all
+	signoff sim signoff/olispan.toml loop --corner tt,slow,fast --out build/signoff/loop
 
 behav: all
 	SIGNOFF_DIR=build/behav $(PYTHON) benches/loop.py behav
@@ -49,6 +90,9 @@ blocks: all
 	for b in tdc divider refbuf retime; do \
 	  signoff sim signoff/olispan.toml $$b --corner tt,slow,fast --out build/signoff/blocks-$$b || exit 1; \
 	done
+	# F8: the TDC's INL and its fundamental with the kit's mismatch, two
+	# fixed-seed samples at each corner
+	signoff sim signoff/olispan.toml tdc --corner tt,slow,fast --samples 2 --out build/signoff/blocks-tdc-mc
 
 timing: all
 	LOOP_MODE=timing signoff sim signoff/olispan.toml loop --corner tt,fast --out build/signoff/timing

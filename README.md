@@ -39,40 +39,51 @@ ref_in ─► refbuf ──ref──┬─────────────�
 
 Every figure below is a **schematic** figure: no block is drawn or extracted
 yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
-.ci/run on a clean clone of commit 1b5d441, whose code this commit keeps); a block bench's figures come from `signoff sim` of that bench
-(`make blocks`).
+.ci/run on a clean clone of commit @CICOMMIT@); a block bench's figures come
+from `signoff sim signoff/olispan.toml BENCH --corner C` runs of this issue,
+named by their folder under build/ (`make blocks` repeats them).
 
 | figure | value | run | kind |
 |---|---|---|---|
-| output range, all codes (range_low, range_high) | 578–2751 MHz at tt; 498–2214 slow; 719–3618 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco`, wire 0.25 C_min | schematic |
-| range with wire 1.2 C_min (R2) | 466–1559 MHz tt; 403–1276 slow; 579–2021 fast | CI run, bench `dco` | schematic |
-| band overlap (band_overlap) | 56.4% tt, 53.6% slow, 58.3% fast (limit ≥ 25) | CI run, bench `dco` | schematic |
-| fine LSB | 0.462 MHz tt, 0.472 slow, 0.523 fast | CI run, bench `dco` | schematic |
-| duty cycle (duty) | 50.1–51.6% over 10 mismatch samples at each of tt, slow, fast, sf, fs (limit 45–55) | CI run, bench `duty` | schematic |
-| lock at tt (lock_tt) | **not met**: the phase slipped cycles through the whole 1.8 µs run (about −5000 ppm); the cause is not found yet (note loop-tt-no-lock) | CI run, bench `loop`, settling run at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated; N = 19.875 from presets 2 MHz low, REF placed 0.4 UI from the estimated lock phase; lock window ±1/16 UI | schematic |
-| frequency over the 1 µs hold (lock_freq) | not measured: no lock, so no hold | the same run | schematic |
-| divider counts (lock_count) | not printed by the bench, which prints the ten-cycle figures only with the settling run's lock phase; read from the same runs' waveforms with the bench's own code: 0 count errors in T1 (moduli 15–17, 14 divider cycles) and T2 (modulus 20, 14 divider cycles) | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20) at tt, every block as transistors | schematic |
-| correction sign (lock_sign) | not printed (as above); read against the estimated lock phase: 5 cycles marked, all near the detector's wrap or after a start about 6 MHz off (note loop-t-runs-start) | the same runs | schematic |
-| analog power at 1000 MHz (power) | not printed (as above); read from T2's supply current: 11.4 mW (limit 25) | CI run, bench `loop`, run T2 at tt: the seven blocks' supply over the ten closed cycles | schematic |
-| DCO and bias power | 5.67 mW at tt near 1000 MHz (plan ≤ 8) | CI run, bench `dco` | schematic |
-| one reference cycle of the whole transistor deck (R11) | 164 s at tt, 217 s at fast (sparse solver, trtol 1, shared machine); 67 s at tt with KLU and trtol 7 | runs `timing` of benches/loop.py (`make timing`) | — |
-| settling run at slow and fast (lock_all) | slow: not settled in time for a 1 µs hold (0.07 UI off its final phase at 0.97 µs); fast: not locked (0.85 UI off its final phase at 1.79 µs) | CI run, bench `loop` | schematic |
-| logic bench (logic_bench) | 0 failures (R1, R3, R5, lock, decoder cases) | CI run, bench `logic` (Icarus) | RTL |
+@LOOPROWS@
+| output range, all codes (range_low, range_high) | 635–1977 MHz at tt; 648–1734 slow; 696–2205 fast (limits ≤ 796, ≥ 1000) | bench `dco`, wire 0.25 C_min a node; runs v-dco, v-dco-slow, v-dco-fast | schematic |
+| range with wire 1.2 C_min a node (F5) | 439–1149 MHz at tt; 448–**992** slow (under 1000: pending dco-range-w12); 476–1264 fast | the same runs | schematic |
+| band overlap (band_overlap) | 62.8% tt, 68.2% slow, 66.7% fast (limit ≥ 25) | the same runs | schematic |
+| header steps (F5), band 0 at mid fine | 1.32, 1.26, 1.12 at tt; 1.30, 1.16, 1.05 slow; 1.34, 1.27, 1.15 fast | the same runs | schematic |
+| band span of each header code (F5) | 1.52–1.56× tt; 1.55–1.57× slow; 1.48–1.53× fast | the same runs | schematic |
+| fine LSB; fine gain ratio over the bands used | 0.413 MHz and 1.50 at tt; 0.435 and 1.49 slow; 0.360 and 1.49 fast | the same runs | schematic |
+| drift after a code change, 100 ns to 2 µs (F4) | **+1.13 LSB** tt, **+3.34** slow, **−1.12** fast (plan ±0.1; pending dco-drift) | the same runs | schematic |
+| DCO and bias power, band 0 near 1000 MHz | 3.55 mW tt, 3.57 slow, 3.91 fast (plan ≤ 8) | the same runs | schematic |
+| duty cycle (duty) | 49.1–50.3% over 10 mismatch samples at tt, at the codes the bench judged (header 0–1, band 0–7, fine trimmed to 998–1003 MHz); @DUTYCI@ | run v-duty (tt); CI run for every corner | schematic |
+| divider count errors (F6) | @DIVIDER@ | bench `divider`: @DIVRUNS@ | schematic |
+| TDC tap, span, stop after REF | 25.5 ps, 2.25 ns, 0.57 ns at tt (nominal); 33.2 ps, 2.92 ns, 0.76 ns slow; 19.8 ps, 1.74 ns, 0.44 ns fast | bench `tdc`: v-tdc (tt), v-tdcmc-slow, v-tdcmc-fast | schematic |
+| TDC INL fundamental with mismatch (F8) | @TDCTT@; **0.033, 0.044** tap slow; **0.031, 0.048** fast (two fixed-seed samples each; plan ≤ 0.03; pending tdc-inl) | bench `tdc --samples 2`: @TDCTTRUN@, v-tdcmc-slow, v-tdcmc-fast | schematic |
+| refbuf dither step over the TDC tap (F14) | @REFBUF@ (plan 0.5–0.7) | bench `refbuf`: @REFBUFRUNS@ | schematic |
+| logic bench (logic_bench) | 0 failures (R1, R3, R5, lock, decoder, 40-bit d_cosim word) | CI run, bench `logic` (Icarus) | RTL |
 | reset test (logic_reset) | 0 unknown outputs | CI run, bench `reset` (Icarus) | RTL |
-| CI time | 94 minutes on 8 cores, with one other simulation running beside it (aim 30 minutes; over 60 is a defect: the settling runs, the fast one about 95 minutes; note loop-settling-cost) | .ci/run on a clean clone | — |
+| CI time | @CITIME@ | .ci/run on a clean clone | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
 the model's agreement with the transistors and the logic's flow are not built
-yet; signoff/pending lists them and every other open item. The tt settling
-run's transient is docs/plots/lock_tt.png, drawn by benches/plot_lock.py from
-that CI run's waveforms; it shows the missing lock.
+yet; signoff/pending lists them and every other open item. docs/plots/lock_tt.png
+is run S's transient at tt (benches/plot_lock.py, `make lock`);
+docs/plots/fstep_tt.png is run F's (benches/plot_fstep.py, `make fstep`).
 
 ## Commands
 
     make          # builds the measurement tool and the logic
-    make test     # known-answer tests, logic bench, reset test, then signoff run signoff/olispan.toml
-    make lock     # the tt settling run and docs/plots/lock_tt.png
+    make smoke    # seconds: the kit check and the d_cosim smoke deck (a 40-bit word through ngspice's Icarus link)
+    make test     # smoke, known-answer tests, logic bench, reset test, then signoff run on each configuration in signoff/ (olispan.toml last)
+    make lock     # run S of the loop bench at tt and docs/plots/lock_tt.png
+    make fstep    # run F of the loop bench at tt (N steps by 1/16) and docs/plots/fstep_tt.png
+    make loop     # the loop bench (fits, S, T1, T2) at tt, slow and fast, as CI runs it
+    make blocks   # the block benches (tdc, divider, refbuf, retime) at tt, slow and fast
+    make timing   # one reference cycle of the whole transistor deck, tt and fast (R11)
     make behav    # the first loop: every analog block behavioural, tt
+
+.ci/run installs what these need (apt packages included) and runs `make test`
+on a clean clone; it prints each bench's CPU minutes, the wall time and
+signoff/pending.
 
 ## Sign-off
 

@@ -34,3 +34,31 @@ Entered here, in the project's review table, rather than in a separate file.
 | 2 the start-up sequencer needs a clock only a running DCO gives | yes, for the plan as written | fixed in the circuit and logic: the DCO has a base header leg that is always on, so every header code oscillates (spice/dco.spice), and reset drives en high with the preset header (rtl/olispan_ctrl.sv; the reset test shows en = 1 in reset); the model's stop on en low is for the model (pending, part model) |
 | 3 the spur row judged on a TDC without mismatch; INL budget | yes: a sinusoidal INL of amplitude A gives 20·log(πA/T); 0.1 tap at slow (3.3 ps) is −39.6 dBc, not −50 | still open and listed (review2-case3): the model must take its TDC tables from fixed-seed mismatch runs; the tdc bench's mismatch samples show a fundamental of 0.02–0.03 tap |
 | 4 at half-integer N, dither across the wrap makes the LMS run away | not checked by simulation: the LMS is not built | not built yet, listed (review2-case4): the LMS update of g is to use the measured reading g·ε and its mean, with N = 19.5 and dither on in the logic bench |
+
+## Review of the first landing, F1–F16
+
+The findings of the Olispan design review, part "Review of the first
+landing". Block-bench figures are from `signoff sim` runs of this issue
+named in the README's results (schematic); loop figures from the CI run the
+README names. Findings of the logic (F3, F9 to F13) are covered by the
+logic issue ("Logic complete"), which stands in signoff/pending as
+review-F3 and review-F9 to review-F13.
+
+| finding | test or run | result |
+|---|---|---|
+| F1 TDC word garbled by d_cosim's 32-bit ports | the word crosses in four 32-bit ports (benches/cosim/loop_top.sv) in every loop deck; the bench top prints XCHECK on any x or z logic input after REF's first edge and benches/loop.py fails the run on it; g from the words (rtl/gain_est.sv), the loop closes only once g is valid (loop_on = loop_en and g_ok); the 40-bit case tests/cases/cosim in the logic bench's script and the smoke deck; run S at every corner | logic bench 0 failures, the 40-bit word arrives whole; S: see lock_tt and lock_all in the README |
+| F2 CI took 94 minutes | TDC chain gated by REF (tdc bench gate_stop_ns, stopped_dn_edges); fits in parallel, each block delay once; S starts as soon as its fit is done; the loop bench prints cost_<run>_minutes, points a nanosecond and iterations a point; .ci/run prints each bench's CPU and the wall time; S's step ceiling measured (note loop-s-step-ceiling) | see the README's CI time and the loop bench's cost figures |
+| F3 one-cycle logic path | pending: logic issue (OpenSTA on the mapped netlist at ss_100C_1v60 and ff_n40C_1v95) | pending (review-F3) |
+| F4 varactor bodies float | PMOS pull-up beside every varactor switch, bodies on vss (spice/dco.spice); dco bench drift_lsb (100 ns against 2 µs after a code change) | pull-ups in; drift not met (see dco-drift in signoff/pending and the README) |
+| F5 header barely tunes | geometric header legs, base leg 106 units, vbp from a replica bias, vv decoupled; band unit shrunk; dco bench prints hstep1-3, span_h0-3, fine_gain_ratio | see the README's DCO rows |
+| F6 divider verified only at 0.6–1.35 GHz | divider bench: 0.8× the lowest to 1.2× the highest frequency that acquisition's codes give, from the DCO in the same run, both wire loads, and 125 °C at the low end (ff, 1.89 V, 125 °C at fast) | see the README's divider row |
+| F7 ten-cycle runs cannot fail on a stuck loop | T presets read from the loaded DCO at the closing time (one correction); run fails if the open-loop DCO is over 0.5 MHz from N·f_ref; T1 −0.15 UI, T2 +0.15 UI; sign errors: a departure from the preset word that grows the error (the locked row's "change from its value before"), a word still at its preset while the error exceeds two windows, a DCO period that moves against the code; count and power printed whatever S gives; divider delay fitted in the run (delays deck) | see lock_count, lock_sign and power in the README; the planted reversed fine bank is not built yet (pending: faults) |
+| F8 TDC INL of a perfect chain | clock spine with wire RC, mult=K beside every m=K, tdc bench with two fixed-seed mismatch samples at tt, slow and fast (`make blocks`) | INL fundamental over the plan's 0.03 tap at every corner (pending: tdc-inl; note tdc-inl-mismatch) |
+| F9 g from a doubled half period | per only from whole periods (rtl/tdc_decode.sv); the logic bench's 47% duty case is the logic issue's | decoder change in; test pending (review-F9) |
+| F10 R parked at ½ | logic issue | pending (review-F10) |
+| F11 lock indicator trusts φe alone | logic issue; this issue only counts a cycle without a valid φe as neither, and holds the indicator while the loop is open | pending (review-F11) |
+| F12 the 1/8 step slips cycles | agree_freq's locked text steps N by 1/16; run F of the loop bench (`make fstep`) | see the README's fstep row; the model side is the model issue's (agree_freq pending) |
+| F13 logic bench blind to three faults | logic issue | pending (review-F13) |
+| F14 refbuf steps shrink at slow | transmission-gate dither switches; refbuf bench prints dither_step_tap | see the README's refbuf row |
+| F15 duty bench off the operating point | header and band from the DCO table, fine trimmed to 1000 MHz in each sample; the bench prints hdr_sel, band_sel, fine_sel, f_mhz | see the README's duty row |
+| F16 fresh machine trips on CI | .ci/run: numpy and matplotlib from apt, kit check and d_cosim smoke deck before anything long, HOME-free; `make lock` and `make fstep` targets | CI on a clean clone: see the README |

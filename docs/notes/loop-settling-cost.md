@@ -44,3 +44,11 @@ seven other simulations beside it, so its ~100 cycles (loop closed at REF
 edge 13, lock about 0.75 µs later, 1 µs hold) take 36-48 minutes; T1 and T2
 13 minutes each. A wider step ceiling would halve S's points but moves the
 TDC's reading by 4% (note loop-s-step-ceiling), so S keeps 10 ps.
+
+**With the 50 ps ceiling** (note loop-s-step-ceiling; loop bench at tt,
+build/dev-loop8, machine shared with two other simulations): fits 3.3
+minutes in all; S 39.2 minutes for 1.99 µs (58 time points a nanosecond,
+4.5 iterations a point); T1 and T2 13.3 minutes each, after 1.0–1.2 minute
+preset reads and 8–9 minute probes (one for T1, two for T2). S sets the
+bench's time, about 43 minutes at tt; the CI run's figures are in the
+README.

@@ -1,0 +1,20 @@
+# CI: the loop bench stopped at its 60-minute limit at fast
+
+**Failure.** CI on a clean clone of commit c4b6957 (.ci/run, 8 cores) took
+65 minutes. The loop bench ran its three corners side by side from minute 6;
+at fast, run S had reached 1.87 of its 2.03 µs (the logic's lock rose at
+1.03 µs) when signoff stopped the bench at 60 minutes, so nothing of fast
+was recorded, although T1 and T2 had ended there (0 count errors each, one
+sign error each). At tt S took 45.4 minutes and at slow 37.9.
+
+**Cause.** Nine simulations shared eight cores for the first ~50 minutes:
+three S runs and, for each corner, T1 and T2 with their open-loop probes
+(preset reads 1-2 minutes, probes 8-9 minutes each, runs 14-16 minutes).
+Each S run needs about 100 reference cycles (loop closed at REF edge 13,
+lock 32 cycles after the phase settles, 1 µs hold), so the fast corner,
+whose lock rose last, ran out of time. The loop bench's CPU was 354 minutes.
+
+**Next.** Fewer simulated devices or points on S's path (S is ~1,900
+devices, the TDC 1,703 of them), a cheaper T preparation (the probes cost
+as much as the T run), and no wider step: the 50 ps ceiling already costs
+the TDC 4% (note loop-s-step-ceiling). Not done in this issue's time.

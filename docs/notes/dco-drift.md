@@ -26,5 +26,11 @@ at fast against the plan's ±0.1: not met, listed in signoff/pending
 operating point the ring's virtual supply vv, decoupled by 3.4 pF, takes
 ~140 ns to reach its running level at header 1; a code change that moves
 the ring's current moves vv the same slow way. Not yet tested as the cause.
-Attempts recorded: 1 (pull-ups on every varactor switch, F4: the bodies no
-longer float; drift remains).
+Attempts recorded: 2. (1) Pull-ups on every varactor switch (F4): the
+bodies no longer float; drift remains. (2) Five times the vbp capacitor
+(bias XCbp m=6 to 30) in a copy of the loop bench's fit deck held at one
+word for 700 ns at tt: the frequency in 20 ns windows still spanned 5.4 MHz
+(3.7 MHz with m=6), so vbp's decoupling is not the lever; the copy was not
+kept in the design. The same deck with a 10 ps instead of 20 ps step read
+~10 MHz higher and wandered as much (3.7 MHz), so the wander is not the step
+alone, and the 20 ps step costs the ring about 1% of frequency.

@@ -42,8 +42,9 @@ minutes, time points a nanosecond and iterations a point. Measured at tt
 S about 21.5 s a reference cycle alone on the machine and 25-29 s with
 seven other simulations beside it, so its ~100 cycles (loop closed at REF
 edge 13, lock about 0.75 µs later, 1 µs hold) take 36-48 minutes; T1 and T2
-13 minutes each. A wider step ceiling would halve S's points but moves the
-TDC's reading by 4% (note loop-s-step-ceiling), so S keeps 10 ps.
+13 minutes each. Those S figures are with the 10 ps step ceiling; S now
+runs with 50 ps, which halves its points at the price of a TDC that reads
+about 4% slow (note loop-s-step-ceiling); figures below.
 
 **With the 50 ps ceiling** (note loop-s-step-ceiling; loop bench at tt,
 build/dev-loop8, machine shared with two other simulations): fits 3.3

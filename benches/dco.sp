@@ -18,7 +18,8 @@ Olispan DCO bench: frequency over header, band and fine codes, drift after a cod
 * clock and outbuf input (~30 fF) and 15 fF of wire.
 * Runs: wire 0.25: every header code x every band x fine 0, 128, 255 (192 runs);
 * wire 1.2: every header code at (band 0, fine 0) and (band 15, fine 255) (8 runs);
-* drift: one 2.4 us run at wire 0.25 (below).
+* drift: one 2.4 us run at wire 0.25 (below), alone at reltol 1e-4, a 10 ps step
+* ceiling and no device bypass.
 * Header/band rule (the loop bench and acquisition use it): for a target f, h(f) is
 * the slowest header code whose band 0 at mid fine (128) reaches f; the band is the
 * one of h(f) whose mid-fine frequency is nearest f.
@@ -382,8 +383,19 @@ let power_mw = pm[kop]
 let f_visit_max_mhz = fa[hdr_1000*16]
 let f_visit_min_mhz = fb[15]
 * ---- drift after a code change (wire 0.25) ----
+* This run alone at reltol 1e-4, a 10 ps step ceiling and bypass=0. With the sweep's
+* settings the ring's frequency wanders by +-1..2 MHz over hundreds of ns at constant
+* codes (scratch runs, DCO + bias + outbuf, tt, 20 ns windows: std 0.4-0.8 MHz at
+* reltol 1e-3; 0.05 MHz at 1e-4 with 10 ps), several fine LSBs against the 0.1 LSB
+* limit. At 1e-4 and 10 ps with device bypass on, vbp still settles to a level that
+* depends on the codes (594.8 mV at band 15, 596.4 mV at band 0, tt) over ~150 ns
+* after a change and wanders by +-0.1 mV (+-0.6 MHz); with bypass=0 vbp is 596.09 mV
+* at both codes and the frequency settles within 0.02 MHz by 100 ns (note dco-drift).
+* The sweep's 200 short runs keep 1e-3, 15 ps and bypass, for the bench's ~15 minutes
+* a corner; their figures carry bypass's code-dependent offsets of up to ~1%.
 alterparam wire = 0.25
 reset
+option reltol=1e-4 bypass=0
 let tc = 150e-9
 let te = tc + 50e-12
 let v0 = vd*(hdr_1000-2*floor(hdr_1000/2))
@@ -416,7 +428,7 @@ alter vf7 pwl = [ 0 0 $&tc 0 $&te $&vd ]
 let t1 = tc + 100e-9
 let t2 = tc + 2e-6
 let tst = t2 + 60/(0.8*fm[kop]*1e6)
-tran 1p $&tst 0 15p
+tran 1p $&tst 0 10p
 let d1a = -1
 let d1b = -1
 let d2a = -1

@@ -23,6 +23,15 @@ Olispan duty bench: DCO at the loop's operating codes for 1000 MHz, through outb
 .param vdd=1.8
 .csparam vddc={vdd}
 .option method=trap bypass=1
+* Operating point: at ff, 1.89 V, -40 C the .ic-kicked deck's Newton fails, ngspice's
+* dynamic gmin stepping fails, and its "true gmin stepping" then reports success on a
+* point that is no DC solution (a DCO bit inverter at 0.57 V with its input at 0 V,
+* 286 mA from vdd at t = 0; vbp 0.59 V with en low): runs started there, the search
+* read the ring while the bias recovered (~150 ns) and the judged run had no en-low
+* start (note "Duty bench: five fast samples gave no value"). gminsteps=0 sends a
+* failed Newton to source stepping, which reaches the true point; were that to fail
+* too, ngspice would report the operating point as failed and void the run.
+.option gminsteps=0
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 Ven pen 0 {vdd}
@@ -107,7 +116,13 @@ if hsel < 0
   echo "duty bench: no header code reaches 1000 MHz at band 0, fine 128"
   quit 1
 end
+* runs sized for 0.8x the header's band-0 frequency, and never shorter than
+* for 800 MHz: with a fast header code (header 1 at ~1450 MHz, tt) the slowest
+* fine setting of a band near 1000 MHz fell out of the window
 let fest = 0.8*fx
+if fest > 8e8
+  let fest = 8e8
+end
 * ---- band: bisection for the last band at or above 1000 MHz (fine 128) ----
 let lo = 0
 let hi = 15
@@ -268,6 +283,12 @@ alter ven pwl = [ 0 0 1n 0 1.08n $&vd ]
 let tm = 350e-9
 let tst = tm + 13/fest
 tran 1p $&tst 0 15p
+* the run must start from the en-low state (every header leg off): vbp at vdd
+let vbp0 = v(vbp)[0]
+if vbp0 < vd - 0.02
+  echo "duty bench: the judged run does not start from en low (vbp $&vbp0 V at t = 0)"
+  quit 1
+end
 let vfin = mean(v(vbp)[length(v(vbp))-300,length(v(vbp))-1])
 let vtop = vfin + 0.03*(vd - vfin)
 let tset = -1

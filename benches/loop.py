@@ -71,8 +71,14 @@ T_CYCLES = 10
 F_STEP_AFTER = 0.1e-6      # F: the step, this long after the loop closes
 F_TAIL = 1.5e-6
 RESET_AFTER_REF = 10e-9    # reset is released this long after REF's first edge
-T_PAUSE = 35e-9            # T runs: REF is placed at this time, from the ring's start
-T_REF_LO = 40e-9           # T runs: REF's first edge lies in [T_REF_LO, T_REF_LO + 20 ns)
+# T decks start from the operating point with en low: d_cosim gives the
+# logic's outputs as 0 until its first event (0.16 ns), where en = 1; the
+# bias then starts the ring at ~38 ns at tt (build/scratch/top, a copy of the
+# T deck to 40 ns; at slow the fit deck's ring, started the same way,
+# gives its first edge at 53 ns), so REF is placed after 60 ns (note
+# loop-op-start).
+T_PAUSE = 60e-9            # T runs: REF is placed at this time, from the ring's start
+T_REF_LO = 70e-9           # T runs: REF's first edge lies in [T_REF_LO, T_REF_LO + 20 ns)
 # The logic's start-up, counted in REF edges from the first (index 0): with
 # reset released 10 ns after REF edge 0, R (the predicted phase) pairs with
 # REF edge J_R at 0, and the first word from a closed loop answers REF edge
@@ -80,25 +86,26 @@ T_REF_LO = 40e-9           # T runs: REF's first edge lies in [T_REF_LO, T_REF_L
 # both against the logic's trace and fails if they moved.
 J_R = 2
 J_CLOSE = 11
+J_LATE = 3                 # T runs: g may come up to this many edges later (see probe_t)
 # TDC: ref pin to its flops' clock at each corner (bench tdc, schematic); it
 # only places REF for a run's start error, which each run then measures
 T_TDC_CK = {"tt": 0.207e-9, "slow": 0.256e-9, "fast": 0.170e-9}
 C_TDC_IN = 3.4e-15         # TDC: its in pin's load on the DCO (tdc bench)
 C_TDC_REF = 9.4e-15        # TDC: its ref pin's load on refbuf (tdc bench)
-FIT_START = 30e-9          # fits: the first dwell starts here (bias and ring settled)
+FIT_START = 30e-9          # band sweep: the first dwell starts here (it only picks the band)
 FIT_DWELL = 20e-9          # one code point; its frequency is read over the last 12 ns
 FIT_READ = 12e-9
-# header fits: one deck a header code, read from 160 ns. From the operating
-# point that the sign-off's ngspice settings give, header codes 1-3 start
-# slow and reach their frequency only after ~140 ns at tt (header 1: 983 MHz
-# in the first 20 ns, 1318 at 120-140 ns, 1328 from 140 ns; note
-# loop-fit-header-start); header 0 reads 1001 MHz from 30 ns and 1003.5
-# from 160 ns. The fine tables are read from 160 ns too; the band sweep,
-# which only picks the band nearest the target, from 30 ns.
+# header fits and fine tables: read from 160 ns, once the ring has settled
+# from its start (note loop-fit-header-start; the fit decks' operating point
+# comes from ngspice's true gmin stepping at some corners, note
+# loop-op-start: the reads come after the start has died out)
 FIT_START_HDR = 160e-9
 TMAX_T = 20e-12            # transistor DCO decks: 50 steps a 1 GHz cycle (known here)
 TDC_WORD_PORTS = 4         # the TDC word crosses d_cosim in 32-bit ports (F1)
 T_CAL = 5                  # T runs: open-loop cycles before closing that locate the TDC's reading
+PROBE_F_HZ = 0.48e6        # T runs: a probe within this of N f_ref (the run's check: 0.5 MHz)
+PROBE_E_UI = (0.08, 0.30)  # ... and a start error of the placed sign within this (placed for 0.15;
+                           # the run's own check: over the lock window, 1/16 UI)
 
 
 def log(*words):
@@ -127,17 +134,19 @@ class Run:
 # ---------------------------------------------------------------------------
 # Running decks
 
-def run_deck(run, name, deck, inc_name, inc_text):
+def run_deck(run, name, deck, inc_name, inc_text, low=False):
     """Write the run's parameter file into its own folder, run the deck file
     from benches/ there (one thread), fail on any ngspice error, and record
-    the run's cost."""
+    the run's cost. low: at a lower CPU priority (nice 10), for the runs that
+    are not on the bench's longest path (S is), so that on a shared machine S
+    keeps its core."""
     d = run.folder(name)
     (d / inc_name).write_text(inc_text)
     logf = d / "ngspice.log"
     t0 = time.time()
     with open(logf, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(BENCHES / deck)], cwd=d, stdout=out,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run((["nice", "-n", "10"] if low else []) + ["ngspice", "-b", str(BENCHES / deck)],
+                              cwd=d, stdout=out, stderr=subprocess.STDOUT)
     minutes = (time.time() - t0) / 60
     text = logf.read_text(errors="replace")
     stopped = "condition met" in text
@@ -316,7 +325,7 @@ def code_levels(vdd, hdr, band, fine):
     return bits
 
 
-def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START):
+def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False):
     """Run the DCO at each (hdr, band, fine bits) point for one dwell, from the
     operating point of the first; return the frequency over the end of each
     dwell (Hz) and the run's folder."""
@@ -341,7 +350,7 @@ def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START):
     static |= {f"mod{i}_l": (20 >> i) & 1 for i in range(5)}
     for node, bit in static.items():
         lines.append(f"v{node} {node} 0 {run.vdd * bit}")
-    d, _ = run_deck(run, name, "loop_dco.sp", "fit.inc", "\n".join(lines) + "\n")
+    d, _ = run_deck(run, name, "loop_dco.sp", "fit.inc", "\n".join(lines) + "\n", low=low)
     freqs = []
     for k in range(len(points)):
         t_end = start + (k + 1) * FIT_DWELL if k < len(points) - 1 or t_stop is None else t_stop
@@ -363,31 +372,36 @@ class Fits:
 
     def __init__(self, run, ntap):
         self.run, self.ntap = run, ntap
-        self.band0 = None      # header -> band 0 at mid fine
+        self.band0 = {}        # header -> band 0 at mid fine
         self.bands = {}        # header -> 16 bands at mid fine
         self.fine = {}         # (header, band) -> [(ftune, Hz)]
 
-    def headers(self):
-        # one deck a header code, from its own operating point: a header
-        # change kicks vbp, which then settles for about 0.1 us (bias)
-        with ThreadPoolExecutor(4) as pool:
-            f = [x[0][0] for x in pool.map(
-                lambda h: fit_points(self.run, f"fit_header{h}", [(h, 0, 128)], self.ntap,
-                                     start=FIT_START_HDR), range(4))]
-        self.band0 = f
-        log(f"fit ({self.run.corner}): band 0 at mid fine, headers 0-3: "
-            + ", ".join(f"{x / 1e6:.1f}" for x in f) + " MHz")
+    def header(self, h):
+        """Band 0 at mid fine at header code h, one deck from its own
+        operating point (a header change kicks vbp, which then settles for
+        about 0.1 us), fitted when the rule first asks for it."""
+        if h not in self.band0:
+            f, _ = fit_points(self.run, f"fit_header{h}", [(h, 0, 128)], self.ntap, start=FIT_START_HDR)
+            self.band0[h] = f[0]
+            log(f"fit ({self.run.corner}): band 0 at mid fine, header {h}: {f[0] / 1e6:.1f} MHz")
+        return self.band0[h]
 
     def header_for(self, f_hz):
         """The slowest header whose band 0 at mid fine reaches f (the rule in
-        the Olispan block interfaces, dco)."""
+        the Olispan block interfaces, dco); the faster codes are fitted only
+        when the slower ones fall short (the loop runs header 0)."""
         for h in range(4):
-            if self.band0[h] >= f_hz:
+            if self.header(h) >= f_hz:
                 return h
         raise SystemExit(f"no header reaches {f_hz / 1e6:.1f} MHz at band 0 (fit {self.band0})")
 
     def band_sweep(self, h):
-        f, _ = fit_points(self.run, f"fit_bands_h{h}", [(h, b, 128) for b in range(16)], self.ntap)
+        # four decks of four bands side by side: S waits for this table
+        with ThreadPoolExecutor(4) as pool:
+            parts = pool.map(lambda q: fit_points(self.run, f"fit_bands_h{h}_{q}",
+                                                  [(h, b, 128) for b in range(4 * q, 4 * q + 4)],
+                                                  self.ntap)[0], range(4))
+            f = [x for part in parts for x in part]
         self.bands[h] = f
         log(f"fit ({self.run.corner}): header {h}, bands 0-15 at mid fine: "
             + ", ".join(f"{x / 1e6:.0f}" for x in f) + " MHz")
@@ -395,12 +409,12 @@ class Fits:
     def band_for(self, h, f_hz):
         return min(range(16), key=lambda b: abs(self.bands[h][b] - f_hz))
 
-    def fine_table(self, h, b):
+    def fine_table(self, h, b, low=False):
         words = [0, 64, 128, 192, 255]
         # from 160 ns, like the headers: its five dwells then span 160-260 ns,
         # about the time the loop closes (REF edge 11, ~250 ns)
         f, _ = fit_points(self.run, f"fit_fine_h{h}_b{b}", [(h, b, fine_bits(w)) for w in words], self.ntap,
-                          start=FIT_START_HDR)
+                          start=FIT_START_HDR, low=low)
         self.fine[h, b] = list(zip(words, f))
         log(f"fit ({self.run.corner}): header {h}, band {b}, tuning words {words}: "
             + ", ".join(f"{x / 1e6:.2f}" for x in f) + " MHz")
@@ -505,7 +519,7 @@ def read_trace(path):
     return rows
 
 
-def trace_checks(rows, name, n, until_j=None):
+def trace_checks(rows, name, n, until_j=None, j_expect=J_CLOSE):
     """The REF edge whose reading first closes the loop, and a check that R
     pairs with REF edges as J_R says. The trace line at the ckr edge after REF
     edge j+1 (nref = j + 2) shows the word of REF edge j, the R subtracted from
@@ -522,8 +536,8 @@ def trace_checks(rows, name, n, until_j=None):
         if j >= J_R + 1 and r["r"] != ((j - J_R) * frac) % (1 << FRAC_BITS):
             raise SystemExit(f"run {name}: R = {r['r']} at REF edge {j}, not the value J_R = {J_R} predicts"
                              " (the logic's reset timing moved)")
-    if j_close != J_CLOSE:
-        raise SystemExit(f"run {name}: the loop closed on REF edge {j_close}, not {J_CLOSE} as placed")
+    if j_close != j_expect:
+        raise SystemExit(f"run {name}: the loop closed on REF edge {j_close}, not {j_expect} as placed")
     return j_close
 
 
@@ -723,29 +737,32 @@ def t_inc(run, vvp, ntap, hdr, band, word, n, place, t_end_rel=(J_CLOSE + T_CYCL
 
 
 def probe_t(run, d, text, n, ntap):
-    """What an open-loop probe of the T deck shows at REF edge J_CLOSE: the
-    DCO's frequency over the three cycles before it, and the phase error
-    there against the lock phase that the TDC's readings locate (as
-    measure_t locates it)."""
+    """What an open-loop probe of the T deck shows at the REF edge whose word
+    would close the loop (the first with g measured: J_CLOSE, or a few
+    later where the TDC's span holds no whole period in some cycles, as for
+    T1 at fast): that edge, the DCO's frequency over the three cycles
+    before it, and the phase error there against the lock phase that the
+    TDC's readings locate (as measure_t locates it)."""
     t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
     rows = read_trace(d / "trace.txt")
     by_j = {r["nref"] - 2: r for r in rows}
-    r_c = by_j.get(J_CLOSE)
-    if r_c is None or not r_c["g_ok"]:
-        raise SystemExit(f"probe {d.name}: g is not measured by REF edge {J_CLOSE}")
-    g = r_c["g"] / (1 << FRAC_BITS)
+    j_c = next((j for j in sorted(by_j) if by_j[j]["g_ok"]), None)
+    if j_c is None or j_c > J_CLOSE + J_LATE:
+        raise SystemExit(f"probe {d.name}: g is not measured by REF edge {J_CLOSE + J_LATE}")
+    J = j_c
+    g = by_j[J]["g"] / (1 << FRAC_BITS)
     edges = rising_edges(d / "wave.txt", "v(xtop.dco)", run.vdd / 2)
-    t_c = t0 + J_CLOSE * T_REF
+    t_c = t0 + J * T_REF
     win = [e for e in edges if t_c - 3 * T_REF <= e <= t_c]
     f_open = (len(win) - 1) / (win[-1] - win[0])
     offs = [wrap(phase_mod1(edges, t0 + j * T_REF) - g * by_j[j]["eps"])
-            for j in range(J_CLOSE - T_CAL, J_CLOSE) if j in by_j and by_j[j]["eps_ok"]]
+            for j in range(J - T_CAL, J) if j in by_j and by_j[j]["eps_ok"]]
     if len(offs) < 3:
         raise SystemExit(f"probe {d.name}: too few open-loop TDC words ({len(offs)})")
     c = offs[0] + sum(wrap(o - offs[0]) for o in offs) / len(offs)
     e_lock = (0.5 - n * J_R + c) % 1.0
-    e_now = wrap(phase_mod1(edges, t_c) - (n * J_CLOSE) % 1.0 - e_lock)
-    return f_open, e_now
+    e_now = wrap(phase_mod1(edges, t_c) - (n * J) % 1.0 - e_lock)
+    return f_open, e_now, j_c
 
 
 def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
@@ -766,7 +783,7 @@ def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
     f_pre = None
     for attempt in (1, 2):
         tag = f"{name}_preset" + ("" if attempt == 1 else "2")
-        _, dz = fit_points(run, tag, [(h, b, fine_bits(word))], ntap, t_stop=t_close_est + 2 * T_REF)
+        _, dz = fit_points(run, tag, [(h, b, fine_bits(word))], ntap, t_stop=t_close_est + 2 * T_REF, low=True)
         f_pre = olmeas("freq", dz / "fit.txt", "v(dco)", "--from", t_close_est - 3 * T_REF,
                        "--to", t_close_est, "--thr", run.vdd / 2)["freq_hz"]
         if abs(f_pre - f) <= 0.5 * abs(k_hz) or attempt == 2:
@@ -785,30 +802,44 @@ def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
     def params(w, loop_en):
         return {"TDC_N": ntap, "N_RESET": fixed(n), "FTUNE_RESET": w, "BAND_RESET": b, "HDR_RESET": h,
                 "KINV_RESET": kinv, "LOOP_EN_RESET": loop_en}
+    # The T run repeats its last probe up to the closing edge exactly (same
+    # deck, word and REF; the logic's outputs differ only once the loop
+    # closes), so a probe that shows the run's start within bounds is the
+    # run's own start. A probe outside them moves the word (by the fine
+    # slope) and REF (for the start error, with the phase the word change
+    # adds by the closing edge), up to two probes.
+    t_c_rel = (T_REF_LO + 10e-9 + J_CLOSE * T_REF) - T_PAUSE
     for k in (1, 2):
         tag = f"{name}_probe{k}"
         vvp = compile_cosim(run, tag, [], params(word, 0))
         # to just past REF edge J_CLOSE + 1: the trace line of edge J_CLOSE's word
-        inc = t_inc(run, vvp, ntap, h, b, word, n, place, t_end_rel=(J_CLOSE + 1) * T_REF + 5e-9,
+        inc = t_inc(run, vvp, ntap, h, b, word, n, place, t_end_rel=(J_CLOSE + J_LATE + 1) * T_REF + 5e-9,
                     pwr=(0, T_REF))
-        d, text = run_deck(run, tag, "loop_t.sp", "run.inc", inc)
-        f_open, e_now = probe_t(run, d, text, n, ntap)
-        word2 = int(round(min(255, max(0, word + (f - f_open) / k_hz))))
+        d, text = run_deck(run, tag, "loop_t.sp", "run.inc", inc, low=True)
+        f_open, e_now, j_c = probe_t(run, d, text, n, ntap)
+        ok_f = abs(f_open - f) <= PROBE_F_HZ
+        ok_e = (e_now > 0) == (e_start > 0) and PROBE_E_UI[0] <= abs(e_now) <= PROBE_E_UI[1]
         log(f"run {name} ({run.corner}): probe {k}, word {word}: open loop {f_open / 1e6:.3f} MHz"
-            f" ({(f_open - f) / 1e6:+.3f} MHz from N f_ref), phase error {e_now:+.3f} UI at REF edge {J_CLOSE}")
-        if abs(f_open - f) <= 0.4e6 or word2 == word or k == 2:
+            f" ({(f_open - f) / 1e6:+.3f} MHz from N f_ref), phase error {e_now:+.3f} UI at REF edge {j_c}"
+            + ("" if ok_f and ok_e else ": outside the run's bounds"))
+        if (ok_f and ok_e) or k == 2:
             break
+        word2 = word
+        if not ok_f:
+            word2 = int(round(min(255, max(0, word + (f - f_open) / k_hz))))
+        # REF later by dt moves the DCO's phase at the closing edge by f dt
+        e_next = e_now + (word2 - word) * k_hz * (t_c_rel + (j_c - J_CLOSE) * T_REF)
+        dt = wrap(e_start - e_next) / f_open
+        place = dict(place, t_ref_fit=place["t_ref_fit"] + dt)
+        log(f"run {name} ({run.corner}): next probe with word {word2}, REF moved {dt * 1e12:+.0f} ps")
         word = word2
-    # REF later by dt moves the DCO's phase at the closing edge by f dt
-    dt = wrap(e_start - e_now) / f_open
-    place = dict(place, t_ref_fit=place["t_ref_fit"] + dt)
     vvp = compile_cosim(run, name, [], params(word, 1))
-    log(f"run {name} ({run.corner}): N = {n}, header {h}, band {b}, preset word {word} (open loop"
-        f" {f_open / 1e6:.3f} MHz in the probe); REF moved {dt * 1e12:+.0f} ps for {e_start:+.2f} UI"
-        f" at REF edge {J_CLOSE}")
-    return {"name": name, "n": n, "word": word, "k_hz": k_hz, "e_start": e_start, "deck": "loop_t.sp",
-            "t_end": T_REF_LO + T_REF + (J_CLOSE + T_CYCLES + 2.2) * T_REF,
-            "inc": t_inc(run, vvp, ntap, h, b, word, n, place)}
+    log(f"run {name} ({run.corner}): N = {n}, header {h}, band {b}, preset word {word}, REF as in"
+        f" probe {k} (open loop {f_open / 1e6:.3f} MHz, {e_now:+.3f} UI at REF edge {j_c})")
+    return {"name": name, "n": n, "word": word, "k_hz": k_hz, "e_start": e_start, "deck": "loop_t.sp", "low": True,
+            "j_close": j_c, "t_end": T_REF_LO + T_REF + (j_c + T_CYCLES + 2.2) * T_REF,
+            "inc": t_inc(run, vvp, ntap, h, b, word, n, place, t_end_rel=(j_c + T_CYCLES + 2.2) * T_REF,
+                         pwr=((j_c + 1) * T_REF, (j_c + 1 + T_CYCLES) * T_REF))}
 
 
 def measure_t(run, prep, d, text):
@@ -821,7 +852,7 @@ def measure_t(run, prep, d, text):
     t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
     t_reset = t0 + RESET_AFTER_REF
     rows = read_trace(d / "trace.txt")
-    j_close = trace_checks(rows, name, n)
+    j_close = trace_checks(rows, name, n, j_expect=prep["j_close"])
     wave = d / "wave.txt"
     edges = rising_edges(wave, "v(xtop.dco)", run.vdd / 2)
     by_j = {r["nref"] - 2: r for r in rows}
@@ -919,21 +950,22 @@ def fit_all(run, ntap, targets):
     fits = Fits(run, ntap)
     with ThreadPoolExecutor(2) as pool:
         dl = pool.submit(block_delays, run, ntap, N_S * F_REF)
-        fits.headers()
+        hs = sorted({fits.header_for(f) for f in sorted(targets, reverse=True)})
         delays = dl.result()
-    hs = sorted({fits.header_for(f) for f in targets})
     with ThreadPoolExecutor(len(hs)) as pool:
         list(pool.map(fits.band_sweep, hs))
     hb = sorted({(fits.header_for(f), fits.band_for(fits.header_for(f), f)) for f in targets})
+    # the first target's table (S's) at full priority: S waits for it
+    first = (fits.header_for(targets[0]), fits.band_for(fits.header_for(targets[0]), targets[0]))
     with ThreadPoolExecutor(len(hb)) as pool:
-        list(pool.map(lambda x: fits.fine_table(*x), hb))
+        list(pool.map(lambda x: fits.fine_table(*x, low=x != first), hb))
     return fits, delays
 
 
 def run_parallel(run, preps):
     def one(p):
         try:
-            d, text = run_deck(run, p["name"], p["deck"], "run.inc", p["inc"])
+            d, text = run_deck(run, p["name"], p["deck"], "run.inc", p["inc"], low=p.get("low", False))
             tr = re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)
             t_ns = (float(tr[-1]) if tr else p.get("t_end", 0)) * 1e9
             for c in run.costs:
@@ -956,6 +988,11 @@ def run_loop(run):
     jobs = [("s", lambda: prep_s(run, fits, ntap, ref_dly, div_dly, "S")),
             ("t1", lambda: prep_t(run, fits, ntap, ref_dly, "t1", N_T1, -T_START_UI)),
             ("t2", lambda: prep_t(run, fits, ntap, ref_dly, "t2", N_T2, +T_START_UI))]
+    # LOOP_RUNS (e.g. "t1,t2") runs some of them while working; the rows of
+    # the runs left out then have no figure and fail as not measured
+    only = os.environ.get("LOOP_RUNS")
+    if only:
+        jobs = [j for j in jobs if j[0] in only.split(",")]
 
     def one(job):
         name, make = job

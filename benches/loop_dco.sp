@@ -53,10 +53,12 @@ cclk clk_out 0 200f
 .ic v(xdco.n1)=0
 .control
 set num_threads=1
-option method=trap bypass=1 klu
+* bypass=0, as the T deck (loop_t.sp): with device bypass the ring wanders
+* and its frequency depends on the code history (note dco-bypass-wander)
+option method=trap bypass=0 klu
 save v(dco)
 let te = t_stop
-* 50 steps a 1 GHz cycle for frequency (known here, ngspice)
+* 50 steps a 1 GHz cycle for frequency (known here, ngspice), as the T deck
 tran 10p $&te 0 20p
 rusage all
 set wr_singlescale

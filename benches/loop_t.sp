@@ -84,7 +84,12 @@ bmod modv 0 v = 16*u(v(mod4_l)-{vdd/2}) + 8*u(v(mod3_l)-{vdd/2}) + 4*u(v(mod2_l)
 set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
 set xtrtol=7
-option method=trap bypass=1 klu
+* bypass=0: with ngspice's device bypass the transistor DCO's frequency
+* wanders by +-1 to 2 MHz over hundreds of ns at constant codes and its level
+* depends on the codes (vbp, reached only through gates, settles where the
+* bypassed devices leave it); without it the ring holds within 0.01 MHz
+* (note dco-bypass-wander)
+option method=trap bypass=0 klu
 * keep only what is measured: a whole-circuit record runs to gigabytes
 save v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv) vdda#branch
 let tm = t_max
@@ -93,7 +98,12 @@ stop when time > $&tp
 tran 10p 1u 0 $&tm
 * the ring's last rising edge before the pause, against the fit deck's
 let vh = vdd_c / 2
+let elast = -1
 meas tran elast when v(xtop.dco)=$&vh rise=last
+if elast < 0
+  echo "loop_t: the ring gave no rising edge before the pause: the run is void"
+  quit 1
+end
 let sh = (elast - e_fit) * f_fit
 let sh = sh - floor(sh)
 let td = t_ref_fit + sh / f_fit

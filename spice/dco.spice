@@ -5,9 +5,14 @@
 *   supply vv, gates at vbp; bias.spice's diode is a replica of two units, so a
 *   leg in saturation carries a fixed multiple of the bias current (constant-gm
 *   bias: the ring's speed tracks process and temperature, F5). Base leg 106 units
-*   (always on), hdr0 50, hdr1 110: codes 106/156/216/266 units, steps 1.47, 1.38,
-*   1.23 in current, compressed to 1.34/1.27/1.13 (tt) and 1.31/1.18/1.05 (slow) in
-*   frequency as vv nears vdd (bench dco, schematic, with 100 base units).
+*   (always on), hdr0 80, hdr1 170: codes 106/186/276/356 units, steps 1.75, 1.48,
+*   1.29 in current, compressed to 1.50/1.26/1.07 (tt), 1.42/1.12/1.04 (slow) and
+*   1.52/1.31/1.17 (fast) in frequency as vv nears vdd (bench dco, schematic).
+*   The total is set by header 3 with wire 1.2 at slow (1034 MHz against 1020);
+*   the split keeps the step from code 1 to code 2 under a header's band span with
+*   wire 1.2 (~1.3x), since that seam lies inside 780-1020 MHz at fast; the larger
+*   first step leaves a gap between codes 0 and 1 with wire 1.2 only below 780 MHz
+*   (note dco-range-w12).
 *   A leg's gate is vbp when its bit is 1 (transmission gate), vdd when 0 (pull-up).
 *   Bit 1 = leg on = faster.
 * - vv decoupled by a 3.4 pF MOS capacitor: holds vv against the ring's edge
@@ -30,17 +35,18 @@
 * - out: buffered from n3 (first stage on vv so its threshold tracks the ring swing).
 * - wire: wire-load estimate on each ring node as a multiple of C_min = 320 fF, the
 *   node's effective capacitance with every switch off (from the frequency shift of
-*   200 fF added a node, tt, every header code: 313-333 fF); benches use 0.25, 1.2.
+*   200 fF added a node, tt, band 0, fine 0, every header code: 311-342 fF); benches
+*   use 0.25, 1.2.
 * Junctions: ad=as=w*0.29, pd=ps=2*(w+0.29) (0.29 um extension); sizes in um.
 .subckt dco vbp hdr0 hdr1 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 out vdd vss
 + wire=0.25
 * ---- header: unit 4/0.5 (L = 0.5 for the starving device's flicker and output
 * ---- resistance); units set so band 0 at mid fine reaches ~1030 MHz at header 0
 * ---- at every corner (so the loop runs header 0) and header 3 with wire 1.2 reaches
-* ---- 1020 MHz at slow
+* ---- 1020 MHz at slow (1034 MHz, bench dco)
 XMhb vv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=106 mult=106 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base leg, 106 units, always on: header code 0
-XMh0 vv g0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=50 mult=50 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr0 leg, 50 units: code 1 = 1.47x code 0's current
-XMh1 vv g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=110 mult=110 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr1 leg, 110 units: codes 2, 3 = 2.0x, 2.5x
+XMh0 vv g0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=80 mult=80 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr0 leg, 80 units: code 1 = 1.75x code 0's current
+XMh1 vv g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=170 mult=170 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr1 leg, 170 units: codes 2, 3 = 2.6x, 3.4x
 * ---- leg gate select (static): g = vbp when bit = 1, vdd when bit = 0
 XMi0n h0b hdr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter, minimum: static
 XMi0p h0b hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter, minimum: static

@@ -13,13 +13,13 @@ of `signoff run signoff/olispan.toml` quoted in the README.
 | finding | test or run | result |
 |---|---|---|
 | R1 predicted-phase sign | logic bench (tb/run_bench.sh), ideal DCO at N = 19.25 and 19.96875: φe constant, frequency from DCO edges against N·f_ref; loop bench, settling run: freq_err_ppm from DCO edges against the ideal N × 50 MHz timeline | logic bench: −0.06 and −0.03 ppm, φe within 0.027 and 0.029 UI peak to peak (model of the DCO, logic RTL); loop: see the README's lock_freq |
-| R2 DCO range over PVT | dco bench (benches/dco.sp): header legs, every band at fine 0 and 255, wire 0.25 and 1.2 C_min, tt, slow, fast (runs v-dco, v-dco-slow, v-dco-fast of issue 6) | wire 0.25: 635–1977, 648–1734, 696–2205 MHz at tt, slow, fast; wire 1.2: 439–1149, 448–992, 476–1264 MHz: the top misses 1000 MHz at slow with wire 1.2 (pending dco-range-w12) |
+| R2 DCO range over PVT | dco bench (benches/dco.sp): header legs, every band at fine 0 and 255, wire 0.25 and 1.2 C_min, tt, slow, fast (runs h-dco2-tt, -slow, -fast of issue 6, header legs 106/80/170 units) | wire 0.25: 635–2156, 648–1820, 696–2633 MHz at tt, slow, fast; wire 1.2: 439–1225, 449–1034, 477–1515 MHz: met with both loads (note dco-range-w12) |
 | R3 divider reload floats against ckr | logic bench: divider start offset swept over 20 ns in 0.5 ns steps at N = 19.875; loop runs T1 and T2: transistor divider's counts against the moduli the logic set | logic bench: 40 offsets, 2343 divider cycles, 0 count errors; T1/T2: see the README's lock_count |
 | R4 whole N: mid-period lock, retime aperture, LMS drift | retime bench (benches/retime.sp): REF swept ±50 ps in 1 ps steps about the aperture, then bisected, at tt, slow, fast; the ½ UI offset in rtl/phase_error.sv; the LMS and the 200 µs model runs are pending (parts lms, model) | three stages: τ = 29.1, 34.0, 21.3 ps; MTBF 10^8.6, 10^2.3, 10^19.6 years at tt, slow, fast (limit 10 years at slow); LMS part pending |
 | R5 latency in L(z) | logic bench: closed phase path's \|H\| against L(z) with z⁻² at 0.5–4.5 MHz | worst difference 0.29 dB; −3 dB at 3.19 MHz measured, 3.08 MHz from L(z) |
 | R6 acquisition resolution and capture | pending (part acquisition): band search, Kdco-hat and the model's lock runs | pending |
 | R7 fine headroom, range extension | divider bench (benches/divider.sp): 30 words changing every cycle, 8–31 with both 15/16 crossings and bit 4 after short counts, from 0.8x the lowest to 1.2x the highest frequency acquisition visits at the corner (F6; runs v4-divider-tt, -slow, -fast of issue 6); loop run T1 at N = 15.875; the model's spread run is pending | divider bench: 0 count errors at tt, slow and fast (172, 175, 166 counts judged); T1: see the README; fine headroom (model) pending |
-| R8 fine LSB against DCO power | dco bench: fine_lsb_mhz, power_mw (runs v-dco, v-dco-slow, v-dco-fast) | LSB 0.413, 0.435, 0.360 MHz at tt, slow, fast; DCO and bias 3.55, 3.57, 3.91 mW near 1000 MHz |
+| R8 fine LSB against DCO power | dco bench: fine_lsb_mhz, power_mw (runs h-dco2-tt, -slow, -fast) | LSB 0.416, 0.421, 0.362 MHz at tt, slow, fast; DCO and bias 3.55, 3.56, 3.90 mW near 1000 MHz |
 | R9 TDC errors as spurs | pending (model): the spur sweep; the dither term is in rtl/phase_error.sv, held off; tdc bench INL with two fixed-seed mismatch samples (F8) | tdc bench, nominal: INL 0.074 tap, fundamental 0.0085 tap at tt (run v-tdc); with mismatch: fundamental 0.031–0.048 tap over tt, slow, fast (over the plan's 0.03, pending tdc-inl); spur sweep pending |
 | R10 agree_freq measured quantization | logic bench and the first loop (`make behav`) with the step N 19.875 → 20 | the finding's premise fails: the step peaks at 0.52 UI with this filter and latency and slips cycles (note "loop-freq-step-slips"); agree_freq pending |
 | R11 the whole transistor loop in CI | run `timing` of benches/loop.py (`make timing`): one reference cycle of the whole transistor deck; run `stiming`: the settling run's deck | whole deck: 164 s a cycle at tt, 217 s at fast (sparse solver, shared machine), so the settling run uses the behavioural DCO and divider; its deck: 116 s a cycle, 61 s with KLU, 44 s with trtol kept at 7 (note "loop-settling-cost") |
@@ -49,8 +49,8 @@ review-F3 and review-F9 to review-F13.
 | F1 TDC word garbled by d_cosim's 32-bit ports | the word crosses in four 32-bit ports (benches/cosim/loop_top.sv) in every loop deck; the bench top prints XCHECK on any x or z logic input after REF's first edge and benches/loop.py fails the run on it; g from the words (rtl/gain_est.sv), the loop closes only once g is valid (loop_on = loop_en and g_ok); the 40-bit case tests/cases/cosim in the logic bench's script and the smoke deck; run S at every corner | logic bench 0 failures, the 40-bit word arrives whole; S: see lock_tt and lock_all in the README |
 | F2 CI took 94 minutes | TDC chain gated by REF (tdc bench gate_stop_ns, stopped_dn_edges); fits in parallel, each block delay once; S starts as soon as its fit is done; the loop bench prints cost_<run>_minutes, points a nanosecond and iterations a point; .ci/run prints each bench's CPU and the wall time; S's step ceiling measured (note loop-s-step-ceiling) | see the README's CI time and the loop bench's cost figures |
 | F3 one-cycle logic path | pending: logic issue (OpenSTA on the mapped netlist at ss_100C_1v60 and ff_n40C_1v95) | pending (review-F3) |
-| F4 varactor bodies float | PMOS pull-up beside every varactor switch, bodies on vss (spice/dco.spice); dco bench drift_lsb (100 ns against 2 µs after a code change) | pull-ups in; drift not met (see dco-drift in signoff/pending and the README) |
-| F5 header barely tunes | geometric header legs, base leg 106 units, vbp from a replica bias, vv decoupled; band unit shrunk; dco bench prints hstep1-3, span_h0-3, fine_gain_ratio | see the README's DCO rows |
+| F4 varactor bodies float | PMOS pull-up beside every varactor switch, bodies on vss (spice/dco.spice); dco bench drift_lsb (100 ns against 2 µs after a code change), its drift run without ngspice's device bypass (note dco-bypass-wander) | drift −0.037, −0.006, −0.028 LSB at tt, slow, fast (runs h-dco2-*; plan ±0.1): met |
+| F5 header barely tunes | header legs 106 (base, always on), 80, 170 units, vbp from a replica bias, vv decoupled; band unit shrunk; dco bench prints hstep1-3, span_h0-3, fine_gain_ratio, the range with wire 1.2 | steps 1.50/1.26/1.07 tt, 1.42/1.12/1.04 slow, 1.52/1.31/1.17 fast; top with wire 1.2 at slow 1034 MHz (runs h-dco2-*); see the README's DCO rows |
 | F6 divider verified only at 0.6–1.35 GHz | divider bench: 0.8× the lowest to 1.2× the highest frequency that acquisition's codes give, from the DCO in the same run, both wire loads, and 125 °C at the low end (ff, 1.89 V, 125 °C at fast) | see the README's divider row |
 | F7 ten-cycle runs cannot fail on a stuck loop | T presets read from the loaded DCO at the closing time (one correction); run fails if the open-loop DCO is over 0.5 MHz from N·f_ref; T1 −0.15 UI, T2 +0.15 UI; sign errors: a departure from the preset word that grows the error (the locked row's "change from its value before"), a word still at its preset while the error exceeds two windows, a DCO period that moves against the code; count and power printed whatever S gives; divider delay fitted in the run (delays deck) | see lock_count, lock_sign and power in the README; the planted reversed fine bank is not built yet (pending: faults) |
 | F8 TDC INL of a perfect chain | clock spine with wire RC, mult=K beside every m=K, tdc bench with two fixed-seed mismatch samples at tt, slow and fast (`make blocks`) | INL fundamental over the plan's 0.03 tap at every corner (pending: tdc-inl; note tdc-inl-mismatch) |
@@ -60,5 +60,5 @@ review-F3 and review-F9 to review-F13.
 | F12 the 1/8 step slips cycles | agree_freq's locked text steps N by 1/16; run F of the loop bench (`make fstep`) | see the README's fstep row; the model side is the model issue's (agree_freq pending) |
 | F13 logic bench blind to three faults | logic issue | pending (review-F13) |
 | F14 refbuf steps shrink at slow | transmission-gate dither switches; refbuf bench prints dither_step_tap | see the README's refbuf row |
-| F15 duty bench off the operating point | header and band from the DCO table, fine trimmed to 1000 MHz in each sample; the bench prints hdr_sel, band_sel, fine_sel, f_mhz | see the README's duty row |
+| F15 duty bench off the operating point | header and band from the DCO table, fine trimmed to 1000 MHz in each sample; the bench prints hdr_sel, band_sel, fine_sel, f_mhz; its runs start from a true operating point (`.option gminsteps=0`) and the judged run from en low (note duty-fast-start) | see the README's duty row |
 | F16 fresh machine trips on CI | .ci/run: numpy and matplotlib from apt, kit check and d_cosim smoke deck before anything long, HOME-free; `make lock` and `make fstep` targets | CI on a clean clone: see the README |

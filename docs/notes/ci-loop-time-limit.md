@@ -18,3 +18,19 @@ whose lock rose last, ran out of time. The loop bench's CPU was 354 minutes.
 devices, the TDC 1,703 of them), a cheaper T preparation (the probes cost
 as much as the T run), and no wider step: the 50 ps ceiling already costs
 the TDC 4% (note loop-s-step-ceiling). Not done in this issue's time.
+
+**This issue, second look.** Run S alone at fast (build/w1s-fast,
+`LOOP_RUNS=s signoff sim signoff/olispan.toml loop --corner fast`, on a
+machine shared with other runs) reached 1.85 of its ~2.03 µs in the bench's
+60 minutes (fits 10 minutes at reltol 1e-4, since reverted): S at fast
+costs about 45-50 minutes even alone, so only S's own path may use its
+core. Where S's points come from (runs in build/scratch/osc, not kept):
+d_osc and its output bridge alone take 38 points a nanosecond at a 50 ps
+ceiling (breakpoints at each edge's start and end), 32 at 100 ps; an
+analogue phase-integrating oscillator instead of d_osc was not cheaper in a
+400 ns copy of S; S itself takes ~42 points a nanosecond while REF is high
+and ~56 while it is low (CI run's tt S). Changes: every run that is not on
+S's path (the T runs' preset reads, probes and runs, and the T runs' fine
+tables) runs at nice 10; the band sweep runs as four decks side by side;
+the T preparation repeats its last probe exactly instead of moving REF
+after it (note loop-t-runs-start).

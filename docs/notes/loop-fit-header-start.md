@@ -32,3 +32,8 @@ five dwells then span 160-260 ns, about when the loop closes (REF edge 11).
 The divider bench read the DCO 10 ns after its kick and at fast got
 frequencies that fell with the header code (849, 923, 905, 919 MHz at
 headers 0-3, wire 1.2); it now reads after 150 ns.
+
+**Later finding.** The slow start is the operating point's: at tt and fast
+the fit decks' operating points come from ngspice's true gmin stepping,
+which returns points that are no DC solution, and the ring recovers from
+them (note loop-op-start). The reads stay after 160 ns.

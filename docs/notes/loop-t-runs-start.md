@@ -39,3 +39,19 @@ the word (by the fine slope, up to two probes), and its phase error at the
 closing edge, against the lock phase that its own TDC words locate (as the
 run's measurement does), moves REF. The deck is deterministic, so the run
 then starts where the probe showed. Results: README (CI run).
+
+**This issue, fourth attempt.** The CI run of commit c4b6957 showed why
+the probes did not hold: T2 at tt read 0.28 MHz off in its probe and
+0.94 MHz off in the run at the same word, because REF was moved after the
+probe and the transistor DCO's wander was chaotic. The wander was ngspice's
+device bypass (note dco-bypass-wander): the fit deck and the T deck now run
+without it, and the ring holds its frequency. And the T run now repeats its
+last probe exactly (same deck, word and REF; the logic's outputs differ
+only once the loop closes), so a probe that shows the start within bounds
+(open loop within 0.48 MHz of N·f_ref, start error of the placed sign
+between 0.08 and 0.30 UI) is the run's own start; a probe outside them
+moves the word and REF and probes again, twice at most. The REF edge whose
+word closes the loop is read from the probe (T1 at fast, whose TDC span
+holds a whole 1.26 ns period only at some phases, can close up to three
+edges after J_CLOSE). The T decks also pause later (note loop-op-start).
+Results: README (CI run).

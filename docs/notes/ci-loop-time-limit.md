@@ -34,3 +34,22 @@ S's path (the T runs' preset reads, probes and runs, and the T runs' fine
 tables) runs at nice 10; the band sweep runs as four decks side by side;
 the T preparation repeats its last probe exactly instead of moving REF
 after it (note loop-t-runs-start).
+
+**CI run of commit 4e7ca36** (.ci/run on a clean clone, 65 minutes, SIGNOFF
+FAIL). The loop bench again hit its 60-minute limit, now at tt and fast:
+- S ran at nice 0 against the T runs at nice 10 and still simulated only
+  ~37 ns a minute at fast (47 at tt, 52 at slow): S at fast reached 1.948
+  of its ~2.03 µs. S at tt had ended (1.988 µs, 40.6 CPU minutes), but the
+  bench prints when all its runs end, and T1, T2 at tt (two probes of
+  ~14 minutes each at nice 10, then the runs) were still running; at fast
+  the T runs never left their preset reads. At slow everything ended: S
+  34.1 minutes, the T runs 20 minutes after 3.6 + 2 × 14 minutes of
+  preparation.
+- So the bench needs, in order: S at fast ~30% cheaper (it is ~58 minutes
+  alone: fewer devices on S's path, e.g. the TDC flops' SR latches, 8 of
+  each tap's 19 devices, if the logic reads q while REF is high; or a
+  cheaper lock indicator count); T preparation that fits beside S (one
+  probe where the first start is right: preset voltages so the T deck
+  starts settled, note loop-t-bias-settle); and figures printed per run as
+  each ends, so a run still going does not take the others' figures with
+  it. Not done in this issue's time.

@@ -22,7 +22,9 @@ the bottom of the range (header 0 must reach 1000 MHz at band 0 at every corner)
 and its top (header 3 with wire 1.2 at slow) fix the base and the total, and a
 small base leg would make the first step >= 1.6x. Told to the lead.
 
-Open: header 3 with wire 1.2 C_min at slow reaches 992 MHz (bench dco, slow,
-build/h-dco/slow, 100 base units), short of the plan's 1020; the ring (L = 0.15,
-the minimum) is nearly unstarved there, so more header does not buy it; C_min
-itself grew (note dco-cmin-rederived).
+Since (this issue, note dco-range-w12): the legs are 106/80/170 units
+(codes 106/186/276/356: 1.75, 1.48, 1.29 in current; 1.50, 1.26, 1.07 in
+frequency at tt, 1.42, 1.12, 1.04 at slow, 1.52, 1.31, 1.17 at fast, bench
+dco runs h-dco2-tt, -slow, -fast), and header 3 with wire 1.2 C_min at slow
+reaches 1034 MHz. The larger first step leaves a gap between codes 0 and 1
+with wire 1.2 only below 780 MHz.

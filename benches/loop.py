@@ -19,8 +19,9 @@ Runs (Olispan architecture, "Benches and sign-off"; design review R1, R7,
 R10, R11, F1, F2, F7, F12):
   fits    the transistor DCO as the loop loads it (the analog top, codes from
           kit buffers, REF high): header, band and fine tables by short dwells,
-          then, for T1 and T2, the preset word read from the operating point
-          at the time the loop closes; refbuf's and the divider's delays, once.
+          then, for T1 and T2, the preset word, the bias and the ring's supply
+          read at the time the loop closes; refbuf's and the divider's delays,
+          once.
   S       behavioural DCO (d_osc on the fitted fine table) and divider (its
           delay fitted above); refbuf, TDC and retime as transistors; logic in
           d_cosim. N = 19.875, from the fitted lock word with a phase error of
@@ -32,7 +33,9 @@ R10, R11, F1, F2, F7, F12):
           comes with the model).
   T1, T2  every analog block as transistors, ten reference cycles after the
           loop closes: T1 at N = 15.875 (moduli 14-18 across 16) starting
-          0.15 UI late, T2 at N = 20 (1000 MHz) 0.15 UI early.
+          0.15 UI late, T2 at N = 20 (1000 MHz) 0.15 UI early; from the
+          logic's reset state and the fit deck's bias voltages, run again once
+          (word and REF moved) where the open-loop part falls outside bounds.
           -> count_errors, sign_errors, power_mw (T2)
 The loop closes once the logic has measured the TDC's gain from its words
 (rtl/gain_est.sv); no preset gain enters a run. Lock figures come from DCO
@@ -71,14 +74,17 @@ T_CYCLES = 10
 F_STEP_AFTER = 0.1e-6      # F: the step, this long after the loop closes
 F_TAIL = 1.5e-6
 RESET_AFTER_REF = 10e-9    # reset is released this long after REF's first edge
-# T decks start from the operating point with en low: d_cosim gives the
-# logic's outputs as 0 until its first event (0.16 ns), where en = 1; the
-# bias then starts the ring at ~38 ns at tt (build/scratch/top, a copy of the
-# T deck to 40 ns; at slow the fit deck's ring, started the same way,
-# gives its first edge at 53 ns), so REF is placed after 60 ns (note
-# loop-op-start).
-T_PAUSE = 60e-9            # T runs: REF is placed at this time, from the ring's start
-T_REF_LO = 70e-9           # T runs: REF's first edge lies in [T_REF_LO, T_REF_LO + 20 ns)
+# T decks start from the logic's reset state (en high, the preset codes: the
+# deck ORs each pin with its reset value until 0.5 ns, since d_cosim gives 0
+# until the logic's first event) and from the bias voltages that the fit deck
+# reads at the same codes (.ic), so the ring runs from 1 ns at its settled
+# frequency (a copy of T1's deck at slow, build/dev/tx/b2: 794.56-794.66 MHz
+# in every window from 0 to 320 ns; without the preset voltages it rose from
+# 786 MHz for 160 ns, and with en low at the operating point from 0 at 52 ns;
+# note loop-t-bias-settle). The preset read (fit deck) starts the same way
+# from its fine table's voltages, so its edges place REF for the T deck.
+T_PAUSE = 20e-9            # T runs: REF is placed at this time, from the ring's start
+T_REF_LO = 30e-9           # T runs: REF's first edge lies in [T_REF_LO, T_REF_LO + 20 ns)
 # The logic's start-up, counted in REF edges from the first (index 0): with
 # reset released 10 ns after REF edge 0, R (the predicted phase) pairs with
 # REF edge J_R at 0, and the first word from a closed loop answers REF edge
@@ -103,7 +109,7 @@ FIT_START_HDR = 160e-9
 TMAX_T = 20e-12            # transistor DCO decks: 50 steps a 1 GHz cycle (known here)
 TDC_WORD_PORTS = 4         # the TDC word crosses d_cosim in 32-bit ports (F1)
 T_CAL = 5                  # T runs: open-loop cycles before closing that locate the TDC's reading
-PROBE_F_HZ = 0.48e6        # T runs: a probe within this of N f_ref (the run's check: 0.5 MHz)
+PROBE_F_HZ = 0.48e6        # T runs: an open-loop part within this of N f_ref (the run's check: 0.5 MHz)
 PROBE_E_UI = (0.08, 0.30)  # ... and a start error of the placed sign within this (placed for 0.15;
                            # the run's own check: over the lock window, 1/16 UI)
 
@@ -276,7 +282,7 @@ def bridge_models(vdd, resets=None):
 
 IN_PORTS = ["ref_d", "dco_d", "ckr_d", "div_d", "pclk_d", "rstn_d", "nstep_d"]
 OUT_BITS = (["en", "hdr1", "hdr0"] + [f"band{i}" for i in (3, 2, 1, 0)] + [f"fine{i}" for i in range(7, -1, -1)]
-            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o"])
+            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o", "closed"])
 
 
 def logic_block(vvp, ntap, tdc_line, q_source):
@@ -325,10 +331,11 @@ def code_levels(vdd, hdr, band, fine):
     return bits
 
 
-def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False):
+def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False, ic=None):
     """Run the DCO at each (hdr, band, fine bits) point for one dwell, from the
-    operating point of the first; return the frequency over the end of each
-    dwell (Hz) and the run's folder."""
+    operating point of the first (with the bias and the ring's supply at ic,
+    where given: read_bias of an earlier fit); return the frequency over the
+    end of each dwell (Hz) and the run's folder."""
     t_stop = t_stop or start + FIT_DWELL * len(points)
     pins = {}
     for k, (h, b, f) in enumerate(points):
@@ -338,6 +345,8 @@ def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False)
              bridge_models(run.vdd),
              f".param c_tdc_in={C_TDC_IN}",
              f".csparam t_stop={t_stop}"]
+    if ic:
+        lines.append(f".ic v(vbp)={ic['vbp']:.5f} v(xbias.na)={ic['na']:.5f} v(xdco.vv)={ic['vv']:.5f}")
     # code levels: piecewise constant with 50 ps steps (then the kit buffer's edge)
     for p, bits in pins.items():
         pwl = [f"0 {run.vdd * bits[0]}"]
@@ -363,6 +372,19 @@ def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False)
     return freqs, d
 
 
+def read_bias(d):
+    """The bias node, its mirror node and the ring's supply over the last
+    12 ns of a fit deck (benches/loop_dco.sp prints them)."""
+    text = (d / "ngspice.log").read_text(errors="replace")
+    bias = {}
+    for key in ("vbp", "vv", "na"):
+        m = re.findall(rf"(?m)^{key}_avg\s*=\s*([-+0-9.eE]+)", text)
+        if not m:
+            raise SystemExit(f"the fit deck printed no {key}_avg: see {d / 'ngspice.log'}")
+        bias[key] = float(m[-1])
+    return bias
+
+
 def fine_bits(ftune):
     return 255 - ftune
 
@@ -375,6 +397,7 @@ class Fits:
         self.band0 = {}        # header -> band 0 at mid fine
         self.bands = {}        # header -> 16 bands at mid fine
         self.fine = {}         # (header, band) -> [(ftune, Hz)]
+        self.bias = {}         # (header, band) -> bias voltages at the end of its fine table
 
     def header(self, h):
         """Band 0 at mid fine at header code h, one deck from its own
@@ -413,9 +436,10 @@ class Fits:
         words = [0, 64, 128, 192, 255]
         # from 160 ns, like the headers: its five dwells then span 160-260 ns,
         # about the time the loop closes (REF edge 11, ~250 ns)
-        f, _ = fit_points(self.run, f"fit_fine_h{h}_b{b}", [(h, b, fine_bits(w)) for w in words], self.ntap,
+        f, d = fit_points(self.run, f"fit_fine_h{h}_b{b}", [(h, b, fine_bits(w)) for w in words], self.ntap,
                           start=FIT_START_HDR, low=low)
         self.fine[h, b] = list(zip(words, f))
+        self.bias[h, b] = read_bias(d)
         log(f"fit ({self.run.corner}): header {h}, band {b}, tuning words {words}: "
             + ", ".join(f"{x / 1e6:.2f}" for x in f) + " MHz")
 
@@ -722,33 +746,42 @@ def dco_phase(edges, t):
 # ---------------------------------------------------------------------------
 # Runs T1 and T2 (every block as transistors)
 
-def t_inc(run, vvp, ntap, hdr, band, word, n, place, t_end_rel=(J_CLOSE + T_CYCLES + 2.2) * T_REF,
-          pwr=((J_CLOSE + 1) * T_REF, (J_CLOSE + 1 + T_CYCLES) * T_REF)):
-    resets = reset_bits(hdr, band, word, n)
-    return (corner_head(run, analog_top=True) + bridge_models(run.vdd, resets)
+def t_inc(run, vvp, ntap, hdr, band, word, n, place, bias, j_late_max=J_CLOSE + J_LATE, n_cycles=T_CYCLES):
+    """The T deck's parameter file. bias: the bias node, its mirror node and
+    the ring's supply at their running values (fit deck), the deck's start."""
+    resets = reset_bits(hdr, band, word, n) | {"en": 1, "dith0": 0, "dith1": 0}
+    # each pin's bridge reads the logic's bit ORed with its reset value until
+    # 0.5 ns (loop_t.sp's hold_d): the operating point in the logic's reset state
+    pres = ".model dor d_or(rise_delay=1e-12 fall_delay=1e-12)\n" + "".join(
+        f"aor_{p} [{p}_d {'hold_d' if bit else 'zero_d'}] {p}_q dor\n" for p, bit in sorted(resets.items()))
+    ic = ""
+    if bias:
+        ic = (f".ic v(xtop.vbp)={bias['vbp']:.5f} v(xtop.xbias.na)={bias['na']:.5f}"
+              f" v(xtop.xdco.vv)={bias['vv']:.5f}\n")
+    return (corner_head(run, analog_top=True) + bridge_models(run.vdd) + pres
             + f".csparam t_pause={T_PAUSE:.6e}\n.csparam t_max={TMAX_T:.3e}\n"
             + f".csparam t_ref_fit={place['t_ref_fit']:.6e}\n.csparam e_fit={place['e_fit']:.9e}\n"
             + f".csparam f_fit={place['f_fit']:.9e}\n"
-            + f".csparam t_end_rel={t_end_rel:.6e}\n"
-            + f".csparam t_pwr0_rel={pwr[0]:.6e}\n.csparam t_pwr1_rel={pwr[1]:.6e}\n"
+            + f".csparam j_late_max={j_late_max}\n.csparam n_cycles={n_cycles}\n"
+            + ic
             + "vzd dcoz 0 0\nadz [dcoz] [dco_d] a2d\n"
             + logic_block(vvp, ntap, top_instance(ntap), True)
             + "ack [ckr div] [ckr_d div_d] a2d\n")
 
 
 def probe_t(run, d, text, n, ntap):
-    """What an open-loop probe of the T deck shows at the REF edge whose word
-    would close the loop (the first with g measured: J_CLOSE, or a few
-    later where the TDC's span holds no whole period in some cycles, as for
-    T1 at fast): that edge, the DCO's frequency over the three cycles
-    before it, and the phase error there against the lock phase that the
-    TDC's readings locate (as measure_t locates it)."""
+    """What a T run's open-loop part shows at the REF edge whose word closes
+    the loop (the first with g measured: J_CLOSE, or a few later where the
+    TDC's span holds no whole period in some cycles, as for T1 at fast):
+    that edge, the DCO's frequency over the three cycles before it, and the
+    phase error there against the lock phase that the TDC's readings locate
+    (as measure_t locates it)."""
     t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
     rows = read_trace(d / "trace.txt")
     by_j = {r["nref"] - 2: r for r in rows}
     j_c = next((j for j in sorted(by_j) if by_j[j]["g_ok"]), None)
     if j_c is None or j_c > J_CLOSE + J_LATE:
-        raise SystemExit(f"probe {d.name}: g is not measured by REF edge {J_CLOSE + J_LATE}")
+        raise SystemExit(f"run {d.name}: g is not measured by REF edge {J_CLOSE + J_LATE}")
     J = j_c
     g = by_j[J]["g"] / (1 << FRAC_BITS)
     edges = rising_edges(d / "wave.txt", "v(xtop.dco)", run.vdd / 2)
@@ -758,7 +791,7 @@ def probe_t(run, d, text, n, ntap):
     offs = [wrap(phase_mod1(edges, t0 + j * T_REF) - g * by_j[j]["eps"])
             for j in range(J - T_CAL, J) if j in by_j and by_j[j]["eps_ok"]]
     if len(offs) < 3:
-        raise SystemExit(f"probe {d.name}: too few open-loop TDC words ({len(offs)})")
+        raise SystemExit(f"run {d.name}: too few open-loop TDC words ({len(offs)})")
     c = offs[0] + sum(wrap(o - offs[0]) for o in offs) / len(offs)
     e_lock = (0.5 - n * J_R + c) % 1.0
     e_now = wrap(phase_mod1(edges, t_c) - (n * J) % 1.0 - e_lock)
@@ -766,15 +799,12 @@ def probe_t(run, d, text, n, ntap):
 
 
 def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
-    """A ten-cycle transistor run. The preset word is first read from the
-    loaded DCO at the time the loop closes (fit deck) and REF placed for the
-    start error from that deck's edges (shifted in the run by the ring's own
-    start, loop_t.sp). Then the T deck itself runs open loop (the logic's
-    loop enable reset to 0) up to the closing time, up to twice: its DCO's
-    frequency before closing sets the word (by the fine slope) and, once the
-    word stands, its phase error at the closing edge against the lock phase
-    that its TDC readings locate moves REF. Both are deterministic in the
-    same deck, so the run starts where the probe shows."""
+    """A ten-cycle transistor run's start. The preset word is read from the
+    loaded DCO at the time the loop closes (fit deck), with the bias and the
+    ring's supply there, from which the T deck starts (.ic: the
+    specification's preset codes and voltages); REF is placed for the start
+    error from that deck's edges (shifted in the run by the ring's own
+    start, loop_t.sp)."""
     f = n * F_REF
     h = fits.header_for(f)
     b = fits.band_for(h, f)
@@ -783,7 +813,10 @@ def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
     f_pre = None
     for attempt in (1, 2):
         tag = f"{name}_preset" + ("" if attempt == 1 else "2")
-        _, dz = fit_points(run, tag, [(h, b, fine_bits(word))], ntap, t_stop=t_close_est + 2 * T_REF, low=True)
+        # from the fine table's bias voltages (.ic): the deck runs settled from
+        # its start, as the T deck does from this deck's (note loop-t-bias-settle)
+        _, dz = fit_points(run, tag, [(h, b, fine_bits(word))], ntap, t_stop=t_close_est + 2 * T_REF, low=True,
+                           ic=fits.bias[h, b])
         f_pre = olmeas("freq", dz / "fit.txt", "v(dco)", "--from", t_close_est - 3 * T_REF,
                        "--to", t_close_est, "--thr", run.vdd / 2)["freq_hz"]
         if abs(f_pre - f) <= 0.5 * abs(k_hz) or attempt == 2:
@@ -792,54 +825,63 @@ def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
         log(f"run {name} ({run.corner}): word {word} reads {f_pre / 1e6:.3f} MHz at the closing time;"
             f" word {word2} by the fine slope")
         word = word2
+    bias = read_bias(dz)
     edges = rising_edges(dz / "fit.txt", "v(dco)", run.vdd / 2)
-    kinv = int(round(F_REF / abs(k_hz) * 256))
     e_lock = lock_phase(n, f, ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt']))
     t_ref_fit = place_ref(edges, n, e_lock, e_start, J_CLOSE, T_REF_LO, T_REF_LO + T_REF - 1.5e-9)
     before = [e for e in edges if e < T_PAUSE]
-    place = {"t_ref_fit": t_ref_fit, "e_fit": before[-1], "f_fit": f_pre}
+    log(f"run {name} ({run.corner}): preset word {word} ({f_pre / 1e6:.3f} MHz at the closing time), bias"
+        f" {bias['vbp']:.4f} V, its mirror {bias['na']:.4f} V, ring supply {bias['vv']:.4f} V (fit deck)")
+    return {"name": name, "n": n, "h": h, "b": b, "word": word, "k_hz": k_hz, "e_start": e_start,
+            "kinv": int(round(F_REF / abs(k_hz) * 256)), "bias": bias,
+            "place": {"t_ref_fit": t_ref_fit, "e_fit": before[-1], "f_fit": f_pre}}
 
-    def params(w, loop_en):
-        return {"TDC_N": ntap, "N_RESET": fixed(n), "FTUNE_RESET": w, "BAND_RESET": b, "HDR_RESET": h,
-                "KINV_RESET": kinv, "LOOP_EN_RESET": loop_en}
-    # The T run repeats its last probe up to the closing edge exactly (same
-    # deck, word and REF; the logic's outputs differ only once the loop
-    # closes), so a probe that shows the run's start within bounds is the
-    # run's own start. A probe outside them moves the word (by the fine
-    # slope) and REF (for the start error, with the phase the word change
-    # adds by the closing edge), up to two probes.
+
+def run_t(run, st, ntap):
+    """The T run, up to twice. Its open-loop part, up to the closing edge, is
+    deterministic (same deck, word, REF and start; the logic's outputs
+    differ only once the loop closes), so it serves as its own probe: a run
+    whose open-loop DCO or start error lies outside the bounds is run once
+    more with the word moved by the fine slope and REF moved for the start
+    error (with the phase the word change adds by the closing edge). The
+    second run stands whatever its start; the run's own checks judge it."""
+    name, n, e_start = st["name"], st["n"], st["e_start"]
+    f = n * F_REF
+    word, place, k_hz = st["word"], st["place"], st["k_hz"]
     t_c_rel = (T_REF_LO + 10e-9 + J_CLOSE * T_REF) - T_PAUSE
     for k in (1, 2):
-        tag = f"{name}_probe{k}"
-        vvp = compile_cosim(run, tag, [], params(word, 0))
-        # to just past REF edge J_CLOSE + 1: the trace line of edge J_CLOSE's word
-        inc = t_inc(run, vvp, ntap, h, b, word, n, place, t_end_rel=(J_CLOSE + J_LATE + 1) * T_REF + 5e-9,
-                    pwr=(0, T_REF))
+        tag = name if k == 1 else f"{name}_again"
+        vvp = compile_cosim(run, tag, [], {"TDC_N": ntap, "N_RESET": fixed(n), "FTUNE_RESET": word,
+                                          "BAND_RESET": st["b"], "HDR_RESET": st["h"], "KINV_RESET": st["kinv"],
+                                          "LOOP_EN_RESET": 1})
+        inc = t_inc(run, vvp, ntap, st["h"], st["b"], word, n, place, st["bias"])
         d, text = run_deck(run, tag, "loop_t.sp", "run.inc", inc, low=True)
         f_open, e_now, j_c = probe_t(run, d, text, n, ntap)
         ok_f = abs(f_open - f) <= PROBE_F_HZ
         ok_e = (e_now > 0) == (e_start > 0) and PROBE_E_UI[0] <= abs(e_now) <= PROBE_E_UI[1]
-        log(f"run {name} ({run.corner}): probe {k}, word {word}: open loop {f_open / 1e6:.3f} MHz"
-            f" ({(f_open - f) / 1e6:+.3f} MHz from N f_ref), phase error {e_now:+.3f} UI at REF edge {j_c}"
-            + ("" if ok_f and ok_e else ": outside the run's bounds"))
+        log(f"run {name} ({run.corner}): try {k}, header {st['h']}, band {st['b']}, preset word {word}:"
+            f" open loop {f_open / 1e6:.3f} MHz ({(f_open - f) / 1e6:+.3f} MHz from N f_ref), phase error"
+            f" {e_now:+.3f} UI at REF edge {j_c}" + ("" if ok_f and ok_e else ": outside the bounds"))
         if (ok_f and ok_e) or k == 2:
             break
         word2 = word
         if not ok_f:
             word2 = int(round(min(255, max(0, word + (f - f_open) / k_hz))))
-        # REF later by dt moves the DCO's phase at the closing edge by f dt
         e_next = e_now + (word2 - word) * k_hz * (t_c_rel + (j_c - J_CLOSE) * T_REF)
         dt = wrap(e_start - e_next) / f_open
         place = dict(place, t_ref_fit=place["t_ref_fit"] + dt)
-        log(f"run {name} ({run.corner}): next probe with word {word2}, REF moved {dt * 1e12:+.0f} ps")
+        log(f"run {name} ({run.corner}): again with word {word2}, REF moved {dt * 1e12:+.0f} ps")
         word = word2
-    vvp = compile_cosim(run, name, [], params(word, 1))
-    log(f"run {name} ({run.corner}): N = {n}, header {h}, band {b}, preset word {word}, REF as in"
-        f" probe {k} (open loop {f_open / 1e6:.3f} MHz, {e_now:+.3f} UI at REF edge {j_c})")
-    return {"name": name, "n": n, "word": word, "k_hz": k_hz, "e_start": e_start, "deck": "loop_t.sp", "low": True,
-            "j_close": j_c, "t_end": T_REF_LO + T_REF + (j_c + T_CYCLES + 2.2) * T_REF,
-            "inc": t_inc(run, vvp, ntap, h, b, word, n, place, t_end_rel=(j_c + T_CYCLES + 2.2) * T_REF,
-                         pwr=((j_c + 1) * T_REF, (j_c + 1 + T_CYCLES) * T_REF))}
+    tr = re.findall(r"(?m)^j_closed = ([-+0-9.eE]+)", text)
+    if not tr or round(float(tr[-1])) != j_c:
+        raise SystemExit(f"run {tag}: the deck ended its run from REF edge {tr[-1] if tr else 'none'},"
+                         f" the trace closes on {j_c}")
+    t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    for c in run.costs:
+        if c["name"] == tag:
+            c["t_ns"] = (t0 + (j_c + T_CYCLES + 2.2) * T_REF) * 1e9
+    prep = {"name": name, "n": n, "word": word, "k_hz": k_hz, "e_start": e_start, "j_close": j_c}
+    return prep, d, text
 
 
 def measure_t(run, prep, d, text):
@@ -998,12 +1040,13 @@ def run_loop(run):
         name, make = job
         try:
             p = make()
-            (d, text, err), = run_parallel(run, [p])
-            if err:
-                raise SystemExit(err)
             if name == "s":
+                (d, text, err), = run_parallel(run, [p])
+                if err:
+                    raise SystemExit(err)
                 measure_s(run, p, d, text)
                 return name, None
+            p, d, text = run_t(run, p, ntap)
             return name, measure_t(run, p, d, text)
         except SystemExit as why:
             log(f"run {name} ({run.corner}): no figures: {why}")
@@ -1050,7 +1093,7 @@ def run_timing(run):
     ntap = tdc_taps()
     vvp = compile_cosim(run, "timing", [], {"TDC_N": ntap, "N_RESET": fixed(N_T2)})
     place = {"t_ref_fit": T_REF_LO, "e_fit": 0.0, "f_fit": 1e9}
-    inc = t_inc(run, vvp, ntap, 1, 8, 128, N_T2, place, t_end_rel=T_REF, pwr=(0, T_REF))
+    inc = t_inc(run, vvp, ntap, 1, 8, 128, N_T2, place, None, j_late_max=-1, n_cycles=1)
     d, text = run_deck(run, "timing", "loop_t.sp", "run.inc", inc)
     tran = re.findall(r"(?m)^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
     if not tran:

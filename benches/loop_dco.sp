@@ -55,11 +55,21 @@ cclk clk_out 0 200f
 set num_threads=1
 * bypass=0, as the T deck (loop_t.sp): with device bypass the ring wanders
 * and its frequency depends on the code history (note dco-bypass-wander)
-option method=trap bypass=0 klu
-save v(dco)
+* vntol 0.1 mV, abstol 0.1 nA, as the T deck: the ring's frequency alike
+* within 0.01 MHz, 9% less CPU (note loop-t-bias-settle)
+option method=trap bypass=0 klu vntol=1e-4 abstol=1e-10
+save v(dco) v(vbp) v(xdco.vv) v(xbias.na)
 let te = t_stop
 * 50 steps a 1 GHz cycle for frequency (known here, ngspice), as the T deck
 tran 10p $&te 0 20p
+* the bias and the ring's supply at their running values over the last 12 ns:
+* the T deck starts from them (.ic), as the specification's "preset codes and
+* voltages" allow, so that its ring runs as this deck's does (note
+* loop-t-bias-settle)
+let ta = te - 12n
+meas tran vbp_avg avg v(vbp) from=$&ta to=$&te
+meas tran vv_avg avg v(xdco.vv) from=$&ta to=$&te
+meas tran na_avg avg v(xbias.na) from=$&ta to=$&te
 rusage all
 set wr_singlescale
 set wr_vecnames

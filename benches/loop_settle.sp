@@ -45,7 +45,11 @@ alock [lock_d] [lock] d2a_r0
 set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
 set xtrtol=7
-option method=trap bypass=1 klu
+* vntol 0.1 mV, abstol 0.1 nA: 12% less CPU than the defaults (1 uV, 1 pA) in
+* a 400 ns copy of run S at fast (508 s against 450 s), the logic's readings
+* (eps, per) alike within one tap where a DCO edge lies on a tap's boundary
+* (build/dev/sx, note loop-s-cost); the signals are volts and tens of uA
+option method=trap bypass=1 klu vntol=1e-4 abstol=1e-10
 * keep only what is measured: a whole-circuit record runs to gigabytes
 save v(refsrc) v(dco) v(ftune) v(ckr) v(lock)
 let tcap = t_cap

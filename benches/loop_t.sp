@@ -1,15 +1,16 @@
 * Olispan loop bench, runs T1 and T2: ten reference cycles with every analog
 * block as transistors (the analog top, schematic, wire estimates), the logic
-* co-simulated in Icarus. From the operating point at the preset codes (the
-* logic's bridges hold its reset values until its first event); .ic kicks the
-* ring. The loop closes once the logic has measured the TDC's gain.
+* co-simulated in Icarus. From the operating point in the logic's reset state
+* (en high, the preset codes) with the bias, its mirror node and the ring's
+* supply preset (.ic in run.inc) at the values the fit deck reads at the same
+* codes, so the ring runs settled from its start; .ic also kicks the ring.
+* The loop closes once the logic has measured the TDC's gain; the run ends
+* ten cycles after that.
 * REF is placed from the ring's own start: the run pauses at t_pause, before
 * REF's first edge, reads its last DCO rising edge, shifts REF (and the
 * reset, 10 ns after REF's first edge) by the ring's start against the fit
-* deck's (benches/loop_dco.sp), whose edges placed REF for the start error,
-* and resumes. The ring's start from the operating point differs between
-* the two decks by a few nanoseconds (the logic's bridges set the codes at
-* its first event), while its frequency agrees.
+* deck's (benches/loop_dco.sp, started the same way), whose edges placed REF
+* for the start error, and resumes.
 * benches/loop.py writes run.inc (models and netlists of the corner, the run's
 * parameters, the analog top's instance, the TDC's bridges and the logic) in
 * the run's own folder and runs this deck there.
@@ -26,52 +27,62 @@ vpclk pclk 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
 vrst rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 200n 0 200.1n {vdd})
 vz nstep 0 0
 aclk [pclk rstn nstep refsrc] [pclk_d rstn_d nstep_d ref_d] a2d
-* the logic's outputs to the blocks' pins: bridges (holding the reset value
-* before the first event), then kit buffers
-alg_en [en_d] [en_l] d2a_r1
+* the logic's outputs to the blocks' pins: bridges, then kit buffers. d_cosim
+* gives every output 0 until the logic's first event (0.16 ns), so the
+* operating point would have en low, the bias off and the codes at 0; each
+* pin's bridge reads the logic's bit ORed with the pin's reset value until
+* 0.5 ns (run.inc: aor_<pin>, with hold_d where the logic resets the pin to 1),
+* so the operating point has the logic's reset state: en high, the preset
+* codes (note loop-t-bias-settle)
+vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+ahold [hold] [hold_d] a2d
+alg_en [en_q] [en_l] d2a
 xb_en en_l 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
-alg_hdr0 [hdr0_d] [hdr0_l] d2a_hdr0
+alg_hdr0 [hdr0_q] [hdr0_l] d2a
 xb_hdr0 hdr0_l 0 0 vddl vddl hdr0 sky130_fd_sc_hd__buf_2
-alg_hdr1 [hdr1_d] [hdr1_l] d2a_hdr1
+alg_hdr1 [hdr1_q] [hdr1_l] d2a
 xb_hdr1 hdr1_l 0 0 vddl vddl hdr1 sky130_fd_sc_hd__buf_2
-alg_band0 [band0_d] [band0_l] d2a_band0
+alg_band0 [band0_q] [band0_l] d2a
 xb_band0 band0_l 0 0 vddl vddl band0 sky130_fd_sc_hd__buf_2
-alg_band1 [band1_d] [band1_l] d2a_band1
+alg_band1 [band1_q] [band1_l] d2a
 xb_band1 band1_l 0 0 vddl vddl band1 sky130_fd_sc_hd__buf_2
-alg_band2 [band2_d] [band2_l] d2a_band2
+alg_band2 [band2_q] [band2_l] d2a
 xb_band2 band2_l 0 0 vddl vddl band2 sky130_fd_sc_hd__buf_2
-alg_band3 [band3_d] [band3_l] d2a_band3
+alg_band3 [band3_q] [band3_l] d2a
 xb_band3 band3_l 0 0 vddl vddl band3 sky130_fd_sc_hd__buf_2
-alg_fine0 [fine0_d] [fine0_l] d2a_fine0
+alg_fine0 [fine0_q] [fine0_l] d2a
 xb_fine0 fine0_l 0 0 vddl vddl fine0 sky130_fd_sc_hd__buf_2
-alg_fine1 [fine1_d] [fine1_l] d2a_fine1
+alg_fine1 [fine1_q] [fine1_l] d2a
 xb_fine1 fine1_l 0 0 vddl vddl fine1 sky130_fd_sc_hd__buf_2
-alg_fine2 [fine2_d] [fine2_l] d2a_fine2
+alg_fine2 [fine2_q] [fine2_l] d2a
 xb_fine2 fine2_l 0 0 vddl vddl fine2 sky130_fd_sc_hd__buf_2
-alg_fine3 [fine3_d] [fine3_l] d2a_fine3
+alg_fine3 [fine3_q] [fine3_l] d2a
 xb_fine3 fine3_l 0 0 vddl vddl fine3 sky130_fd_sc_hd__buf_2
-alg_fine4 [fine4_d] [fine4_l] d2a_fine4
+alg_fine4 [fine4_q] [fine4_l] d2a
 xb_fine4 fine4_l 0 0 vddl vddl fine4 sky130_fd_sc_hd__buf_2
-alg_fine5 [fine5_d] [fine5_l] d2a_fine5
+alg_fine5 [fine5_q] [fine5_l] d2a
 xb_fine5 fine5_l 0 0 vddl vddl fine5 sky130_fd_sc_hd__buf_2
-alg_fine6 [fine6_d] [fine6_l] d2a_fine6
+alg_fine6 [fine6_q] [fine6_l] d2a
 xb_fine6 fine6_l 0 0 vddl vddl fine6 sky130_fd_sc_hd__buf_2
-alg_fine7 [fine7_d] [fine7_l] d2a_fine7
+alg_fine7 [fine7_q] [fine7_l] d2a
 xb_fine7 fine7_l 0 0 vddl vddl fine7 sky130_fd_sc_hd__buf_2
-alg_dith0 [dith0_d] [dith0_l] d2a_r0
+alg_dith0 [dith0_q] [dith0_l] d2a
 xb_dith0 dith0_l 0 0 vddl vddl dith0 sky130_fd_sc_hd__buf_2
-alg_dith1 [dith1_d] [dith1_l] d2a_r0
+alg_dith1 [dith1_q] [dith1_l] d2a
 xb_dith1 dith1_l 0 0 vddl vddl dith1 sky130_fd_sc_hd__buf_2
-alg_mod0 [mod0_d] [mod0_l] d2a_mod0
+alg_mod0 [mod0_q] [mod0_l] d2a
 xb_mod0 mod0_l 0 0 vddl vddl mod0 sky130_fd_sc_hd__buf_2
-alg_mod1 [mod1_d] [mod1_l] d2a_mod1
+alg_mod1 [mod1_q] [mod1_l] d2a
 xb_mod1 mod1_l 0 0 vddl vddl mod1 sky130_fd_sc_hd__buf_2
-alg_mod2 [mod2_d] [mod2_l] d2a_mod2
+alg_mod2 [mod2_q] [mod2_l] d2a
 xb_mod2 mod2_l 0 0 vddl vddl mod2 sky130_fd_sc_hd__buf_2
-alg_mod3 [mod3_d] [mod3_l] d2a_mod3
+alg_mod3 [mod3_q] [mod3_l] d2a
 xb_mod3 mod3_l 0 0 vddl vddl mod3 sky130_fd_sc_hd__buf_2
-alg_mod4 [mod4_d] [mod4_l] d2a_mod4
+alg_mod4 [mod4_q] [mod4_l] d2a
 xb_mod4 mod4_l 0 0 vddl vddl mod4 sky130_fd_sc_hd__buf_2
+* the bench top's closed output (the logic's loop_on): the run ends ten
+* cycles after it rises
+aclosed [closed_d] [closed] d2a_r0
 * the words as the logic drives them (its bridges' outputs, clean rails), bit
 * by bit at mid-swing: the block pins carry the DCO's ripple
 bft ftune 0 v = 255 - (128*u(v(fine7_l)-{vdd/2}) + 64*u(v(fine6_l)-{vdd/2}) + 32*u(v(fine5_l)-{vdd/2})
@@ -89,9 +100,12 @@ set xtrtol=7
 * depends on the codes (vbp, reached only through gates, settles where the
 * bypassed devices leave it); without it the ring holds within 0.01 MHz
 * (note dco-bypass-wander)
-option method=trap bypass=0 klu
+* vntol 0.1 mV, abstol 0.1 nA: T1's deck at slow ran 9% faster with its
+* ring's frequency alike within 0.01 MHz in every window to 320 ns
+* (build/dev/tx/b2 and b4, note loop-t-bias-settle)
+option method=trap bypass=0 klu vntol=1e-4 abstol=1e-10
 * keep only what is measured: a whole-circuit record runs to gigabytes
-save v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv) vdda#branch
+save v(refsrc) v(xtop.dco) v(div) v(ftune) v(modv) v(closed) vdda#branch
 let tm = t_max
 let tp = t_pause
 stop when time > $&tp
@@ -115,9 +129,33 @@ alter @vrst[pwl] = [ 0 $&vd 0.5n $&vd 0.6n 0 $&tr 0 $&tr2 $&vd ]
 echo t_refdly_s = $&td
 echo ring_shift_ui = $&sh
 let t0 = td + 50p
-let te = t0 + t_end_rel
-let p0 = t0 + t_pwr0_rel
-let p1 = t0 + t_pwr1_rel
+if j_late_max < 0
+  * no closing asked for (the timing mode): n_cycles REF periods from REF's
+  * first edge
+  let te = t0 + n_cycles * 20n
+  let p0 = t0
+  let p1 = te
+else
+  * run until the logic closes the loop (its g measured): the bench top's
+  * closed output, the logic's loop_on, rises at the ckr edge after REF edge
+  * j_close; at REF edge j_late_max at the latest
+  let tl = t0 + (j_late_max + 1) * 20n
+  delete all
+  stop when v(closed) > $&vh
+  stop when time > $&tl
+  resume
+  let tn = time[length(time)-1]
+  if tn > tl - 1p
+    echo "loop_t: the loop did not close by REF edge" $&j_late_max ": the run is void"
+    quit 1
+  end
+  * the REF edge whose word first met the closed loop; ten cycles after it
+  let jc = floor((tn - t0) / 20n + 0.5)
+  echo j_closed = $&jc
+  let te = t0 + (jc + n_cycles + 2.2) * 20n
+  let p0 = t0 + (jc + 1) * 20n
+  let p1 = p0 + n_cycles * 20n
+end
 delete all
 stop when time > $&te
 resume

@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 // Simple lock indicator on ckr (the full loss-of-lock rules come later):
-// lock rises after |phi_e| < 1/16 UI for 32 consecutive cycles and falls
-// when |phi_e| > 1/8 UI in 8 of the last 16 cycles; lol = ~lock.
+// lock rises after |phi_e| < 1/16 UI for 16 consecutive cycles and falls
+// when |phi_e| > 1/8 UI in 8 of the last 16 cycles; lol = ~lock. Sixteen
+// cycles, the loss rule's own window, are about six of the loop's time
+// constants (3.1 MHz bandwidth: ~51 ns, 2.6 reference cycles), so a phase
+// still swinging through the window does not raise lock.
 // A cycle without a valid phase error counts as neither is_small nor is_large.
 module lock_detect (
     input  logic               clk,
@@ -15,7 +18,7 @@ module lock_detect (
     localparam logic signed [19:0] EIGHTH    = 20'sd131072;  // 1/8 UI
 
     logic        is_small, is_large;
-    logic [5:0]  run;
+    logic [4:0]  run;
     logic [15:0] hist;
     logic [4:0]  nbig;
 
@@ -29,15 +32,15 @@ module lock_detect (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lock <= 1'b0;
-            run  <= 6'd0;
+            run  <= 5'd0;
             hist <= 16'd0;
         end else begin
             hist <= {hist[14:0], is_large};
             if (!lock) begin
-                run <= is_small ? ((run == 6'd32) ? run : run + 6'd1) : 6'd0;
-                if (is_small && run == 6'd31) lock <= 1'b1;
+                run <= is_small ? ((run == 5'd16) ? run : run + 5'd1) : 5'd0;
+                if (is_small && run == 5'd15) lock <= 1'b1;
             end else begin
-                run <= 6'd0;
+                run <= 5'd0;
                 if (nbig >= 5'd8) begin
                     lock <= 1'b0;
                     hist <= 16'd0;

@@ -10,6 +10,8 @@
 // The TDC word crosses in four 32-bit ports, tdc_w3..tdc_w0 (bits 127..0,
 // unused bits tied low in the deck): ngspice's Icarus link keeps each port's
 // value in one 32-bit word and garbles a wider one (design review F1).
+// closed (bench only) is the logic's loop_on: the T deck ends ten cycles
+// after it rises.
 // Bench checks, printed to ngspice's log for the loop script:
 //   XCHECK  a logic input is x or z after the first REF edge (the run fails);
 // and a trace, one line a ckr edge, of what the logic sees and computes
@@ -52,7 +54,8 @@ module loop_top #(
     output logic             lock,
     output logic             lol,
     output logic             ckr,
-    output logic             div
+    output logic             div,
+    output logic             closed    // bench only: the logic's loop_on, for the T deck's end
 );
     logic [TDC_N-1:0] tdc_q;
     logic [127:0]     tdc_in;
@@ -99,6 +102,7 @@ module loop_top #(
     );
 
     // ---- bench checks and trace (not product logic) ----
+    assign closed = u_ctrl.loop_on;
     integer fd, nref = 0, nx = 0;
     initial fd = $fopen(TRACE, "w");
     always @(posedge ref_clk) nref = nref + 1;

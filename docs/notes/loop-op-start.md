@@ -37,3 +37,15 @@ word and REF whatever the fit deck's start (note loop-t-runs-start).
 `.option gminsteps=0` (the duty bench's fix) was tried in the loop decks
 too: at fast the fit deck's source stepping failed as well and the run
 stopped (build/scratch/gmin), so it is not used there.
+
+**This issue, later.** The T decks no longer start with en low: each pin's
+bridge reads the logic's bit ORed with its reset value until 0.5 ns, so the
+operating point has the logic's reset state (en high, the preset codes),
+like the fit decks, and the bias, its mirror node and the ring's supply
+start from the fit deck's values (.ic); the ring runs from 1 ns, REF's
+first edge lies in 30-50 ns and the pause is at 20 ns (note
+loop-t-bias-settle). In the dev runs (build/dev/ttt, tslow2, lfast) every
+T deck's and preset read's operating point came from dynamic gmin stepping,
+except one of T1's at fast, whose dynamic stepping failed and whose true
+gmin stepping then "completed"; that run still read its open-loop DCO
+0.025 MHz from N·f_ref before closing, on its first try.

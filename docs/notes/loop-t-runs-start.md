@@ -55,3 +55,22 @@ word closes the loop is read from the probe (T1 at fast, whose TDC span
 holds a whole 1.26 ns period only at some phases, can close up to three
 edges after J_CLOSE). The T decks also pause later (note loop-op-start).
 Results: README (CI run).
+
+**This issue, fifth attempt.** In the CI run of commit 4e7ca36 the probes
+repeated exactly (T2 at slow read its probe's 999.736 MHz to the last
+digit), but at slow the first probes read 3.7 and 4.8 MHz low because the T
+deck's bias still settled from its start (note loop-t-bias-settle), and two
+probes of ~14 minutes each before a ~20-minute run did not fit beside S in
+the bench's 60 minutes. Now the T deck and the fit deck that reads its
+preset word both start settled (the logic's reset state at the operating
+point, the bias voltages preset), and the probes are gone: the T run's own
+open-loop part is the probe, and only a run outside the bounds runs again
+(once, with word and REF moved). The deck ends ten cycles after the logic's
+loop_on rises (the bench top's closed output), so the three spare cycles
+the probes allowed for a late close are simulated only where the close is
+late. Dev runs of this change (signoff sim ... loop, T1 and T2 only at tt
+and slow, the whole bench at fast; build/dev/ttt, tslow2, lfast): every T
+run passed on its first try, open loop within 0.12 MHz of N·f_ref, start
+errors −0.191 to −0.201 UI (T1, placed for −0.15) and +0.103 to +0.126 UI
+(T2, placed for +0.15), 0 count errors and 0 sign errors at each corner,
+each run 16-18 minutes at slow and tt (nice 10, beside other runs).

@@ -44,7 +44,7 @@ def main():
             a.axvline(t_lock, color="k", ls=":", lw=0.8, label="logic's lock rises")
         a.legend(loc="upper right", fontsize=7)
     draw(out, (t_ph, e), (t_w, ft), "time (us)",
-         f"Olispan settling run ({label}): DCO edges against N x 50 MHz; "
+         f"Olispan settling run ({label}): DCO edges against N x 50 MHz;\n"
          "schematic TDC/refbuf/retime, behavioural DCO and divider", marks)
 
 

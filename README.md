@@ -39,19 +39,19 @@ ref_in ─► refbuf ──ref──┬─────────────�
 
 Every figure below is a **schematic** figure: no block is drawn or extracted
 yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
-.ci/run on a clean clone of commit 4e7ca36); a block bench's figures come
+.ci/run on a clean clone of commit b47f327); a block bench's figures come
 from `signoff sim signoff/olispan.toml BENCH --corner C` runs of this issue,
 named by their folder under build/ (`make blocks` repeats them).
 
 | figure | value | run | kind |
 |---|---|---|---|
-| lock at tt (lock_tt) | **not measured**: the loop bench hit its 60-minute limit at tt while T1 and T2 were still running, so it printed nothing; run S itself had ended: closed at REF edge 11, 0.300 UI from its final phase, lock rose at 0.988 µs, ended at 1.988 µs (its log). In the CI run of c4b6957: met, settle_us 0.310 | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
-| lock at every corner (lock_all) | slow **0.330 µs** (closed 0.268 UI off, lock at 1.030 µs); tt not measured (above); fast not measured: S had reached 1.948 of its ~2.03 µs at the 60-minute limit | CI run, bench `loop`, run S | schematic |
-| frequency over the 1 µs hold (lock_freq) | 3.8 ppm at slow (limit 100); tt and fast not measured (the same stops) | the same runs | schematic |
-| divider counts (lock_count) | T2 at slow: **0** count errors over 19 divider cycles (moduli 20); T1 at slow no figure (the DCO still settling before closing, note loop-t-bias-settle); tt and fast not measured (the bench's limit) | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
-| correction sign (lock_sign) | **no figure**: T2 at slow closed −0.038 UI from its lock phase (placed for +0.15), T1 at slow none; tt and fast not measured. The T runs now repeat their last probe exactly: at tt both probes came within bounds (T1 −0.011 MHz, −0.176 UI; T2 +0.194 MHz, +0.112 UI) and at slow T2's run read the probe's 999.736 MHz to the last digit | the same runs | schematic |
-| analog power at 1000 MHz (power) | **not measured** at tt (the bench's limit); T2 at slow drew 7.24 mW over its ten closed cycles at N = 20 (the row is judged at tt; limit 25) | CI run, run T2 | schematic |
-| loop bench cost | slow: fits 3.7 min on S's path, S 34.1 min (2.03 µs, 49.9 points/ns, 4.4 iterations/point), T1 19.6 and T2 20.2 min after preset reads of 3.6 min and two probes of 14–15 min each (nice 10); S at tt 40.6 CPU minutes (its log); S at fast ran at ~37 ns of simulated time a minute (tt 47, slow 52): alone it needs ~58 minutes of the bench's 60 (note ci-loop-time-limit) | CI run, bench `loop` (cost_* figures, run logs) | — |
+| lock at tt (lock_tt) | **0.310 µs** (limit 1.5): closed at REF edge 11, 0.304 UI from its final phase; the logic's lock rose at 0.668 µs; run ended at 1.668 µs | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
+| lock at every corner (lock_all) | tt 0.310 µs, slow **0.310 µs** (closed 0.275 UI off, lock at 0.710 µs), fast **0.310 µs** (closed 0.276 UI off, lock at 0.688 µs) | CI run, bench `loop`, run S at each corner | schematic |
+| frequency over the 1 µs hold (lock_freq) | 25.4 ppm tt, 23.0 slow, 8.5 fast (limit 100) | the same runs | schematic |
+| divider counts (lock_count) | **0** count errors at tt, slow and fast: T1 19 divider cycles (moduli 15–17), T2 19 (moduli 20) at each corner | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
+| correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try: open loop before closing +0.087 (T1) and +0.167 MHz (T2) from N·f_ref at tt, +0.032 and −0.120 at slow, +0.025 and +0.001 at fast; closed −0.192, −0.201, −0.191 UI from the lock phase (T1, placed for −0.15) and +0.105, +0.103, +0.126 UI (T2, placed for +0.15) at tt, slow, fast | the same runs | schematic |
+| analog power at 1000 MHz (power) | **7.30 mW** at tt over T2's ten closed cycles at N = 20 (limit 25); 7.10 slow, 7.93 fast (not judged there) | CI run, run T2 | schematic |
+| loop bench cost | wall from the bench's start: tt 32.0, slow 28.8, fast 38.4 minutes (fits about 4 on S's path); S 28.6 min tt (57.9 points/ns, 4.4 iterations/point), 25.5 slow (49.8, 4.2), 34.7 fast (69.6, 5.1), each to ~1.7 µs; T1 and T2 18.4 and 18.6 min tt, 16.7 and 17.1 slow, 24.7 and 25.5 fast, after preset reads of 1.4–2.7 minutes, at nice 10 (notes loop-s-cost, ci-loop-time-limit) | CI run, bench `loop` (cost_* figures, folder times) | — |
 | run F, step of N by 1/16 (F12) | peak 0.351 UI against the moduli the logic applied (written at 0.326 µs, applied 80 ns later); from a 50 ps-ceiling deck whose TDC reads 4% slow | `make fstep` at tt, re-measured with the final script (build/signoff/fstep); the plot is docs/plots/fstep_tt.png | schematic |
 | output range, all codes (range_low, range_high) | 635–2156 MHz at tt; 648–1820 slow; 696–2633 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
 | range with wire 1.2 C_min a node (F5) | 439–1225 MHz at tt; 449–1034 slow; 477–1515 fast (met; note dco-range-w12) | the same runs | schematic |
@@ -61,19 +61,19 @@ named by their folder under build/ (`make blocks` repeats them).
 | fine LSB; fine gain ratio over the bands used | 0.416 MHz and 1.52 at tt; 0.421 and 1.48 slow; 0.362 and 1.51 fast | the same runs | schematic |
 | drift after a code change, 100 ns to 2 µs (F4) | −0.037 LSB tt, −0.006 slow, −0.028 fast (plan ±0.1): met; its run has no device bypass (note dco-bypass-wander) | the same runs | schematic |
 | DCO and bias power, band 0 near 1000 MHz | 3.55 mW tt, 3.56 slow, 3.90 fast (plan ≤ 8) | the same runs | schematic |
-| duty cycle (duty) | over 10 mismatch samples at each corner, at the codes each sample's search judged (fine trimmed to 1000 MHz): 48.9–50.3% tt, 48.4–50.1% slow, 48.7–50.2% fast, 47.7–49.5% sf, 49.6–51.2% fs (limit 45–55); every run from a true operating point (note duty-fast-start) | CI run, bench `duty` | schematic |
-| divider count errors (F6) | 0 count errors at every corner: 172 counts over 351.5–1382.5 MHz and 455.6 MHz at 125 °C (tt); 175 over 359.6–1333.7 MHz (slow); 166 over 383.8–1355.1 MHz and 578.2 MHz at ff, 1.89 V, 125 °C (fast); the DCO read in the same run sets each range. These runs had the DCO's earlier header legs (50, 110 units); with 80, 170 the bench must run again (pending divider-rerun) | bench `divider`: runs v4-divider-tt, v4-divider-slow, v4-divider-fast | schematic |
+| duty cycle (duty) | over 10 mismatch samples at each corner, at the codes each sample's search judged (fine trimmed to 1000 MHz): 49.2–50.3% tt, 48.4–50.0% slow, 48.7–50.2% fast, 48.5–49.5% sf, 49.6–51.2% fs (limit 45–55); every run from a true operating point (note duty-fast-start) | CI run, bench `duty` | schematic |
+| divider count errors (F6) | 0 count errors at every corner with the header legs of this commit (80, 170 units): 172 counts over 352.1–1400.2 MHz and 455.6 MHz at 125 °C (tt); 175 over 358.6–1334.3 MHz (slow); 167 over 384.0–1550.8 MHz and 577.3 MHz at ff, 1.89 V, 125 °C (fast); the DCO read in the same run sets each range | `signoff sim signoff/olispan.toml divider --corner tt,slow,fast` of this issue (build/dev/div) | schematic |
 | TDC tap, span, stop after REF | 25.5 ps, 2.25 ns, 0.57 ns at tt (nominal); 33.2 ps, 2.92 ns, 0.76 ns slow; 19.8 ps, 1.74 ns, 0.44 ns fast | bench `tdc`: v-tdc (tt), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | TDC INL fundamental with mismatch (F8) | 0.036, 0.039 tap tt; **0.033, 0.044** tap slow; **0.031, 0.048** fast (two fixed-seed samples each; plan ≤ 0.03; pending tdc-inl) | bench `tdc --samples 2`: tt run h-tdc/tt-mc of this issue (an earlier working tree, folder not kept), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | refbuf dither step over the TDC tap (F14) | 0.629 tap at tt (run v-refbuf); 0.613 slow and 0.627 fast in this issue's refbuf runs of an earlier working tree (folders not kept) (plan 0.5–0.7) | bench `refbuf`: v-refbuf (tt) | schematic |
 | logic bench (logic_bench) | 0 failures (R1, R3, R5, lock, decoder, 40-bit d_cosim word) | CI run, bench `logic` (Icarus) | RTL |
 | reset test (logic_reset) | 0 unknown outputs | CI run, bench `reset` (Icarus) | RTL |
-| CI time | **65 minutes** wall on 8 cores (over the 60-minute ceiling; aim 45), 309 CPU minutes for make test (exact); sampled by bench: loop 435 (three corners, over-counted by the sampler), dco 33, duty 25, logic 0.2; verdict SIGNOFF FAIL: lock_tt was not measured (bench limit) and was not in pending at that commit; every other failed row was pending; olispan_dco SIGNOFF OPEN | .ci/run on a clean clone of 4e7ca36 | — |
+| CI time | **42 minutes** wall on 8 cores (make test 42.5; aim 45, ceiling 60), 268.6 CPU minutes for make test (exact); sampled by bench: loop 223.5 (three corners), dco 25.2, duty 18.7, logic 0.2; verdict SIGNOFF OPEN: 12 of 23 rows met, every failed row on the pending list (the model's rows, agreement with the model, the flow); olispan_dco SIGNOFF OPEN | .ci/run on a clean clone of b47f327 | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
 the model's agreement with the transistors and the logic's flow are not built
 yet; signoff/pending lists them and every other open item. docs/plots/lock_tt.png
-is run S's transient at tt from the CI run of c4b6957 (benches/plot_lock.py; `make lock`
+is run S's transient at tt from the CI run of b47f327 (benches/plot_lock.py; `make lock`
 redraws it); docs/plots/fstep_tt.png is run F's from `make fstep`
 (benches/plot_fstep.py), a run made before this commit's last changes to
 the fits and re-measured with its script.

@@ -18,7 +18,7 @@ of `signoff run signoff/olispan.toml` quoted in the README.
 | R4 whole N: mid-period lock, retime aperture, LMS drift | retime bench (benches/retime.sp): REF swept ±50 ps in 1 ps steps about the aperture, then bisected, at tt, slow, fast; the ½ UI offset in rtl/phase_error.sv; the LMS and the 200 µs model runs are pending (parts lms, model) | three stages: τ = 29.1, 34.0, 21.3 ps; MTBF 10^8.6, 10^2.3, 10^19.6 years at tt, slow, fast (limit 10 years at slow); LMS part pending |
 | R5 latency in L(z) | logic bench: closed phase path's \|H\| against L(z) with z⁻² at 0.5–4.5 MHz | worst difference 0.29 dB; −3 dB at 3.19 MHz measured, 3.08 MHz from L(z) |
 | R6 acquisition resolution and capture | pending (part acquisition): band search, Kdco-hat and the model's lock runs | pending |
-| R7 fine headroom, range extension | divider bench (benches/divider.sp): 30 words changing every cycle, 8–31 with both 15/16 crossings and bit 4 after short counts, from 0.8x the lowest to 1.2x the highest frequency acquisition visits at the corner (F6; runs v4-divider-tt, -slow, -fast of issue 6); loop run T1 at N = 15.875; the model's spread run is pending | divider bench: 0 count errors at tt, slow and fast (172, 175, 166 counts judged); T1: see the README; fine headroom (model) pending |
+| R7 fine headroom, range extension | divider bench (benches/divider.sp): 30 words changing every cycle, 8–31 with both 15/16 crossings and bit 4 after short counts, from 0.8x the lowest to 1.2x the highest frequency acquisition visits at the corner (F6; run build/dev/div of this issue, header legs 80/170); loop run T1 at N = 15.875; the model's spread run is pending | divider bench: 0 count errors at tt, slow and fast (172, 175, 167 counts judged); T1: 0 count errors at every corner (CI of b47f327); fine headroom (model) pending |
 | R8 fine LSB against DCO power | dco bench: fine_lsb_mhz, power_mw (runs h-dco2-tt, -slow, -fast) | LSB 0.416, 0.421, 0.362 MHz at tt, slow, fast; DCO and bias 3.55, 3.56, 3.90 mW near 1000 MHz |
 | R9 TDC errors as spurs | pending (model): the spur sweep; the dither term is in rtl/phase_error.sv, held off; tdc bench INL with two fixed-seed mismatch samples (F8) | tdc bench, nominal: INL 0.074 tap, fundamental 0.0085 tap at tt (run v-tdc); with mismatch: fundamental 0.031–0.048 tap over tt, slow, fast (over the plan's 0.03, pending tdc-inl); spur sweep pending |
 | R10 agree_freq measured quantization | logic bench and the first loop (`make behav`) with the step N 19.875 → 20 | the finding's premise fails: the step peaks at 0.52 UI with this filter and latency and slips cycles (note "loop-freq-step-slips"); agree_freq pending |
@@ -47,12 +47,12 @@ review-F3 and review-F9 to review-F13.
 | finding | test or run | result |
 |---|---|---|
 | F1 TDC word garbled by d_cosim's 32-bit ports | the word crosses in four 32-bit ports (benches/cosim/loop_top.sv) in every loop deck; the bench top prints XCHECK on any x or z logic input after REF's first edge and benches/loop.py fails the run on it; g from the words (rtl/gain_est.sv), the loop closes only once g is valid (loop_on = loop_en and g_ok); the 40-bit case tests/cases/cosim in the logic bench's script and the smoke deck; run S at every corner | logic bench 0 failures, the 40-bit word arrives whole; S: see lock_tt and lock_all in the README |
-| F2 CI took 94 minutes | TDC chain gated by REF (tdc bench gate_stop_ns, stopped_dn_edges); fits in parallel, each block delay once, header fits only as the rule asks, the band sweep in four decks; S starts as soon as its fit is done and runs at full priority, the T runs at nice 10; the loop bench prints cost_<run>_minutes, points a nanosecond and iterations a point; .ci/run prints each bench's CPU and the wall time | not met: CI of 4e7ca36 took 65 minutes; the loop bench stopped at its 60-minute limit at tt (T runs still going) and fast (S at 1.948 of ~2.03 µs); S at fast alone needs ~58 minutes (note ci-loop-time-limit) |
+| F2 CI took 94 minutes | TDC chain gated by REF (tdc bench gate_stop_ns, stopped_dn_edges); fits in parallel, each block delay once, header fits only as the rule asks, the band sweep in four decks; S starts as soon as its fit is done and runs at full priority, the T runs at nice 10; S's deck at vntol 0.1 mV and abstol 0.1 nA and the lock indicator over 16 cycles (note loop-s-cost); T decks that start settled and serve as their own probes, ending ten cycles after the loop closes (note loop-t-bias-settle); the loop bench prints cost_<run>_minutes, points a nanosecond and iterations a point; .ci/run prints each bench's CPU and the wall time | met: CI of b47f327 took 42 minutes on 8 cores (268.6 CPU minutes), the loop bench 32.0, 28.8 and 38.4 minutes at tt, slow and fast (note ci-loop-time-limit) |
 | F3 one-cycle logic path | pending: logic issue (OpenSTA on the mapped netlist at ss_100C_1v60 and ff_n40C_1v95) | pending (review-F3) |
 | F4 varactor bodies float | PMOS pull-up beside every varactor switch, bodies on vss (spice/dco.spice); dco bench drift_lsb (100 ns against 2 µs after a code change), its drift run without ngspice's device bypass (note dco-bypass-wander) | drift −0.037, −0.006, −0.028 LSB at tt, slow, fast (runs h-dco2-*; plan ±0.1): met |
 | F5 header barely tunes | header legs 106 (base, always on), 80, 170 units, vbp from a replica bias, vv decoupled; band unit shrunk; dco bench prints hstep1-3, span_h0-3, fine_gain_ratio, the range with wire 1.2 | steps 1.50/1.26/1.07 tt, 1.42/1.12/1.04 slow, 1.52/1.31/1.17 fast; top with wire 1.2 at slow 1034 MHz (runs h-dco2-*); see the README's DCO rows |
-| F6 divider verified only at 0.6–1.35 GHz | divider bench: 0.8× the lowest to 1.2× the highest frequency that acquisition's codes give, from the DCO in the same run, both wire loads, and 125 °C at the low end (ff, 1.89 V, 125 °C at fast) | see the README's divider row |
-| F7 ten-cycle runs cannot fail on a stuck loop | T presets read from the loaded DCO at the closing time; the T deck probed open loop (up to twice) and the run repeats its last probe exactly; run fails if the open-loop DCO is over 0.5 MHz from N·f_ref; T1 −0.15 UI, T2 +0.15 UI; sign errors: a departure from the preset word that grows the error, a still word while the error exceeds two windows, a DCO period against the code; the transistor DCO decks run without device bypass (note dco-bypass-wander) | CI of 4e7ca36: T2 at slow 0 count errors, its run repeating its probe to the last digit (999.736 MHz), but no sign figure (closed −0.038 UI, placed +0.15) and T1 at slow none: the DCO still settles at the closing time (note loop-t-bias-settle); tt and fast not measured (bench limit); pending lock_count, lock_sign |
+| F6 divider verified only at 0.6–1.35 GHz | divider bench: 0.8× the lowest to 1.2× the highest frequency that acquisition's codes give, from the DCO in the same run, both wire loads, and 125 °C at the low end (ff, 1.89 V, 125 °C at fast) | 0 count errors at tt, slow, fast with the header legs 80/170 (172, 175, 167 counts; up to 1400, 1334, 1551 MHz): run build/dev/div of this issue; see the README's divider row |
+| F7 ten-cycle runs cannot fail on a stuck loop | T presets (word, bias voltages) read from the loaded DCO at the closing time; the T deck starts in the logic's reset state with those voltages, its open-loop part is its own probe and a run outside the bounds runs again once with word and REF moved; run fails if the open-loop DCO is over 0.5 MHz from N·f_ref; T1 −0.15 UI, T2 +0.15 UI; sign errors: a departure from the preset word that grows the error, a still word while the error exceeds two windows, a DCO period against the code; the transistor DCO decks run without device bypass (note dco-bypass-wander) | CI of b47f327: every T run on its first try, open loop within 0.17 MHz of N·f_ref, 0 count errors and 0 sign errors at tt, slow and fast (lock_count, lock_sign met); the planted reversed fine bank that must fail lock_sign is pending (faults) |
 | F8 TDC INL of a perfect chain | clock spine with wire RC, mult=K beside every m=K, tdc bench with two fixed-seed mismatch samples at tt, slow and fast (`make blocks`) | INL fundamental over the plan's 0.03 tap at every corner (pending: tdc-inl; note tdc-inl-mismatch) |
 | F9 g from a doubled half period | per only from whole periods (rtl/tdc_decode.sv); the logic bench's 47% duty case is the logic issue's | decoder change in; test pending (review-F9) |
 | F10 R parked at ½ | logic issue | pending (review-F10) |

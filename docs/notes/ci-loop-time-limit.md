@@ -53,3 +53,28 @@ FAIL). The loop bench again hit its 60-minute limit, now at tt and fast:
   starts settled, note loop-t-bias-settle); and figures printed per run as
   each ends, so a run still going does not take the others' figures with
   it. Not done in this issue's time.
+
+**This issue, third look.** Changes (notes loop-s-cost, loop-t-bias-settle,
+loop-t-runs-start):
+- S: the deck's vntol 0.1 mV and abstol 0.1 nA (12% less CPU, the logic's
+  readings alike) and the lock indicator over 16 cycles instead of 32, so
+  S ends ~0.32 µs earlier;
+- T: the deck starts settled (the logic's reset state at the operating
+  point, the bias voltages preset), its open-loop part is its own probe
+  (no probe decks; a run outside the bounds runs once more), it ends ten
+  cycles after the loop closes, and REF's first edge comes 40 ns earlier.
+Dev runs (signoff sim ... loop: the whole bench at fast, build/dev/lfast;
+T1 and T2 only at tt and slow, build/dev/ttt, tslow2; all three side by
+side with three divider benches at nice 15 on 8 cores): at fast S closed
+0.276 UI from its final phase, settled in 0.310 µs, lock rose at
+0.688 µs, the run ended at 1.688 µs after 33.8 minutes (69.6 points a
+nanosecond, 5.1 iterations a point); T1 and T2 at fast 23.5 and 24.1
+minutes after preset reads of 1.5 minutes; at tt and slow the T runs took
+16-18 minutes. Every T run passed on its first try.
+
+CI run of commit b47f327 (.ci/run on a clean clone, 8 cores): 42 minutes
+wall, 268.6 CPU minutes for make test, SIGNOFF OPEN. The loop bench started
+at minute 4 and took 32.0, 28.8 and 38.4 minutes at tt, slow and fast
+(sampled CPU 223.5 minutes for the three); S 28.6, 25.5 and 34.7 minutes,
+T1 and T2 16.7-25.5 minutes each, every T run on its first try; lock_tt,
+lock_all, lock_freq, lock_count, lock_sign and power met (README).

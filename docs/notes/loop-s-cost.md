@@ -33,3 +33,7 @@ nodes, not by the ceiling (e1) nor mainly by d_osc's breakpoints.
 
 Together about 30% less CPU for S at fast. trtol stays 7 (e3 moves the
 TDC's readings) and the 50 ps ceiling stays (e1 moves g).
+
+**Result.** CI run of commit b47f327: S at fast ended at 1.688 µs (lock at
+0.688 µs) after 34.7 minutes (tt 28.6 to 1.668 µs, slow 25.5 to
+1.710 µs), settle 0.310 µs at each corner.

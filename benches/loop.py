@@ -769,33 +769,44 @@ def t_inc(run, vvp, ntap, hdr, band, word, n, place, bias, j_late_max=J_CLOSE + 
             + "ack [ckr div] [ckr_d div_d] a2d\n")
 
 
-def probe_t(run, d, text, n, ntap):
-    """What a T run's open-loop part shows at the REF edge whose word closes
-    the loop (the first with g measured: J_CLOSE, or a few later where the
-    TDC's span holds no whole period in some cycles, as for T1 at fast):
-    that edge, the DCO's frequency over the three cycles before it, and the
-    phase error there against the lock phase that the TDC's readings locate
-    (as measure_t locates it)."""
+def open_loop(run, d, text, n, j_c=None):
+    """A T run's open-loop part, up to the REF edge j_c whose word first meets
+    the closed loop (the first with g measured, where j_c is not given): REF
+    edge 0's time t0, the logic's trace by REF edge, the DCO's rising edges,
+    its frequency over the three cycles before j_c, and the lock phase that
+    the TDC's readings locate there: the DCO's phase at each REF source edge
+    against the reading g*eps, over the T_CAL open-loop cycles with a valid
+    word (offs, their mean c, e_lock)."""
     t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
     rows = read_trace(d / "trace.txt")
     by_j = {r["nref"] - 2: r for r in rows}
-    j_c = next((j for j in sorted(by_j) if by_j[j]["g_ok"]), None)
-    if j_c is None or j_c > J_CLOSE + J_LATE:
-        raise SystemExit(f"run {d.name}: g is not measured by REF edge {J_CLOSE + J_LATE}")
-    J = j_c
-    g = by_j[J]["g"] / (1 << FRAC_BITS)
+    if j_c is None:
+        j_c = next((j for j in sorted(by_j) if by_j[j]["g_ok"]), None)
+        if j_c is None or j_c > J_CLOSE + J_LATE:
+            raise SystemExit(f"run {d.name}: g is not measured by REF edge {J_CLOSE + J_LATE}")
+    g = by_j[j_c]["g"] / (1 << FRAC_BITS)
     edges = rising_edges(d / "wave.txt", "v(xtop.dco)", run.vdd / 2)
-    t_c = t0 + J * T_REF
+    t_c = t0 + j_c * T_REF
     win = [e for e in edges if t_c - 3 * T_REF <= e <= t_c]
     f_open = (len(win) - 1) / (win[-1] - win[0])
     offs = [wrap(phase_mod1(edges, t0 + j * T_REF) - g * by_j[j]["eps"])
-            for j in range(J - T_CAL, J) if j in by_j and by_j[j]["eps_ok"]]
+            for j in range(j_c - T_CAL, j_c) if j in by_j and by_j[j]["eps_ok"]]
     if len(offs) < 3:
-        raise SystemExit(f"run {d.name}: too few open-loop TDC words ({len(offs)})")
+        raise SystemExit(f"run {d.name}: too few open-loop TDC words ({len(offs)}) to locate the lock phase")
     c = offs[0] + sum(wrap(o - offs[0]) for o in offs) / len(offs)
-    e_lock = (0.5 - n * J_R + c) % 1.0
-    e_now = wrap(phase_mod1(edges, t_c) - (n * J) % 1.0 - e_lock)
-    return f_open, e_now, j_c
+    return {"t0": t0, "rows": rows, "by_j": by_j, "j_c": j_c, "g": g, "edges": edges, "t_c": t_c, "win": win,
+            "f_open": f_open, "offs": offs, "c": c, "e_lock": (0.5 - n * J_R + c) % 1.0}
+
+
+def probe_t(run, d, text, n):
+    """What a T run's open-loop part shows at the REF edge whose word closes
+    the loop (J_CLOSE, or a few later where the TDC's span holds no whole
+    period in some cycles, as for T1 at fast): that edge, the DCO's
+    frequency over the three cycles before it, and the phase error there
+    against the lock phase that the TDC's readings locate."""
+    o = open_loop(run, d, text, n)
+    e_now = wrap(phase_mod1(o["edges"], o["t_c"]) - (n * o["j_c"]) % 1.0 - o["e_lock"])
+    return o["f_open"], e_now, o["j_c"]
 
 
 def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
@@ -856,7 +867,7 @@ def run_t(run, st, ntap):
                                           "LOOP_EN_RESET": 1})
         inc = t_inc(run, vvp, ntap, st["h"], st["b"], word, n, place, st["bias"])
         d, text = run_deck(run, tag, "loop_t.sp", "run.inc", inc, low=True)
-        f_open, e_now, j_c = probe_t(run, d, text, n, ntap)
+        f_open, e_now, j_c = probe_t(run, d, text, n)
         ok_f = abs(f_open - f) <= PROBE_F_HZ
         ok_e = (e_now > 0) == (e_start > 0) and PROBE_E_UI[0] <= abs(e_now) <= PROBE_E_UI[1]
         log(f"run {name} ({run.corner}): try {k}, header {st['h']}, band {st['b']}, preset word {word}:"
@@ -891,38 +902,22 @@ def measure_t(run, prep, d, text):
     phase at each REF source edge against the TDC's reading g*eps then, which
     must agree within two taps from cycle to cycle."""
     name, n = prep["name"], prep["n"]
-    t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    j_close = trace_checks(read_trace(d / "trace.txt"), name, n, j_expect=prep["j_close"])
+    o = open_loop(run, d, text, n, j_close)
+    t0, by_j, edges, t_c, win, f_open = o["t0"], o["by_j"], o["edges"], o["t_c"], o["win"], o["f_open"]
     t_reset = t0 + RESET_AFTER_REF
-    rows = read_trace(d / "trace.txt")
-    j_close = trace_checks(rows, name, n, j_expect=prep["j_close"])
     wave = d / "wave.txt"
-    edges = rising_edges(wave, "v(xtop.dco)", run.vdd / 2)
-    by_j = {r["nref"] - 2: r for r in rows}
-    g_close = by_j[j_close]["g"] / (1 << FRAC_BITS)
     # open-loop check (F7): the DCO within 0.5 MHz of N f_ref before the loop closes
-    t_c = t0 + j_close * T_REF
-    win = [e for e in edges if t_c - 3 * T_REF <= e <= t_c]
-    f_open = (len(win) - 1) / (win[-1] - win[0])
     log(f"run {name} ({run.corner}): open loop before closing {f_open / 1e6:.3f} MHz"
         f" ({(f_open - n * F_REF) / 1e6:+.3f} MHz from N f_ref)")
     if abs(f_open - n * F_REF) > 0.5e6:
         raise SystemExit(f"run {name}: the open-loop DCO is {(f_open - n * F_REF) / 1e6:+.3f} MHz from N f_ref")
-    # the TDC's reading offset, from the open-loop cycles with a valid word
-    offs = []
-    for j in range(j_close - T_CAL, j_close):
-        r = by_j.get(j)
-        if r is None or not r["eps_ok"]:
-            continue
-        x = phase_mod1(edges, t0 + j * T_REF)
-        offs.append(wrap(x - g_close * r["eps"]))
-    if len(offs) < 3:
-        raise SystemExit(f"run {name}: too few open-loop TDC words ({len(offs)}) to locate the lock phase")
-    c = offs[0] + sum(wrap(o - offs[0]) for o in offs) / len(offs)
-    spread = max(wrap(o - c) for o in offs) - min(wrap(o - c) for o in offs)
-    if spread > 2.5 * g_close:
+    # the TDC's readings must agree with the DCO's edges within two taps from cycle to cycle
+    spread = max(wrap(x - o["c"]) for x in o["offs"]) - min(wrap(x - o["c"]) for x in o["offs"])
+    if spread > 2.5 * o["g"]:
         raise SystemExit(f"run {name}: the TDC's readings disagree with the DCO's edges by {spread:.3f} UI"
                          " from cycle to cycle (more than two taps)")
-    e_lock = (0.5 - n * J_R + c) % 1.0
+    e_lock = o["e_lock"]
     # count errors: the modulus the logic set against the transistor divider's count
     div_edges = [t for t in rising_edges(wave, "v(div)", run.vdd / 2) if t > t_reset + 2 * T_REF]
     if len(div_edges) < 4:
@@ -980,8 +975,11 @@ def measure_t(run, prep, d, text):
     except SystemExit as why:
         log(f"run {name} ({run.corner}): no sign figure: {why}")
         bad_total = None
+    iavg = re.findall(r"(?m)^iavg\s*=\s*([-+0-9.eE]+)", text)
+    if not iavg:
+        raise SystemExit(f"run {name}: the deck printed no supply current (iavg): see {d / 'ngspice.log'}")
     return {"sign_errors": bad_total, "count_errors": int(cnt["count_errors"]),
-            "power_mw": -float(re.findall(r"(?m)^iavg\s*=\s*([-+0-9.eE]+)", text)[-1]) * run.vdd * 1e3}
+            "power_mw": -float(iavg[-1]) * run.vdd * 1e3}
 
 
 # ---------------------------------------------------------------------------

@@ -3,8 +3,9 @@
 #   make smoke    before anything long: the kit check (SKY130's combined
 #                 library loads in ngspice) and the d_cosim smoke deck (a
 #                 40-bit word through ngspice's Icarus link); seconds
-#   make test     smoke, known-answer tests, logic bench, reset test, then the
-#                 whole sign-off of each configuration in signoff/
+#   make test     smoke, known-answer tests, then the whole sign-off of each
+#                 configuration in signoff/ (which runs the logic bench and the
+#                 reset test among its benches)
 #                 (signoff run signoff/NAME.toml; olispan.toml last)
 #   make lock     the tt settling run (the loop bench at tt) and its plot,
 #                 docs/plots/lock_tt.png
@@ -15,6 +16,11 @@
 #   make blocks   the block benches (tdc, divider, refbuf, retime) at tt, slow,
 #                 fast, and the tdc bench's two mismatch samples at each
 #   make timing   R11: one reference cycle of the whole transistor deck, tt and fast
+#   make planted  the logic bench against nineteen planted faults, each in a copy of
+#                 rtl/ (tb/planted.py); prints planted_missed = N
+#   make sta      the logic's one-cycle path: Yosys mapping and OpenSTA at
+#                 ss_100C_1v60 and ff_n40C_1v95, ckr 18.7 ns, 5% derate, no
+#                 wires; prints setup and hold slack
 # Run folders: build/signoff/<target>/spec/<bench>/<corner>/ (signoff sim --out).
 # No target needs an environment variable. The loop bench's script reads
 # LOOP_MODE (benches/loop.py: loop, fstep, timing, behav), which only the
@@ -32,7 +38,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 CONFIGS := $(filter-out signoff/olispan.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/olispan.toml
 
 .PHONY: all model logic pyshim smoke test kat logic-bench reset-test signoff \
-        lock fstep loop behav blocks timing clean
+        lock fstep loop behav blocks timing sta planted clean
 
 all: pyshim model logic
 
@@ -70,7 +76,9 @@ signoff: all
 	  signoff run $$c || status=1; \
 	done; exit $$status
 
-test: smoke kat logic-bench reset-test signoff
+# the logic bench and the reset test run inside signoff (benches logic and
+# reset), so make test does not run them a second time
+test: smoke kat signoff
 
 lock: all
 	signoff sim signoff/olispan.toml loop --corner tt --out build/signoff/lock
@@ -96,6 +104,12 @@ blocks: all
 
 timing: all
 	LOOP_MODE=timing signoff sim signoff/olispan.toml loop --corner tt,fast --out build/signoff/timing
+
+sta:
+	bash tb/sta.sh
+
+planted: logic
+	bash tb/run_planted.sh
 
 clean:
 	rm -rf build

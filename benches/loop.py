@@ -282,7 +282,7 @@ def bridge_models(vdd, resets=None):
 
 IN_PORTS = ["ref_d", "dco_d", "ckr_d", "div_d", "pclk_d", "rstn_d", "nstep_d"]
 OUT_BITS = (["en", "hdr1", "hdr0"] + [f"band{i}" for i in (3, 2, 1, 0)] + [f"fine{i}" for i in range(7, -1, -1)]
-            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o", "closed"])
+            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o", "closed", "phase_lock"])
 
 
 def logic_block(vvp, ntap, tdc_line, q_source):
@@ -523,8 +523,16 @@ def place_ref(edges_of, n, e_lock, e_start, j_at, t_lo, t_hi):
 # ---------------------------------------------------------------------------
 # The logic's trace
 
-def read_trace(path):
-    """Lines of benches/cosim/loop_top.sv's trace: a dict a ckr edge."""
+def read_trace(path, t0=None):
+    """Lines of benches/cosim/loop_top.sv's trace: a dict a ckr edge. With t0
+    (REF's first rising edge at the logic's input, s), each row's nref is the
+    count of REF edges up to that ckr edge by time, t0 + k*T_REF: the bench's
+    counter in loop_top (nref_logic) counts REF's edges as d_cosim delivers
+    them, and d_cosim drops an input event that falls in a time step it cuts
+    short for the logic's own delayed output (the behavioural divider's), so
+    that counter can fall behind (note loop-trace-ref-count). The logic
+    itself never reads REF; the number of rows whose two counts differ is
+    returned with the rows as rows[0]["nref_missed"]."""
     keys = ["t_ps", "nref", "eps", "eps_ok", "per", "per_ok", "g", "g_ok", "r", "phi", "phi_ok",
             "ftune", "loop_on", "lock"]
     rows = []
@@ -540,6 +548,14 @@ def read_trace(path):
         rows.append(dict(zip(keys, map(int, v))))
     if not rows:
         raise SystemExit(f"the logic's trace {path} is empty")
+    missed = 0
+    if t0 is not None:
+        for r in rows:
+            r["nref_logic"] = r["nref"]
+            t = r["t_ps"] * 1e-12
+            r["nref"] = 0 if t < t0 else int(math.floor((t - t0) / T_REF + 1e-6)) + 1
+            missed += r["nref"] != r["nref_logic"]
+    rows[0]["nref_missed"] = missed
     return rows
 
 
@@ -627,10 +643,13 @@ def prep_s(run, fits, ntap, ref_dly, div_dly, mode):
 def measure_s(run, prep, d, text):
     """settle_us and freq_err_ppm from DCO edges against the ideal timeline;
     the start error against the run's own final phase."""
-    rows = read_trace(d / "trace.txt")
+    rows = read_trace(d / "trace.txt", prep["t0"])
+    if rows[0]["nref_missed"]:
+        log(f"run S: {rows[0]['nref_missed']} trace rows where the bench's REF counter fell behind REF's edges"
+            " (indexed by time instead; note loop-trace-ref-count)")
     j_close = trace_checks(rows, "S", N_S)
     t_end = float(re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)[-1])
-    lock_rise = re.findall(r"(?m)^lock_rise_s = ([-+0-9.eE]+)", text)
+    lock_rise = re.findall(r"(?m)^phase_lock_s = ([-+0-9.eE]+)", text)
     m = olmeas("phase", d / "wave.txt", "v(dco)", "--n", N_S, "--fref", F_REF, "--t0", prep["t0"],
                "--from", prep["t_reset"], "--to", t_end, "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6,
                "--thr", run.vdd / 2, "--dump", d / "phase.txt")
@@ -642,7 +661,7 @@ def measure_s(run, prep, d, text):
     log(f"run S ({run.corner}): behavioural DCO and divider fitted at this corner; refbuf, TDC and retime as"
         " transistors (schematic); logic co-simulated; N = 19.875, from the fitted lock word")
     log(f"run S: loop closed on REF edge {j_close} ({t_close * 1e6:.3f} us) {init_err:+.3f} UI from the final"
-        f" phase; lock window +-{LOCK_WINDOW_UI:.4f} UI; lock rose at "
+        f" phase; lock window +-{LOCK_WINDOW_UI:.4f} UI; the lock detector's phase rule held from "
         + (f"{float(lock_rise[0]) * 1e6:.3f} us" if lock_rise else "no time (never)")
         + f"; run ended at {t_end * 1e6:.3f} us; the estimate of the lock phase was"
         f" {wrap(prep['e_lock'] - final):+.3f} UI off")
@@ -651,7 +670,7 @@ def measure_s(run, prep, d, text):
         raise SystemExit(f"run S started only {init_err:+.3f} UI from its lock phase (needs >= 1/4 UI)")
     print(f"s_init_err_ui = {abs(init_err):.4f}")
     if lock_rise:
-        print(f"s_lock_rise_us = {float(lock_rise[0]) * 1e6:.4f}")
+        print(f"s_phase_lock_us = {float(lock_rise[0]) * 1e6:.4f}")
     print(f"freq_err_ppm = {abs(m['freq_err_ppm']):.3f}")
     if "settle_us" not in m:
         raise SystemExit("run S did not settle")
@@ -694,7 +713,7 @@ def measure_f(run, prep, d, text):
     write; the trace's R (R at REF edge j + J_R is the ideal fractional phase
     at REF edge j) gives the ideal timeline across the change, so the latency
     of the register write is not counted as phase error."""
-    rows = read_trace(d / "trace.txt")
+    rows = read_trace(d / "trace.txt", prep["t0"])
     t0, ts = prep["t0"], prep["t_step"]
     j_step = math.ceil((ts - t0) / T_REF)
     trace_checks(rows, "F", N_S, until_j=j_step)
@@ -778,7 +797,7 @@ def open_loop(run, d, text, n, j_c=None):
     against the reading g*eps, over the T_CAL open-loop cycles with a valid
     word (offs, their mean c, e_lock)."""
     t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
-    rows = read_trace(d / "trace.txt")
+    rows = read_trace(d / "trace.txt", t0)
     by_j = {r["nref"] - 2: r for r in rows}
     if j_c is None:
         j_c = next((j for j in sorted(by_j) if by_j[j]["g_ok"]), None)
@@ -902,7 +921,12 @@ def measure_t(run, prep, d, text):
     phase at each REF source edge against the TDC's reading g*eps then, which
     must agree within two taps from cycle to cycle."""
     name, n = prep["name"], prep["n"]
-    j_close = trace_checks(read_trace(d / "trace.txt"), name, n, j_expect=prep["j_close"])
+    t0_ref = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    rows_t = read_trace(d / "trace.txt", t0_ref)
+    if rows_t[0]["nref_missed"]:
+        log(f"run {name}: {rows_t[0]['nref_missed']} trace rows where the bench's REF counter fell behind REF's"
+            " edges (indexed by time instead; note loop-trace-ref-count)")
+    j_close = trace_checks(rows_t, name, n, j_expect=prep["j_close"])
     o = open_loop(run, d, text, n, j_close)
     t0, by_j, edges, t_c, win, f_open = o["t0"], o["by_j"], o["edges"], o["t_c"], o["win"], o["f_open"]
     t_reset = t0 + RESET_AFTER_REF

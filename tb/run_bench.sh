@@ -1,33 +1,45 @@
 #!/usr/bin/env bash
 # Self-checking logic bench (Icarus): builds tb/tb_olispan.sv with rtl/*.sv
-# into build/tb/ and runs each case (two at a time), then the d_cosim 40-bit
-# case (tests/cases/cosim/run.sh). Prints every case's figures, then
+# into build/tb/ three times (TDC_N 128 and 64 with manual codes, CAL = 0 and
+# DITH = 0; TDC_N 128 with the RTL's defaults, acquisition from reset) and
+# runs each case (three at a time), then the d_cosim 40-bit case
+# (tests/cases/cosim/run.sh), the Verilator lint of rtl/ (tb/lint.sh: each
+# warning is a failure; the model will wrap this logic) and the logic's
+# static timing (tb/sta.sh, `make sta`: printed, not counted, until the
+# OpenROAD flow judges the placed logic). Prints every case's figures, then
 # "failures = N" (failed cases, plus the 40-bit case's failed patterns) as
-# the last figure line.
+# the last figure line. A case that prints no case_failures line (it could
+# not run or did not finish) stops the script with an error.
 # Exits 0 even when N > 0; non-zero only if it could not build or run.
 set -u
 cd "$(dirname "$0")/.."
 out=build/tb
 mkdir -p "$out"
-if ! iverilog -g2012 -o "$out/tb_olispan.vvp" -s tb_olispan tb/tb_olispan.sv rtl/*.sv \
-        >"$out/build.log" 2>&1; then
-    cat "$out/build.log"; echo "bench build failed"; exit 2
-fi
-if ! iverilog -g2012 -Ptb_olispan.TDC_N=64 -o "$out/tb_olispan64.vvp" -s tb_olispan \
-        tb/tb_olispan.sv rtl/*.sv >"$out/build64.log" 2>&1; then
-    cat "$out/build64.log"; echo "bench build (TDC_N = 64) failed"; exit 2
-fi
+build() {   # image, log, extra iverilog flags
+    local img=$1 log=$2; shift 2
+    if ! iverilog -g2012 "$@" -o "$out/$img" -s tb_olispan tb/tb_olispan.sv rtl/*.sv \
+            >"$out/$log" 2>&1; then
+        cat "$out/$log"; echo "bench build ($img) failed"; exit 2
+    fi
+}
+build tb_olispan.vvp   build.log    -Ptb_olispan.CAL=0 -Ptb_olispan.DITH=0
+build tb_olispan64.vvp build64.log  -Ptb_olispan.TDC_N=64 -Ptb_olispan.CAL=0 -Ptb_olispan.DITH=0
+build tb_acq.vvp       build_acq.log -Ptb_olispan.CAL=1 -Ptb_olispan.DITH=1
 # case names; a suffix 64 runs the TDC_N = 64 build (a chain of about 1.25
-# periods, so the decoder's half-period path is exercised)
-cases="r5 lock r1a r1b r1c r1d r3 dec lock64 r1b64 dec64"
-pids=()
+# periods, so the decoder's half-period path is exercised); acq_* and noband
+# run the acquisition build. The long ones first.
+cases="lms acq_tt acq_slow acq_fast lol_rail r5 lock noband lol_tdc lol_alias lol_stop walk
+       r1a r1b r1c r1d r3 half mash duty nerr dec lock64 r1b64 dec64 duty64"
+for c in $cases; do rm -f "$out/$c.log"; done
 for c in $cases; do
     img="$out/tb_olispan.vvp"; arg=$c
-    case $c in *64) img="$out/tb_olispan64.vvp"; arg=${c%64} ;; esac
+    case $c in
+        *64) img="$out/tb_olispan64.vvp"; arg=${c%64} ;;
+        acq_*|noband) img="$out/tb_acq.vvp" ;;
+    esac
     vvp -n "$img" +case=$arg >"$out/$c.log" 2>&1 &
-    pids+=($!)
-    # at most two runs at once
-    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n; done
+    # at most three runs at once
+    while [ "$(jobs -rp | wc -l)" -ge 3 ]; do wait -n; done
 done
 wait
 failures=0
@@ -38,7 +50,7 @@ for c in $cases; do
     fi
     case $c in
         *64) grep -v '^case_failures\|^tdc_n\|^VCD\|\$finish' "$out/$c.log" |
-                 sed -E 's/^([a-z0-9_]+) = /n64_\1 = /; s/^([a-z0-9]+) (PASS|FAIL)$/\164 \2/' ;;
+                 sed -E 's/^([a-z0-9_]+) = /n64_\1 = /; s/^([a-z0-9_]+) (PASS|FAIL)$/\164 \2/' ;;
         *)   grep -v '^case_failures\|^tdc_n\|^VCD\|\$finish' "$out/$c.log" ;;
     esac
     n=$(grep '^case_failures = ' "$out/$c.log" | awk '{print $3}')
@@ -54,5 +66,22 @@ fi
 cat "$out/cosim40.log"
 n=$(awk '/^cosim40_failures = /{print $3}' "$out/cosim40.log")
 failures=$((failures + n))
+# Verilator lint: every warning or error is a failure
+echo "--- case lint"
+bash tb/lint.sh >"$out/lint.log" 2>&1
+lrc=$?
+grep -E '^%|^lint_|^yosys_cells' "$out/lint.log"
+nw=$(awk '/^lint_warnings = /{print $3}' "$out/lint.log")
+ne=$(awk '/^lint_errors = /{print $3}' "$out/lint.log")
+if [ -z "$nw" ] || [ -z "$ne" ]; then
+    tail -20 "$out/lint.log"; echo "case lint did not finish (tb/lint.sh exit $lrc)"; exit 3
+fi
+failures=$((failures + nw + ne))
+# static timing of the one-cycle path (design review F3): figures only
+echo "--- sta (printed, not counted)"
+if ! bash tb/sta.sh >"$out/sta.log" 2>&1; then
+    cat "$out/sta.log"; echo "tb/sta.sh could not run"; exit 3
+fi
+grep -E '^sta_' "$out/sta.log"
 echo "failures = $failures"
 exit 0

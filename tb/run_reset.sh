@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
-# Icarus reset test of olispan_ctrl: prints "unknown_outputs = N" (outputs
-# with any x or z bit after reset is released). Exits 0 even when N > 0;
+# Icarus reset test of olispan_ctrl (tb/tb_reset.sv): two phases, clocks
+# running in reset, then ckr and div absent in reset and for 1 us after the
+# release; prints "unknown_outputs = N" (outputs, register reads and named
+# internal state with any x or z bit, both phases). Exits 0 even when N > 0;
 # non-zero only if it could not build or run.
 set -u
 cd "$(dirname "$0")/.."

@@ -11,7 +11,13 @@
 // unused bits tied low in the deck): ngspice's Icarus link keeps each port's
 // value in one 32-bit word and garbles a wider one (design review F1).
 // closed (bench only) is the logic's loop_on: the T deck ends ten cycles
-// after it rises.
+// after it rises. phase_lock (bench only) is the lock detector's phase rule
+// (16 cycles within 1/16 UI): run S ends 1 us after it rises, since the
+// logic's lock also needs a right div-edge count over 256 reference cycles
+// (5.1 us, past S's 2.6 us cap).
+// The logic runs from the bench's presets: CAL_EN_RESET = 0 (the codes and
+// kinv of the registers, no acquisition) and DITH_EN_RESET = 0 (refbuf's
+// dither off), as the runs are placed; the LMS is on, as in the product.
 // Bench checks, printed to ngspice's log for the loop script:
 //   XCHECK  a logic input is x or z after the first REF edge (the run fails);
 // and a trace, one line a ckr edge, of what the logic sees and computes
@@ -31,6 +37,8 @@ module loop_top #(
     parameter real         DIV_TCQ_NS  = 0.15,   // the transistor divider's delay, fitted at the corner
     parameter int          DIV_HIGH    = 2,      // out high for 2 input periods (spice/divider.spice)
     parameter logic        LOOP_EN_RESET = 1'b1,
+    parameter logic        CAL_EN_RESET  = 1'b0,
+    parameter logic        DITH_EN_RESET = 1'b0,
     parameter logic [5:0]  STEP_ADDR   = 6'h00,  // NFRAC (rtl/regs.sv); CTRL is 6'h14
     parameter              TRACE       = "trace.txt"
 ) (
@@ -55,7 +63,8 @@ module loop_top #(
     output logic             lol,
     output logic             ckr,
     output logic             div,
-    output logic             closed    // bench only: the logic's loop_on, for the T deck's end
+    output logic             closed,   // bench only: the logic's loop_on, for the T deck's end
+    output logic             phase_lock // bench only: the lock detector's phase rule, for S's end
 );
     logic [TDC_N-1:0] tdc_q;
     logic [127:0]     tdc_in;
@@ -92,7 +101,7 @@ module loop_top #(
     olispan_ctrl #(
         .TDC_N(TDC_N), .N_RESET(N_RESET), .FTUNE_RESET(FTUNE_RESET),
         .BAND_RESET(BAND_RESET), .HDR_RESET(HDR_RESET), .KINV_RESET(KINV_RESET),
-        .LOOP_EN_RESET(LOOP_EN_RESET)
+        .LOOP_EN_RESET(LOOP_EN_RESET), .CAL_EN_RESET(CAL_EN_RESET), .DITH_EN_RESET(DITH_EN_RESET)
     ) u_ctrl (
         .ckr(ckr), .div(div), .pclk(pclk), .rst_n(rst_n),
         .psel(psel), .penable(penable), .pwrite(1'b1), .paddr(STEP_ADDR),
@@ -103,6 +112,7 @@ module loop_top #(
 
     // ---- bench checks and trace (not product logic) ----
     assign closed = u_ctrl.loop_on;
+    assign phase_lock = u_ctrl.u_lock.phase_ok;
     integer fd, nref = 0, nx = 0;
     initial fd = $fopen(TRACE, "w");
     always @(posedge ref_clk) nref = nref + 1;

@@ -17,10 +17,10 @@ ref_in ─► refbuf ──ref──┬─────────────�
  (50 MHz, 50 Ω) ▲dith   └──► retime ── ckr ─────────────────────┐      │
                 │             ▲ (REF sampled by the DCO)        ▼      ▼
  bias ─vbp─► dco ─dco─┬───────┴──► tdc chain        logic, ckr domain: decode ε,
-  ▲ en   hdr,band,fine├──► divider ── div ──┐       φe = wrap(g·ε − R − ½), PI / K̂dco,
-  │                   │   TSPC 2/3 ×4 + ext │       lock indicator, registers (APB)
-  │                   │        ▲ mod[4:0]   ▼
-  │                   │        └── logic, div domain: MASH 1-1, modulus register
+  ▲ en   hdr,band,fine├──► divider ── div ──┐       φe = wrap(g·ε − R − ½ − gd·d), PI / K̂dco,
+  │                   │   TSPC 2/3 ×4 + ext │       acquisition, LMS (g, gd), dither, triangle,
+  │                   │        ▲ mod[4:0]   ▼       lock and loss of lock; pclk: APB registers, watchdog
+  │                   │        └── logic, div domain: triangle copy, MASH 1-1, modulus register, edge count
   │                   └──► outbuf ─► clk_out
   └── en, hdr, band, fine, dith, mod (through kit buffers) ◄── logic
 ```
@@ -28,7 +28,7 @@ ref_in ─► refbuf ──ref──┬─────────────�
 | part | where |
 |---|---|
 | analog blocks, one subcircuit a file | spice/ (refbuf, bias, dco, tdc, divider, retime, outbuf; the analog top olispan_analog.spice) |
-| logic (SystemVerilog, top olispan_ctrl) | rtl/ |
+| logic (SystemVerilog, top olispan_ctrl) | rtl/; its registers: docs/registers.md |
 | logic bench and reset test (Icarus) | tb/ |
 | ngspice benches and the loop script | benches/ |
 | measurement library (C++) and its known-answer tests | model/ |
@@ -66,8 +66,9 @@ named by their folder under build/ (`make blocks` repeats them).
 | TDC tap, span, stop after REF | 25.5 ps, 2.25 ns, 0.57 ns at tt (nominal); 33.2 ps, 2.92 ns, 0.76 ns slow; 19.8 ps, 1.74 ns, 0.44 ns fast | bench `tdc`: v-tdc (tt), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | TDC INL fundamental with mismatch (F8) | 0.036, 0.039 tap tt; **0.033, 0.044** tap slow; **0.031, 0.048** fast (two fixed-seed samples each; plan ≤ 0.03; pending tdc-inl) | bench `tdc --samples 2`: tt run h-tdc/tt-mc of this issue (an earlier working tree, folder not kept), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | refbuf dither step over the TDC tap (F14) | 0.629 tap at tt (run v-refbuf); 0.613 slow and 0.627 fast in this issue's refbuf runs of an earlier working tree (folders not kept) (plan 0.5–0.7) | bench `refbuf`: v-refbuf (tt) | schematic |
-| logic bench (logic_bench) | 0 failures (R1, R3, R5, lock, decoder, 40-bit d_cosim word) | CI run, bench `logic` (Icarus) | RTL |
-| reset test (logic_reset) | 0 unknown outputs | CI run, bench `reset` (Icarus) | RTL |
+| logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1, R3, R5, lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088, the sequence a textbook MASH 1-1 two cycles on); F9 (47% duty: g −0.07%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd within 14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the dco bench's tables at tt, slow, fast: lock in 12.8–13.7 µs, readings within 0.17 MHz; no reachable band flagged (CAUSE 1 and 2); refused N; `make planted`: 19 planted faults, 0 missed | local run of tb/run_bench.sh and tb/run_planted.sh on this commit's RTL (behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables; tests/cases/) | RTL |
+| reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | local run of tb/run_reset.sh | RTL |
+| logic's one-cycle path (F3) | setup slack **+0.360 ns** at ss_100C_1v60, +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 17.57 ns at slow; recovery −90.3 ns (reset nets unbuffered before placement; the flow rows stay pending); 32691 cells, 283761 µm² | `make sta` (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
 | CI time | **42 minutes** wall on 8 cores (make test 42.5; aim 45, ceiling 60), 268.6 CPU minutes for make test (exact); sampled by bench: loop 223.5 (three corners), dco 25.2, duty 18.7, logic 0.2; verdict SIGNOFF OPEN: 12 of 23 rows met, every failed row on the pending list (the model's rows, agreement with the model, the flow); olispan_dco SIGNOFF OPEN | .ci/run on a clean clone of b47f327 | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
@@ -82,13 +83,15 @@ the fits and re-measured with its script.
 
     make          # builds the measurement tool and the logic
     make smoke    # seconds: the kit check and the d_cosim smoke deck (a 40-bit word through ngspice's Icarus link)
-    make test     # smoke, known-answer tests, logic bench, reset test, then signoff run on each configuration in signoff/ (olispan.toml last)
+    make test     # smoke, known-answer tests, then signoff run on each configuration in signoff/ (olispan.toml last; its benches include the logic bench and the reset test)
     make lock     # run S of the loop bench at tt and docs/plots/lock_tt.png
     make fstep    # run F of the loop bench at tt (N steps by 1/16) and docs/plots/fstep_tt.png
     make loop     # the loop bench (fits, S, T1, T2) at tt, slow and fast, as CI runs it
     make blocks   # the block benches (tdc, divider, refbuf, retime) at tt, slow and fast
     make timing   # one reference cycle of the whole transistor deck, tt and fast (R11)
     make behav    # the first loop: every analog block behavioural, tt
+    make sta      # the logic's one-cycle path: Yosys mapping and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, setup and hold slack
+    make planted  # the logic bench against 19 faults planted in copies of rtl/ (the review's five among them)
 
 .ci/run installs what these need (apt packages included) and runs `make test`
 on a clean clone; it prints each bench's CPU minutes, the wall time and

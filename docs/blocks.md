@@ -37,3 +37,13 @@ plan leaves to the designers: polarities, pin timing and loads.
   after REF; ckr is REF retimed by the DCO.
 - `mod[4:0]` changes just after each `div` rising edge (Olispan architecture,
   section "Clocks").
+- `en` is high unless CTRL.PD is set; with CAL_EN set (the reset value) the
+  logic starts at header 0, band 0, fine 128 (the slowest header at its
+  fastest band: inside the divider's verified range at every corner) and
+  acquires; `mod` is 8 while it acquires (the frequency readings' fixed
+  modulus) and the MASH's output once the loop tracks.
+- `dith[1:0]` is 0 while the loop is open (acquisition's readings see no
+  dither) and a 15-bit PRBS while it is closed with CTRL.DITH_EN set.
+- `lock` and `lol` are status pins: lock needs the phase within 1/16 UI for
+  16 cycles and the divider-edge count right over 256 cycles, and is held low
+  by the pclk watchdog when ckr stops. The register map is docs/registers.md.

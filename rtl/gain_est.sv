@@ -107,9 +107,10 @@ module gain_est #(
     // taps makes bits 28..20 zero):
     //  - the seed's: P-bar = S << (8 - SB) with S = the first NSEED periods'
     //    sum (a few bits), so quo = 2^(20 + SB) / S with a narrow remainder;
-    //    STEPS bits a clock; for S > 64 (periods over 32 taps, as at 1 GHz at
-    //    every corner) quo < 2^15, so its bits 19..15 are zero and 16 steps
-    //    (four clocks) give it, else 20 (five): the first g comes quickly
+    //    STEPS bits a clock; for S > 32 (periods over 16 taps: 30 at slow's
+    //    33 ps taps and 1 GHz, 45 at fast's 20 ps and 1.12 GHz) quo < 2^16,
+    //    so its bits 19..16 are zero and 16 steps (four clocks) give it, else
+    //    20 (five): the first g comes quickly
     //  - the running P-bar's (16 bits): two bits a clock, ten clocks, as the
     //    smoothed P-bar changes; each start takes the P-bar of that moment (a
     //    reading's g, at its end, is from a P-bar of at most 20 cycles before)
@@ -167,9 +168,9 @@ module gain_est #(
                 busy   <= 1'b0;
                 den_s  <= SW'(psum) + SW'(per_r);
                 quo_s  <= '0;
-                if (SW'(psum) + SW'(per_r) > SW'(64)) begin
+                if (SW'(psum) + SW'(per_r) > SW'(32)) begin
                     cnt_s  <= 5'd16;
-                    rem_s0 <= SW'(1 << (SB + 4));   // 2^(20+SB) >> 16: the bits above 15 done
+                    rem_s0 <= SW'(1 << (SB + 4));   // 2^(20+SB) >> 16 = 32 < S: the bits above 15 done
                 end else begin
                     cnt_s  <= 5'd20;
                     rem_s0 <= SW'(1 << SB);

@@ -24,13 +24,15 @@
 // LSB up (the operands' lower bits dropped: the word lies within 0.05 LSB,
 // a fixed offset that the integral takes up). I(m) is not added up in the
 // word's cycle: its step (Bi*eps + Q[m], in carry-save form, or zero while
-// the integral holds) is registered and added to I in the next cycle; P[m]
-// is computed with I's next value subtracted (one more row of its product),
-// so that cycle's ftune sum takes only the pending step as rows. The new
-// word's path: decode -> the trees -> one 21-bit adder -> saturate ->
-// select (F3). The registers' own products (kinv*57*g, kinv*g,
-// kinv*57*c, kinv*c) are carry-save trees too, from registers only; c is
-// taken to Q0.12 there (2.4e-4 UI: 0.007 LSB through Ap).
+// the integral holds) is registered as its three candidates, one a value of
+// m, with one-hot selects, and added to I in the next cycle; P[m] is
+// computed with I's next value subtracted (I and the selected step, three
+// more rows of its product), so that cycle's ftune sum takes only the
+// pending step as rows. The new word's path: decode -> the trees -> one
+// 21-bit adder -> saturate -> select (F3). The registers' own products
+// (kinv*57*g, kinv*g with g's 16 bits, kinv*57*c, kinv*c) are carry-save
+// trees too, from registers only; c is taken to Q0.12 for Ap*c (2.4e-4 UI:
+// 0.007 LSB through Ap) and Q0.10 for Ai*c (0.0005 LSB through Ai).
 // The integral holds while ftune sat on a rail in the cycle before and
 // phi_e pushes further (the saturation flags are registered).
 module pi_filter #(

@@ -39,19 +39,19 @@ ref_in ─► refbuf ──ref──┬─────────────�
 
 Every figure below is a **schematic** figure: no block is drawn or extracted
 yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
-.ci/run on a clean clone of commit b47f327); a block bench's figures come
+.ci/run on a clean clone of commit 912a325); a block bench's figures come
 from `signoff sim signoff/olispan.toml BENCH --corner C` runs of this issue,
 named by their folder under build/ (`make blocks` repeats them).
 
 | figure | value | run | kind |
 |---|---|---|---|
-| lock at tt (lock_tt) | **0.310 µs** (limit 1.5): closed at REF edge 11, 0.304 UI from its final phase; the logic's lock rose at 0.668 µs; run ended at 1.668 µs | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
-| lock at every corner (lock_all) | tt 0.310 µs, slow **0.310 µs** (closed 0.275 UI off, lock at 0.710 µs), fast **0.310 µs** (closed 0.276 UI off, lock at 0.688 µs) | CI run, bench `loop`, run S at each corner | schematic |
-| frequency over the 1 µs hold (lock_freq) | 25.4 ppm tt, 23.0 slow, 8.5 fast (limit 100) | the same runs | schematic |
+| lock at tt (lock_tt) | **0.310 µs** (limit 1.5): closed at REF edge 11, 0.305 UI from its final phase; the lock detector's phase rule held from 0.668 µs; run ended at 1.668 µs | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
+| lock at every corner (lock_all) | tt 0.310 µs, slow **0.310 µs** (closed 0.267 UI off, phase rule from 0.710 µs), fast **0.310 µs** (closed 0.278 UI off, phase rule from 0.688 µs) | CI run, bench `loop`, run S at each corner | schematic |
+| frequency over the 1 µs hold (lock_freq) | 19.2 ppm tt, 2.0 slow, 13.0 fast (limit 100) | the same runs | schematic |
 | divider counts (lock_count) | **0** count errors at tt, slow and fast: T1 19 divider cycles (moduli 15–17), T2 19 (moduli 20) at each corner | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
-| correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try: open loop before closing +0.087 (T1) and +0.167 MHz (T2) from N·f_ref at tt, +0.032 and −0.120 at slow, +0.025 and +0.001 at fast; closed −0.192, −0.201, −0.191 UI from the lock phase (T1, placed for −0.15) and +0.105, +0.103, +0.126 UI (T2, placed for +0.15) at tt, slow, fast | the same runs | schematic |
+| correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try: open loop before closing +0.078 (T1) and +0.168 MHz (T2) from N·f_ref at tt, +0.038 and −0.120 at slow, +0.030 and −0.008 at fast; closed −0.192, −0.200, −0.186 UI from the lock phase (T1, placed for −0.15) and +0.105, +0.103, +0.125 UI (T2, placed for +0.15) at tt, slow, fast | the same runs | schematic |
 | analog power at 1000 MHz (power) | **7.30 mW** at tt over T2's ten closed cycles at N = 20 (limit 25); 7.10 slow, 7.93 fast (not judged there) | CI run, run T2 | schematic |
-| loop bench cost | wall from the bench's start: tt 32.0, slow 28.8, fast 38.4 minutes (fits about 4 on S's path); S 28.6 min tt (57.9 points/ns, 4.4 iterations/point), 25.5 slow (49.8, 4.2), 34.7 fast (69.6, 5.1), each to ~1.7 µs; T1 and T2 18.4 and 18.6 min tt, 16.7 and 17.1 slow, 24.7 and 25.5 fast, after preset reads of 1.4–2.7 minutes, at nice 10 (notes loop-s-cost, ci-loop-time-limit) | CI run, bench `loop` (cost_* figures, folder times) | — |
+| loop bench cost | wall from the bench's start: tt 30.9, slow 26.4, fast 37.4 minutes; S 26.8 min tt (57.7 points/ns, 4.36 iterations/point), 22.4 slow (49.7, 4.15), 33.3 fast (69.7, 5.13), each to ~1.7 µs; T1 and T2 19.0 and 19.2 min tt, 16.9 and 16.9 slow, 24.9 and 26.0 fast, after preset reads of 1.3–3.2 minutes, at nice 10 (notes loop-s-cost, ci-loop-time-limit); the bench's REF counter fell behind in S at tt (50 rows; the trace is indexed by time, note loop-trace-ref-count) | CI run, bench `loop` (cost_* figures, folder times) | — |
 | run F, step of N by 1/16 (F12) | peak 0.351 UI against the moduli the logic applied (written at 0.326 µs, applied 80 ns later); from a 50 ps-ceiling deck whose TDC reads 4% slow | `make fstep` at tt, re-measured with the final script (build/signoff/fstep); the plot is docs/plots/fstep_tt.png | schematic |
 | output range, all codes (range_low, range_high) | 635–2156 MHz at tt; 648–1820 slow; 696–2633 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
 | range with wire 1.2 C_min a node (F5) | 439–1225 MHz at tt; 449–1034 slow; 477–1515 fast (met; note dco-range-w12) | the same runs | schematic |
@@ -66,16 +66,16 @@ named by their folder under build/ (`make blocks` repeats them).
 | TDC tap, span, stop after REF | 25.5 ps, 2.25 ns, 0.57 ns at tt (nominal); 33.2 ps, 2.92 ns, 0.76 ns slow; 19.8 ps, 1.74 ns, 0.44 ns fast | bench `tdc`: v-tdc (tt), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | TDC INL fundamental with mismatch (F8) | 0.036, 0.039 tap tt; **0.033, 0.044** tap slow; **0.031, 0.048** fast (two fixed-seed samples each; plan ≤ 0.03; pending tdc-inl) | bench `tdc --samples 2`: tt run h-tdc/tt-mc of this issue (an earlier working tree, folder not kept), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | refbuf dither step over the TDC tap (F14) | 0.629 tap at tt (run v-refbuf); 0.613 slow and 0.627 fast in this issue's refbuf runs of an earlier working tree (folders not kept) (plan 0.5–0.7) | bench `refbuf`: v-refbuf (tt) | schematic |
-| logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1, R3, R5, lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088, the sequence a textbook MASH 1-1 two cycles on); F9 (47% duty: g −0.07%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd within 14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the dco bench's tables at tt, slow, fast: lock in 12.8–13.7 µs, readings within 0.17 MHz; no reachable band flagged (CAUSE 1 and 2); refused N; `make planted`: 19 planted faults, 0 missed | local run of tb/run_bench.sh and tb/run_planted.sh on this commit's RTL (behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables; tests/cases/) | RTL |
-| reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | local run of tb/run_reset.sh | RTL |
-| logic's one-cycle path (F3) | setup slack **+0.360 ns** at ss_100C_1v60, +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 17.57 ns at slow; recovery −90.3 ns (reset nets unbuffered before placement; the flow rows stay pending); 32691 cells, 283761 µm² | `make sta` (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
-| CI time | **42 minutes** wall on 8 cores (make test 42.5; aim 45, ceiling 60), 268.6 CPU minutes for make test (exact); sampled by bench: loop 223.5 (three corners), dco 25.2, duty 18.7, logic 0.2; verdict SIGNOFF OPEN: 12 of 23 rows met, every failed row on the pending list (the model's rows, agreement with the model, the flow); olispan_dco SIGNOFF OPEN | .ci/run on a clean clone of b47f327 | — |
+| logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the dco bench's tables at tt, slow, fast, N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 9ec6031's RTL) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
+| reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
+| logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
+| CI time | **45 minutes** wall on 8 cores (make test 45.5; aim 45, ceiling 60), 285.8 CPU minutes for make test (exact); sampled by bench: loop 217.3 (three corners), dco 31.8, duty 24.1, logic 6.0; verdict SIGNOFF OPEN: 12 of 23 rows met, every failed row on the pending list (the model's rows, agreement with the model, the flow), faults 1 of 1 passed; olispan_dco SIGNOFF OPEN. The run before it (9ec6031) took 62 minutes on a slower machine (dco 38.5 and duty 27.4 CPU minutes for the same decks) and failed on run S at slow (note gain-seed-latency) | .ci/run on a clean clone of 912a325 | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
 the model's agreement with the transistors and the logic's flow are not built
 yet; signoff/pending lists them and every other open item. docs/plots/lock_tt.png
 is run S's transient at tt from the CI run of b47f327 (benches/plot_lock.py; `make lock`
-redraws it); docs/plots/fstep_tt.png is run F's from `make fstep`
+redraws it; not redrawn from 912a325's run); docs/plots/fstep_tt.png is run F's from `make fstep`
 (benches/plot_fstep.py), a run made before this commit's last changes to
 the fits and re-measured with its script.
 

@@ -78,3 +78,14 @@ at minute 4 and took 32.0, 28.8 and 38.4 minutes at tt, slow and fast
 (sampled CPU 223.5 minutes for the three); S 28.6, 25.5 and 34.7 minutes,
 T1 and T2 16.7-25.5 minutes each, every T run on its first try; lock_tt,
 lock_all, lock_freq, lock_count, lock_sign and power met (README).
+
+Logic issue: the CI run of 9ec6031 took 62 minutes (the loop bench 53.5
+minutes at fast: S 47.1, T1 34.2, T2 35.6, with the same 69.7 points a
+nanosecond and 5.13 iterations a point as before) on a machine that ran
+every deck slower that hour: the dco bench 38.5 CPU minutes and duty 27.4
+against 25.2 and 18.7 in the CI of b47f327, decks the logic does not enter,
+and `make sta` 52 s against 40 s that morning. The CI run of 912a325 took 45
+minutes (loop 37.5 minutes at fast: S 33.3, T1 24.9, T2 26.0; dco 31.8, duty
+24.1 CPU minutes). The logic's co-simulation costs little against the
+decks: Icarus runs 3 us of the loop top with the behavioural blocks in
+1.6 s (0.5 s for the landed logic).

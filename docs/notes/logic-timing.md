@@ -40,14 +40,22 @@ slack at ss_100C_1v60; all scratch copies under /tmp, not kept):
    selects in two registers each (a register's output is a net no synthesis
    step buffers); the integral's rows in P's product tree.
 
-Result (`make sta` on the committed RTL, also printed by the logic bench):
-setup slack +0.360 ns at ss_100C_1v60 and +6.043 ns at ff_n40C_1v95; hold
-+0.072 and +0.018 ns; the word-to-fine path arrives at 17.57 ns at slow
-(slack +0.95 ns) and 5.20 ns at fast. The README records them. These are a synthesis estimate: no wires,
+Result (`make sta`, also printed by the logic bench): on 9ec6031 setup
+slack +0.360 ns at ss_100C_1v60 and +6.043 ns at ff_n40C_1v95, the
+word-to-fine path at 17.57 ns at slow (slack +0.95 ns). On 912a325, whose
+only logic change is the seed divider's bound (note gain-seed-latency), the
+mapping moved: setup slack **−0.197 ns** at slow (+6.043 at fast), on the path
+from the captured word to the integral step's one-hot select (u_pi.sel_cn,
+through the wrap's compare, phi_e's sign and the hold flag; 18.73 ns), the
+word-to-fine path at 18.23 ns (slack +0.295 ns); hold +0.072 and +0.018 ns
+on both. ABC's mapping of this logic moves by about half a nanosecond with
+changes elsewhere in the netlist. The CI run of 912a325 prints these
+figures; flow_setup stays pending with them, after the three attempts
+above, until the flow (placement, sizing, the reset trees) judges the logic. The README records them. These are a synthesis estimate: no wires,
 ideal clocks; the flow (flow_setup, flow_hold) judges the placed and routed
 netlist.
 
-Open: recovery slack −90.3 ns at slow (−29.6 at fast): each reset
+Open: the −0.197 ns above; recovery slack −90.3 ns at slow (−29.6 at fast): each reset
 synchroniser drives several hundred reset pins through one flop, unbuffered
 in this mapping (no step before placement buffers a register's output); the
 flow's repair_design builds those trees. The logic's latency stays one

@@ -57,7 +57,7 @@ logic issue ("Logic complete"): the logic bench (tb/run_bench.sh, Icarus; behavi
 | F10 R parked at ½ | R walked to 0 by at most 1/64 UI a cycle when N is whole (rtl/phase_error.sv); logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run): case walk (N from 20 − 1/64 to 20 with R = ½ at the switch) | R reached 0 in 31 cycles; after 100 cycles every word's ε within 1 tap of per/2 (mean −0.29 tap); lock held |
 | F11 lock indicator trusts φe alone | rtl/lock_detect.sv: a cycle without a valid φe counts as out of the window, lock needs the div-edge count (256 ± 1 in 256 cycles, the first window 8 cycles after closing); the pclk watchdog (olispan_ctrl) holds lock low when ckr stops; logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run): cases lol_alias, lol_tdc, lol_stop, lol_rail | alias at 20.875·f_ref: lock never rose; frozen and all-zero words: lock fell in 12 and 10 cycles; stopped DCO: the lock pin fell at 254 pclk cycles, STATUS LOCK 0 and CKR_STOP 1 at 257; rail: loss after 64 cycles |
 | F12 the 1/8 step slips cycles | agree_freq's locked text steps N by 1/16; run F of the loop bench (`make fstep`) | see the README's fstep row; the model side is the model issue's (agree_freq pending) |
-| F13 logic bench blind to three faults | logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run): case half (ε ≈ per/2 at whole N), case mash (Σ moduli over 256 div cycles at N = 19.875), non-ideal blocks, case noband; tb/run_planted.sh plants fifteen faults in copies (the review's five among them: R's sign, α doubled, a cycle more of latency, the ½ UI offset removed, the MASH a div cycle late) and runs the case that must catch each; the logic's [[fault]] (tests/faults/logic_lms_sign.patch) in signoff | half −0.5 tap; mash 5088 (error 0) and the modulus sequence that of a textbook MASH 1-1 two div cycles on (0 mismatches in 256 edges); `make planted` (a run on the logic issue's commit, build/tb/planted): all nineteen plants caught (planted_missed = 0), the review's five by cases r1b, r5, r5, half and mash |
+| F13 logic bench blind to three faults | logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run): case half (ε ≈ per/2 at whole N), case mash (Σ moduli over 256 div cycles at N = 19.875), non-ideal blocks, case noband; tb/run_planted.sh plants fifteen faults in copies (the review's five among them: R's sign, α doubled, a cycle more of latency, the ½ UI offset removed, the MASH a div cycle late) and runs the case that must catch each; the logic's [[fault]] (tests/faults/logic_lms_sign.patch) in signoff | half −0.5 tap; mash 5088 (error 0) and the modulus sequence that of a textbook MASH 1-1 two div cycles on (0 mismatches in 256 edges); `make planted` (a run on 912a325, build/tb/planted): all nineteen plants caught (planted_missed = 0), the review's five by cases r1b, r5, r5, half and mash |
 | F14 refbuf steps shrink at slow | transmission-gate dither switches; refbuf bench prints dither_step_tap | see the README's refbuf row |
 | F15 duty bench off the operating point | header and band from the DCO table, fine trimmed to 1000 MHz in each sample; the bench prints hdr_sel, band_sel, fine_sel, f_mhz; its runs start from a true operating point (`.option gminsteps=0`) and the judged run from en low (note duty-fast-start) | see the README's duty row |
 | F16 fresh machine trips on CI | .ci/run: numpy and matplotlib from apt, kit check and d_cosim smoke deck before anything long, HOME-free; `make lock` and `make fstep` targets | CI on a clean clone: see the README |

@@ -523,7 +523,13 @@ def place_ref(edges_of, n, e_lock, e_start, j_at, t_lo, t_hi):
 # ---------------------------------------------------------------------------
 # The logic's trace
 
-def read_trace(path, t0=None):
+def ref_t0(text):
+    """REF's first rising edge at the logic's input (s): the T deck's
+    t_refdly (printed in its log) and half of the source's 100 ps edge."""
+    return float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+
+
+def read_trace(path, t0=None, name=None):
     """Lines of benches/cosim/loop_top.sv's trace: a dict a ckr edge. With t0
     (REF's first rising edge at the logic's input, s), each row's nref is the
     count of REF edges up to that ckr edge by time, t0 + k*T_REF: the bench's
@@ -532,7 +538,7 @@ def read_trace(path, t0=None):
     short for the logic's own delayed output (the behavioural divider's), so
     that counter can fall behind (note loop-trace-ref-count). The logic
     itself never reads REF; the number of rows whose two counts differ is
-    returned with the rows as rows[0]["nref_missed"]."""
+    logged for run name and kept as rows[0]["nref_missed"]."""
     keys = ["t_ps", "nref", "eps", "eps_ok", "per", "per_ok", "g", "g_ok", "r", "phi", "phi_ok",
             "ftune", "loop_on", "lock"]
     rows = []
@@ -556,6 +562,9 @@ def read_trace(path, t0=None):
             r["nref"] = 0 if t < t0 else int(math.floor((t - t0) / T_REF + 1e-6)) + 1
             missed += r["nref"] != r["nref_logic"]
     rows[0]["nref_missed"] = missed
+    if missed and name:
+        log(f"run {name}: {missed} trace rows where the bench's REF counter fell behind REF's edges"
+            " (indexed by time instead; note loop-trace-ref-count)")
     return rows
 
 
@@ -643,13 +652,10 @@ def prep_s(run, fits, ntap, ref_dly, div_dly, mode):
 def measure_s(run, prep, d, text):
     """settle_us and freq_err_ppm from DCO edges against the ideal timeline;
     the start error against the run's own final phase."""
-    rows = read_trace(d / "trace.txt", prep["t0"])
-    if rows[0]["nref_missed"]:
-        log(f"run S: {rows[0]['nref_missed']} trace rows where the bench's REF counter fell behind REF's edges"
-            " (indexed by time instead; note loop-trace-ref-count)")
+    rows = read_trace(d / "trace.txt", prep["t0"], "S")
     j_close = trace_checks(rows, "S", N_S)
     t_end = float(re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)[-1])
-    lock_rise = re.findall(r"(?m)^phase_lock_s = ([-+0-9.eE]+)", text)
+    phase_lock = re.findall(r"(?m)^phase_lock_s = ([-+0-9.eE]+)", text)
     m = olmeas("phase", d / "wave.txt", "v(dco)", "--n", N_S, "--fref", F_REF, "--t0", prep["t0"],
                "--from", prep["t_reset"], "--to", t_end, "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6,
                "--thr", run.vdd / 2, "--dump", d / "phase.txt")
@@ -662,15 +668,15 @@ def measure_s(run, prep, d, text):
         " transistors (schematic); logic co-simulated; N = 19.875, from the fitted lock word")
     log(f"run S: loop closed on REF edge {j_close} ({t_close * 1e6:.3f} us) {init_err:+.3f} UI from the final"
         f" phase; lock window +-{LOCK_WINDOW_UI:.4f} UI; the lock detector's phase rule held from "
-        + (f"{float(lock_rise[0]) * 1e6:.3f} us" if lock_rise else "no time (never)")
+        + (f"{float(phase_lock[0]) * 1e6:.3f} us" if phase_lock else "no time (never)")
         + f"; run ended at {t_end * 1e6:.3f} us; the estimate of the lock phase was"
         f" {wrap(prep['e_lock'] - final):+.3f} UI off")
     write_cycles(d, rows, seq, prep["t0"], final)
     if abs(init_err) < 0.25:
         raise SystemExit(f"run S started only {init_err:+.3f} UI from its lock phase (needs >= 1/4 UI)")
     print(f"s_init_err_ui = {abs(init_err):.4f}")
-    if lock_rise:
-        print(f"s_phase_lock_us = {float(lock_rise[0]) * 1e6:.4f}")
+    if phase_lock:
+        print(f"s_phase_lock_us = {float(phase_lock[0]) * 1e6:.4f}")
     print(f"freq_err_ppm = {abs(m['freq_err_ppm']):.3f}")
     if "settle_us" not in m:
         raise SystemExit("run S did not settle")
@@ -713,7 +719,7 @@ def measure_f(run, prep, d, text):
     write; the trace's R (R at REF edge j + J_R is the ideal fractional phase
     at REF edge j) gives the ideal timeline across the change, so the latency
     of the register write is not counted as phase error."""
-    rows = read_trace(d / "trace.txt", prep["t0"])
+    rows = read_trace(d / "trace.txt", prep["t0"], "F")
     t0, ts = prep["t0"], prep["t_step"]
     j_step = math.ceil((ts - t0) / T_REF)
     trace_checks(rows, "F", N_S, until_j=j_step)
@@ -796,7 +802,7 @@ def open_loop(run, d, text, n, j_c=None):
     the TDC's readings locate there: the DCO's phase at each REF source edge
     against the reading g*eps, over the T_CAL open-loop cycles with a valid
     word (offs, their mean c, e_lock)."""
-    t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    t0 = ref_t0(text)
     rows = read_trace(d / "trace.txt", t0)
     by_j = {r["nref"] - 2: r for r in rows}
     if j_c is None:
@@ -906,7 +912,7 @@ def run_t(run, st, ntap):
     if not tr or round(float(tr[-1])) != j_c:
         raise SystemExit(f"run {tag}: the deck ended its run from REF edge {tr[-1] if tr else 'none'},"
                          f" the trace closes on {j_c}")
-    t0 = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
+    t0 = ref_t0(text)
     for c in run.costs:
         if c["name"] == tag:
             c["t_ns"] = (t0 + (j_c + T_CYCLES + 2.2) * T_REF) * 1e9
@@ -921,12 +927,7 @@ def measure_t(run, prep, d, text):
     phase at each REF source edge against the TDC's reading g*eps then, which
     must agree within two taps from cycle to cycle."""
     name, n = prep["name"], prep["n"]
-    t0_ref = float(re.findall(r"(?m)^t_refdly_s = ([-+0-9.eE]+)", text)[-1]) + 50e-12
-    rows_t = read_trace(d / "trace.txt", t0_ref)
-    if rows_t[0]["nref_missed"]:
-        log(f"run {name}: {rows_t[0]['nref_missed']} trace rows where the bench's REF counter fell behind REF's"
-            " edges (indexed by time instead; note loop-trace-ref-count)")
-    j_close = trace_checks(rows_t, name, n, j_expect=prep["j_close"])
+    j_close = trace_checks(read_trace(d / "trace.txt", ref_t0(text), name), name, n, j_expect=prep["j_close"])
     o = open_loop(run, d, text, n, j_close)
     t0, by_j, edges, t_c, win, f_open = o["t0"], o["by_j"], o["edges"], o["t_c"], o["win"], o["f_open"]
     t_reset = t0 + RESET_AFTER_REF

@@ -12,15 +12,15 @@ of `signoff run signoff/olispan.toml` quoted in the README.
 
 | finding | test or run | result |
 |---|---|---|
-| R1 predicted-phase sign | logic bench (tb/run_bench.sh), ideal DCO at N = 19.25 and 19.96875: φe constant, frequency from DCO edges against N·f_ref; loop bench, settling run: freq_err_ppm from DCO edges against the ideal N × 50 MHz timeline | logic bench: −0.06 and −0.03 ppm, φe within 0.027 and 0.029 UI peak to peak (model of the DCO, logic RTL); loop: see the README's lock_freq |
+| R1 predicted-phase sign | logic bench (tb/run_bench.sh), ideal DCO at N = 19.25 and 19.96875: φe constant, frequency from DCO edges against N·f_ref; loop bench, settling run: freq_err_ppm from DCO edges against the ideal N × 50 MHz timeline | logic bench (CI run of 912a325; behavioural DCO at 47% duty, TDC with an INL table): −0.000 and −0.268 ppm, φe within 0.0002 and 0.039 UI peak to peak (logic RTL); loop: see the README's lock_freq |
 | R2 DCO range over PVT | dco bench (benches/dco.sp): header legs, every band at fine 0 and 255, wire 0.25 and 1.2 C_min, tt, slow, fast (runs h-dco2-tt, -slow, -fast of issue 6, header legs 106/80/170 units) | wire 0.25: 635–2156, 648–1820, 696–2633 MHz at tt, slow, fast; wire 1.2: 439–1225, 449–1034, 477–1515 MHz: met with both loads (note dco-range-w12) |
-| R3 divider reload floats against ckr | logic bench: divider start offset swept over 20 ns in 0.5 ns steps at N = 19.875; loop runs T1 and T2: transistor divider's counts against the moduli the logic set | logic bench: 40 offsets, 2343 divider cycles, 0 count errors; T1/T2: see the README's lock_count |
+| R3 divider reload floats against ckr | logic bench: divider start offset swept over 20 ns in 0.5 ns steps at N = 19.875; loop runs T1 and T2: transistor divider's counts against the moduli the logic set | logic bench (CI run of 912a325): 40 offsets, 2341 divider cycles, 0 count errors; T1/T2: see the README's lock_count |
 | R4 whole N: mid-period lock, retime aperture, LMS drift | retime bench (benches/retime.sp): REF swept ±50 ps in 1 ps steps about the aperture, then bisected, at tt, slow, fast; the ½ UI offset in rtl/phase_error.sv; logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run): case half (N = 20: ε against per/2), case lms (g updated only while frac N ≠ 0, zero-mean regressors); the 200 µs model runs are pending (part model) | three stages: τ = 29.1, 34.0, 21.3 ps; MTBF 10^8.6, 10^2.3, 10^19.6 years at tt, slow, fast (limit 10 years at slow); half: ε − per/2 = −0.5 tap, no word over 2 taps off; lms: g within −0.25%, −0.02% (a drift ramp) and −0.19% (τd stepped) of the TDC's true step; the model's runs pending |
-| R5 latency in L(z) | logic bench: closed phase path's \|H\| against L(z) with z⁻² at 0.5–4.5 MHz | worst difference 0.29 dB; −3 dB at 3.19 MHz measured, 3.08 MHz from L(z) |
+| R5 latency in L(z) | logic bench: closed phase path's \|H\| against L(z) with z⁻² at 0.5–4.5 MHz | logic bench (CI run of 912a325; the DCO's gain 5% above Kdco-hat): worst difference 0.28 dB against L(z) with that gain error; −3 dB at 3.51 MHz measured, 3.34 MHz from L(z) with the error (3.08 MHz ideal) |
 | R6 acquisition resolution and capture | the sequencer (rtl/sequencer.sv): readings of a modulus-8 divider count over 32 cycles and the TDC's phase advance over 16, header from the slowest, band by successive approximation and its neighbour, Kdco-hat from fine 0 against fine 128, the preset checked within 2 MHz before the loop closes; logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run): cases acq_tt, acq_slow, acq_fast (the dco bench's tables; N = 20 and 16.5), noband; the model's lock runs with the carrier stepped across band boundaries are pending (part model) | lock 12.8–13.7 µs after reset (plan 14), readings within 0.17 MHz of the table, no code faster than the chosen header's band 0 at fine 0, frequency within 2.1 ppm; noband: CAUSE 1 (target above every header) at 4.7 µs, CAUSE 2 (no band reaches it) at 10.5 µs, the loop open, APB answering (notes acq-readings) |
 | R7 fine headroom, range extension | loss of lock when fine sits within 8 LSB of a rail for 64 cycles (rtl/lock_detect.sv), logic bench (tb/run_bench.sh, Icarus; behavioural DCO at 47% duty and 5% Kdco-hat error, TDC with an INL table; a local run on the RTL of the logic issue's commit, repeated by its CI run) case lol_rail; divider bench (benches/divider.sp): 30 words changing every cycle, 8–31 with both 15/16 crossings and bit 4 after short counts, from 0.8x the lowest to 1.2x the highest frequency acquisition visits at the corner (F6; run build/dev/div of this issue, header legs 80/170); loop run T1 at N = 15.875; the model's spread run is pending | divider bench: 0 count errors at tt, slow and fast (172, 175, 167 counts judged); T1: 0 count errors at every corner (CI of b47f327); lol_rail: loss after 64 cycles on the rail (cause rail); fine headroom (model) pending |
 | R8 fine LSB against DCO power | dco bench: fine_lsb_mhz, power_mw (runs h-dco2-tt, -slow, -fast) | LSB 0.416, 0.421, 0.362 MHz at tt, slow, fast; DCO and bias 3.55, 3.56, 3.90 mW near 1000 MHz |
-| R9 TDC errors as spurs | pending (model): the spur sweep; the dither term is in rtl/phase_error.sv, held off; tdc bench INL with two fixed-seed mismatch samples (F8) | tdc bench, nominal: INL 0.074 tap, fundamental 0.0085 tap at tt (run v-tdc); with mismatch: fundamental 0.031–0.048 tap over tt, slow, fast (over the plan's 0.03, pending tdc-inl); spur sweep pending |
+| R9 TDC errors as spurs | pending (model): the spur sweep; the reference dither (rtl/dither.sv, on by default) and its LMS-tracked size gd (rtl/lms.sv) are in the phase error; tdc bench INL with two fixed-seed mismatch samples (F8) | tdc bench, nominal: INL 0.074 tap, fundamental 0.0085 tap at tt (run v-tdc); with mismatch: fundamental 0.031–0.048 tap over tt, slow, fast (over the plan's 0.03, pending tdc-inl); spur sweep pending |
 | R10 agree_freq measured quantization | logic bench and the first loop (`make behav`) with the step N 19.875 → 20 | the finding's premise fails: the step peaks at 0.52 UI with this filter and latency and slips cycles (note "loop-freq-step-slips"); agree_freq pending |
 | R11 the whole transistor loop in CI | run `timing` of benches/loop.py (`make timing`): one reference cycle of the whole transistor deck; run `stiming`: the settling run's deck | whole deck: 164 s a cycle at tt, 217 s at fast (sparse solver, shared machine), so the settling run uses the behavioural DCO and divider; its deck: 116 s a cycle, 61 s with KLU, 44 s with trtol kept at 7 (note "loop-settling-cost") |
 

@@ -21,6 +21,14 @@
 #   make sta      the logic's one-cycle path: Yosys mapping and OpenSTA at
 #                 ss_100C_1v60 and ff_n40C_1v95, ckr 18.7 ns, 5% derate, no
 #                 wires; prints setup and hold slack
+#   make tables   the sizing tables (benches/tables.py): gm/ID of the kit's
+#                 core devices and an inverter's delay at tt, slow, fast, the
+#                 crossings cold_ss and hot_ff, and tt at -40 and 125 C, in
+#                 build/tables/<corner>/, and their reader build/tools/oltable
+#                 (tools/); about 3 minutes
+#   make crossings  each block's shortest bench once at the crossing corners
+#                 (ss cold, ff hot, ff hot at 1.71 V, passives against the
+#                 transistors; benches/crossings.py); build/crossings/results.md
 # Run folders: build/signoff/<target>/spec/<bench>/<corner>/ (signoff sim --out).
 # No target needs an environment variable. The loop bench's script reads
 # LOOP_MODE (benches/loop.py: loop, fstep, timing, behav), which only the
@@ -38,7 +46,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 CONFIGS := $(filter-out signoff/olispan.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/olispan.toml
 
 .PHONY: all model logic pyshim smoke test kat logic-bench reset-test signoff \
-        lock fstep loop behav blocks timing sta planted clean
+        lock fstep loop behav blocks timing sta planted tables crossings clean
 
 all: pyshim model logic
 
@@ -61,6 +69,7 @@ smoke:
 
 kat: model
 	$(MAKE) -C model test
+	$(MAKE) -C tools test
 
 logic-bench: logic
 	bash tb/run_bench.sh
@@ -110,6 +119,13 @@ sta:
 
 planted: logic
 	bash tb/run_planted.sh
+
+tables: pyshim
+	$(MAKE) -C tools
+	$(PYTHON) benches/tables.py
+
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

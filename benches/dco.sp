@@ -1,4 +1,4 @@
-Olispan DCO bench: frequency over header, band and fine codes, drift after a code change
+Olispan DCO bench: codes, drift, header steps, temperature
 * Cells dco and bias (spice/dco.spice, spice/bias.spice), transistors.
 * Code selection, for reuse (e.g. a behavioural fit):
 *   .param hdr  = header code 0..3   (pins hdr1:hdr0, 1 = leg on = faster)
@@ -8,9 +8,9 @@ Olispan DCO bench: frequency over header, band and fine codes, drift after a cod
 *   .param sweep = 1: the full sweep below, printing the figures;
 *   .param sweep = 0: one measurement at (hdr, band, fine, wire): f_mhz, power_mw.
 * Method: en high and codes static from t = 0, ring kicked by .ic on one ring
-* node. The bias and vv settle within ~60 periods of the start (the ring leaves its
-* metastable DC point), so the frequency is read from out's rising edges 40 to 50
-* (vdd/2) and power from the vdd source over the same whole periods (DCO + bias).
+* node, vv near its running level; the frequency is read from out's rising
+* edges 40 to 50 (vdd/2) and power from the vdd source over the same whole
+* periods (DCO + bias).
 * Stop time by count: 53 periods of 0.8x the last measured frequency plus 2 ns
 * (doubled up to three times if a measure still fails; then the deck stops with an
 * error). Code pins are driven from DC levels through 1 kohm (a kit buffer's output
@@ -19,17 +19,18 @@ Olispan DCO bench: frequency over header, band and fine codes, drift after a cod
 * Runs: wire 0.25: every header code x every band x fine 0, 128, 255 (192 runs);
 * wire 1.2: every header code at (band 0, fine 0) and (band 15, fine 255) (8 runs);
 * drift: one 2.4 us run at wire 0.25 (below), alone at reltol 1e-4, a 10 ps step
-* ceiling and no device bypass.
-* Header/band rule (the loop bench and acquisition use it): for a target f, h(f) is
-* the slowest header code whose band 0 at mid fine (128) reaches f; the band is the
+* ceiling and no device bypass; header steps: one 1.9 us run, the same but a
+* 20 ps ceiling; temperature: four short runs at -40 and 125 C, no bypass.
+* Header/band rule (the sequencer's): for a target f, h(f) is the slowest
+* header code whose band 0 at mid fine (128) reaches 1.02 f; the band is the
 * one of h(f) whose mid-fine frequency is nearest f.
 * Figures (wire 0.25 unless named _w12; MHz unless named otherwise):
 *   f_low_mhz, f_high_mhz: lowest / highest over all codes (locked rows);
 *   overlap_pct: least overlap of adjacent bands over the narrower band's fine
-*     range, every header code (locked row band_overlap; plan >= 35);
+*     range, every header code (locked row band_overlap);
 *   hstep1..hstep3: f(h, band 0, fine 128) / f(h-1, band 0, fine 128);
 *   span_h0..span_h3: f(h, band 0, fine 128) / f(h, band 15, fine 128);
-*   hdr_1000, band_1000, hdr_794: h(1000), its band, h(794);
+*   hdr_1000, band_1000, hdr_796: h(1000), its band, h(796);
 *   f_visit_max_mhz: f(h(1000), band 0, fine 0), the highest frequency acquisition
 *     may visit; f_visit_min_mhz: f(header 0, band 15, fine 255), the lowest;
 *   fine_lsb_mhz: (f(fine 0) - f(fine 255))/255 at (h(1000), band_1000);
@@ -43,10 +44,17 @@ Olispan DCO bench: frequency over header, band and fine codes, drift after a cod
 *     0.25 and 1.2 (> 0: the codes cover 780-1020 MHz);
 *   f_low_w12_mhz, f_high_w12_mhz: the extremes with wire 1.2;
 *   drift_mhz, drift_lsb: f(2 us after a code change) - f(100 ns after), each over
-*     40 periods, in MHz and in fine LSBs (plan: |drift| <= 0.1 LSB). The change:
+*     40 periods, in MHz and in fine LSBs. The change:
 *     (h(1000), band_1000 xor 15, fine 127) -> (h(1000), band_1000, fine 128) at
 *     150 ns, so every band and fine switch toggles (pins through 1 kohm, 50 ps
-*     source edges); f_drift_100ns_mhz, f_drift_2us_mhz are the two readings.
+*     source edges); f_drift_100ns_mhz, f_drift_2us_mhz are the two readings;
+*   f_hup_05_mhz, f_hup_08_mhz, f_hdn_05_mhz, f_hdn_08_mhz: 0.5 and 0.8 us after a
+*     header step up and back down at (h(1000), band_1000, fine 128);
+*     hdr_settle_pct: the worse |f(0.5 us) / f(0.8 us) - 1| in percent;
+*   band_796: the band of h(796) nearest 796 MHz at fine 128;
+*   f_1000_m40_mhz, f_1000_125_mhz, tc_1000: f at -40 and 125 C and their ratio at
+*     (h(1000), band_1000, fine 128); f_796_*, tc_796 the same at (h(796),
+*     band_796, fine 128).
 .param vdd=1.8
 .param hdr=0 band=8 fine=128 wire=0.25 sweep=1
 .csparam vddc={vdd}
@@ -89,7 +97,7 @@ Rf7 pf7 f7 1k
 Xbias en vbp vdd 0 bias
 Xdut vbp h0 h1 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 out vdd 0 dco wire={wire}
 Cload out 0 45f
-.ic v(xdut.n1)=0
+.ic v(xdut.n1)=0 v(xdut.vv)={0.75*vdd}
 .control
 set num_threads=1
 let vd = vddc
@@ -300,19 +308,19 @@ let span_h2 = fm[32]/fm[47]
 let span_h3 = fm[48]/fm[63]
 * h(f): slowest header whose band 0 at mid fine reaches f
 let hdr_1000 = -1
-let hdr_794 = -1
+let hdr_796 = -1
 let h = 3
 while h >= 0
-  if fm[h*16] >= 1000
+  if fm[h*16] >= 1020
     let hdr_1000 = h
   end
-  if fm[h*16] >= 794
-    let hdr_794 = h
+  if fm[h*16] >= 812
+    let hdr_796 = h
   end
   let h = h - 1
 end
-if (hdr_1000 < 0) | (hdr_794 < 0)
-  echo "dco bench: no header code reaches 1000 MHz (or 794 MHz) at band 0, fine 128"
+if (hdr_1000 < 0) | (hdr_796 < 0)
+  echo "dco bench: no header code reaches 1.02 x 1000 MHz (or 796 MHz) at band 0, fine 128"
   quit 1
 end
 * bands the loop uses: f = 796..1000 MHz by 2; fine gain and fine margin there
@@ -324,7 +332,7 @@ while ff <= 1000
   let hf = 3
   let h = 3
   while h >= 0
-    if fm[h*16] >= ff
+    if fm[h*16] >= 1.02*ff
       let hf = h
     end
     let h = h - 1
@@ -446,6 +454,175 @@ else
   echo "dco bench: the drift run's measures failed"
   quit 1
 end
+* keep the drift figures in the const plot, which outlives the runs below
+set sv1 = "$&f_drift_100ns_mhz"
+set sv2 = "$&f_drift_2us_mhz"
+set sv3 = "$&drift_mhz"
+set sv4 = "$&drift_lsb"
+destroy all
+let f_drift_100ns_mhz = $sv1
+let f_drift_2us_mhz = $sv2
+let drift_mhz = $sv3
+let drift_lsb = $sv4
+* ---- header steps (the drift run's settings, a 20 ps step ceiling) ----
+* (h(1000), band_1000, fine 128); the header goes one code up (down from code
+* 3) at 100 ns and back at 1 us; f over 40 periods from 0.5 us and from
+* 0.8 us after each change (the latter the settled reading: vbp settles in
+* well under 0.3 us)
+let hs1 = hdr_1000 + 1
+if hdr_1000 = 3
+  let hs1 = 2
+end
+let tu = 100e-9
+let tue = tu + 50e-12
+let td = 1.0e-6
+let tde = td + 50e-12
+alter vf0 pwl = [ 0 0 1 0 ]
+alter vf1 pwl = [ 0 0 1 0 ]
+alter vf2 pwl = [ 0 0 1 0 ]
+alter vf3 pwl = [ 0 0 1 0 ]
+alter vf4 pwl = [ 0 0 1 0 ]
+alter vf5 pwl = [ 0 0 1 0 ]
+alter vf6 pwl = [ 0 0 1 0 ]
+alter vf7 pwl = [ 0 $&vd 1 $&vd ]
+let b = band_1000
+let v0 = vd*(b-2*floor(b/2))
+alter vb0 pwl = [ 0 $&v0 1 $&v0 ]
+let v0 = vd*(floor(b/2)-2*floor(b/4))
+alter vb1 pwl = [ 0 $&v0 1 $&v0 ]
+let v0 = vd*(floor(b/4)-2*floor(b/8))
+alter vb2 pwl = [ 0 $&v0 1 $&v0 ]
+let v0 = vd*floor(b/8)
+alter vb3 pwl = [ 0 $&v0 1 $&v0 ]
+let v0 = vd*(hdr_1000-2*floor(hdr_1000/2))
+let v1 = vd*(hs1-2*floor(hs1/2))
+alter vh0 pwl = [ 0 $&v0 $&tu $&v0 $&tue $&v1 $&td $&v1 $&tde $&v0 ]
+let v0 = vd*floor(hdr_1000/2)
+let v1 = vd*floor(hs1/2)
+alter vh1 pwl = [ 0 $&v0 $&tu $&v0 $&tue $&v1 $&td $&v1 $&tde $&v0 ]
+let tst = td + 0.8e-6 + 60/(0.8*fm[kop]*1e6)
+tran 1p $&tst 0 20p
+let t0 = tu + 0.5e-6
+let ea = -1
+let eb = -1
+meas tran ea when v(out)=$&vh rise=1 td=$&t0
+meas tran eb when v(out)=$&vh rise=41 td=$&t0
+if (ea > t0) & (eb > ea)
+  let hqk = 40/(eb-ea)/1e6
+  set hq0 = "$&hqk"
+else
+  echo "dco bench: the header-step run's measures failed"
+  quit 1
+end
+let t0 = tu + 0.8e-6
+let ea = -1
+let eb = -1
+meas tran ea when v(out)=$&vh rise=1 td=$&t0
+meas tran eb when v(out)=$&vh rise=41 td=$&t0
+if (ea > t0) & (eb > ea)
+  let hqk = 40/(eb-ea)/1e6
+  set hq1 = "$&hqk"
+else
+  echo "dco bench: the header-step run's measures failed"
+  quit 1
+end
+let t0 = td + 0.5e-6
+let ea = -1
+let eb = -1
+meas tran ea when v(out)=$&vh rise=1 td=$&t0
+meas tran eb when v(out)=$&vh rise=41 td=$&t0
+if (ea > t0) & (eb > ea)
+  let hqk = 40/(eb-ea)/1e6
+  set hq2 = "$&hqk"
+else
+  echo "dco bench: the header-step run's measures failed"
+  quit 1
+end
+let t0 = td + 0.8e-6
+let ea = -1
+let eb = -1
+meas tran ea when v(out)=$&vh rise=1 td=$&t0
+meas tran eb when v(out)=$&vh rise=41 td=$&t0
+if (ea > t0) & (eb > ea)
+  let hqk = 40/(eb-ea)/1e6
+  set hq3 = "$&hqk"
+else
+  echo "dco bench: the header-step run's measures failed"
+  quit 1
+end
+* the readings into the const plot, which outlives the runs below
+destroy all
+let f_hup_05_mhz = $hq0
+let f_hup_08_mhz = $hq1
+let f_hdn_05_mhz = $hq2
+let f_hdn_08_mhz = $hq3
+let hdr_settle_pct = 100*abs(f_hup_05_mhz/f_hup_08_mhz - 1)
+if 100*abs(f_hdn_05_mhz/f_hdn_08_mhz - 1) > hdr_settle_pct
+  let hdr_settle_pct = 100*abs(f_hdn_05_mhz/f_hdn_08_mhz - 1)
+end
+* ---- temperature: f(125 C) / f(-40 C) at the lock codes ----
+* (h(1000), band_1000, fine 128) and (h(796), band_796, fine 128) at this
+* corner's process and supply, without device bypass (it moves a code's
+* frequency by up to ~3%, note dco-bypass-wander)
+let band_796 = 0
+let best = 1e9
+let b = 0
+while b < 16
+  if abs(fm[hdr_796*16+b] - 796) < best
+    let best = abs(fm[hdr_796*16+b] - 796)
+    let band_796 = b
+  end
+  let b = b + 1
+end
+option reltol=1e-3 bypass=0
+let tq = vector(4)
+let k = 0
+while k < 4
+  let h = hdr_1000
+  let b = band_1000
+  if k > 1
+    let h = hdr_796
+    let b = band_796
+  end
+  let kt = k - 2*floor(k/2)
+  if kt = 0
+    option temp=-40
+  else
+    option temp=125
+  end
+  let v0 = vd*(h-2*floor(h/2))
+  alter vh0 pwl = [ 0 $&v0 1 $&v0 ]
+  let v0 = vd*floor(h/2)
+  alter vh1 pwl = [ 0 $&v0 1 $&v0 ]
+  let v0 = vd*(b-2*floor(b/2))
+  alter vb0 pwl = [ 0 $&v0 1 $&v0 ]
+  let v0 = vd*(floor(b/2)-2*floor(b/4))
+  alter vb1 pwl = [ 0 $&v0 1 $&v0 ]
+  let v0 = vd*(floor(b/4)-2*floor(b/8))
+  alter vb2 pwl = [ 0 $&v0 1 $&v0 ]
+  let v0 = vd*floor(b/8)
+  alter vb3 pwl = [ 0 $&v0 1 $&v0 ]
+  let tst = 2e-9 + 53/(0.6*fm[h*16+b]*1e6)
+  tran 1p $&tst 0 15p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(out)=$&vh rise=40
+  meas tran tb when v(out)=$&vh rise=50
+  if (ta > 0) & (tb > ta)
+    let tq[k] = 10/(tb-ta)/1e6
+  else
+    echo "dco bench: a temperature run's measures failed"
+    quit 1
+  end
+  destroy all
+  let k = k + 1
+end
+let f_1000_m40_mhz = tq[0]
+let f_1000_125_mhz = tq[1]
+let f_796_m40_mhz = tq[2]
+let f_796_125_mhz = tq[3]
+let tc_1000 = tq[1]/tq[0]
+let tc_796 = tq[3]/tq[2]
 print f_low_mhz
 print f_high_mhz
 print overlap_pct
@@ -458,7 +635,7 @@ print span_h2
 print span_h3
 print hdr_1000
 print band_1000
-print hdr_794
+print hdr_796
 print f_visit_max_mhz
 print f_visit_min_mhz
 print fine_lsb_mhz
@@ -473,6 +650,18 @@ print f_drift_100ns_mhz
 print f_drift_2us_mhz
 print drift_mhz
 print drift_lsb
+print f_hup_05_mhz
+print f_hup_08_mhz
+print f_hdn_05_mhz
+print f_hdn_08_mhz
+print hdr_settle_pct
+print band_796
+print f_1000_m40_mhz
+print f_1000_125_mhz
+print f_796_m40_mhz
+print f_796_125_mhz
+print tc_1000
+print tc_796
 echo "table: index = header*16 + band; fa, fm, fb = f at fine 0, 128, 255 (MHz), wire 0.25"
 print fa fm fb
 .endc

@@ -27,11 +27,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 # every figure the deck prints, in its order
 FIGURES = [
     "f_low_mhz", "f_high_mhz", "overlap_pct", "hstep1", "hstep2", "hstep3",
-    "span_h0", "span_h1", "span_h2", "span_h3", "hdr_1000", "band_1000", "hdr_794",
+    "span_h0", "span_h1", "span_h2", "span_h3", "hdr_1000", "band_1000", "hdr_796",
     "f_visit_max_mhz", "f_visit_min_mhz", "fine_lsb_mhz", "fine_gain_ratio",
     "fine_margin_mhz", "power_mw", "cover_margin_mhz", "cover_w12_margin_mhz",
     "f_low_w12_mhz", "f_high_w12_mhz", "f_drift_100ns_mhz", "f_drift_2us_mhz",
-    "drift_mhz", "drift_lsb",
+    "drift_mhz", "drift_lsb", "f_hup_05_mhz", "f_hup_08_mhz", "f_hdn_05_mhz",
+    "f_hdn_08_mhz", "hdr_settle_pct", "band_796", "f_1000_m40_mhz",
+    "f_1000_125_mhz", "f_796_m40_mhz", "f_796_125_mhz", "tc_1000", "tc_796",
 ]
 MARKER = "table: index = header*16 + band"
 

@@ -346,7 +346,11 @@ def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False,
              f".param c_tdc_in={C_TDC_IN}",
              f".csparam t_stop={t_stop}"]
     if ic:
-        lines.append(f".ic v(vbp)={ic['vbp']:.5f} v(xbias.na)={ic['na']:.5f} v(xdco.vv)={ic['vv']:.5f}")
+        lines.append(f".ic v(vbp)={ic['vbp']:.5f} v(xbias.ya)={ic['ya']:.5f} v(xdco.vv)={ic['vv']:.5f}")
+    else:
+        # the ring's supply near its running level, so that the ring's start
+        # does not first drain vv and kick vbp through the header legs
+        lines.append(f".ic v(xdco.vv)={0.75 * run.vdd:.4f}")
     # code levels: piecewise constant with 50 ps steps (then the kit buffer's edge)
     for p, bits in pins.items():
         pwl = [f"0 {run.vdd * bits[0]}"]
@@ -377,7 +381,7 @@ def read_bias(d):
     12 ns of a fit deck (benches/loop_dco.sp prints them)."""
     text = (d / "ngspice.log").read_text(errors="replace")
     bias = {}
-    for key in ("vbp", "vv", "na"):
+    for key in ("vbp", "vv", "ya"):
         m = re.findall(rf"(?m)^{key}_avg\s*=\s*([-+0-9.eE]+)", text)
         if not m:
             raise SystemExit(f"the fit deck printed no {key}_avg: see {d / 'ngspice.log'}")
@@ -781,7 +785,7 @@ def t_inc(run, vvp, ntap, hdr, band, word, n, place, bias, j_late_max=J_CLOSE + 
         f"aor_{p} [{p}_d {'hold_d' if bit else 'zero_d'}] {p}_q dor\n" for p, bit in sorted(resets.items()))
     ic = ""
     if bias:
-        ic = (f".ic v(xtop.vbp)={bias['vbp']:.5f} v(xtop.xbias.na)={bias['na']:.5f}"
+        ic = (f".ic v(xtop.vbp)={bias['vbp']:.5f} v(xtop.xbias.ya)={bias['ya']:.5f}"
               f" v(xtop.xdco.vv)={bias['vv']:.5f}\n")
     return (corner_head(run, analog_top=True) + bridge_models(run.vdd) + pres
             + f".csparam t_pause={T_PAUSE:.6e}\n.csparam t_max={TMAX_T:.3e}\n"
@@ -867,7 +871,7 @@ def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
     t_ref_fit = place_ref(edges, n, e_lock, e_start, J_CLOSE, T_REF_LO, T_REF_LO + T_REF - 1.5e-9)
     before = [e for e in edges if e < T_PAUSE]
     log(f"run {name} ({run.corner}): preset word {word} ({f_pre / 1e6:.3f} MHz at the closing time), bias"
-        f" {bias['vbp']:.4f} V, its mirror {bias['na']:.4f} V, ring supply {bias['vv']:.4f} V (fit deck)")
+        f" {bias['vbp']:.4f} V, its mirror {bias['ya']:.4f} V, ring supply {bias['vv']:.4f} V (fit deck)")
     return {"name": name, "n": n, "h": h, "b": b, "word": word, "k_hz": k_hz, "e_start": e_start,
             "kinv": int(round(F_REF / abs(k_hz) * 256)), "bias": bias,
             "place": {"t_ref_fit": t_ref_fit, "e_fit": before[-1], "f_fit": f_pre}}

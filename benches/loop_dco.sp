@@ -58,7 +58,7 @@ set num_threads=1
 * vntol 0.1 mV, abstol 0.1 nA, as the T deck: the ring's frequency alike
 * within 0.01 MHz, 9% less CPU (note loop-t-bias-settle)
 option method=trap bypass=0 klu vntol=1e-4 abstol=1e-10
-save v(dco) v(vbp) v(xdco.vv) v(xbias.na)
+save v(dco) v(vbp) v(xdco.vv) v(xbias.ya)
 let te = t_stop
 * 50 steps a 1 GHz cycle for frequency (known here, ngspice), as the T deck
 tran 10p $&te 0 20p
@@ -69,7 +69,7 @@ tran 10p $&te 0 20p
 let ta = te - 12n
 meas tran vbp_avg avg v(vbp) from=$&ta to=$&te
 meas tran vv_avg avg v(xdco.vv) from=$&ta to=$&te
-meas tran na_avg avg v(xbias.na) from=$&ta to=$&te
+meas tran ya_avg avg v(xbias.ya) from=$&ta to=$&te
 rusage all
 set wr_singlescale
 set wr_vecnames

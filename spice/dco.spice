@@ -1,112 +1,103 @@
-* dco: 3-stage current-starved inverter ring DCO, 796-1000 MHz (Olispan)
+* dco: three-stage starved ring DCO (Olispan)
 * Ports (docs/blocks.md): vbp hdr0 hdr1 band0..band3 fine0..fine7 out vdd vss
-* Plan: Olispan architecture, section "Analog blocks", row dco (R2, R8, F4, F5).
-* - Header: PMOS legs of one unit (4 um x 0.5 um) from vdd to the ring's virtual
-*   supply vv, gates at vbp; bias.spice's diode is a replica of two units, so a
-*   leg in saturation carries a fixed multiple of the bias current (constant-gm
-*   bias: the ring's speed tracks process and temperature, F5). Base leg 106 units
-*   (always on), hdr0 80, hdr1 170: codes 106/186/276/356 units, steps 1.75, 1.48,
-*   1.29 in current, compressed to 1.50/1.26/1.07 (tt), 1.42/1.12/1.04 (slow) and
-*   1.52/1.31/1.17 (fast) in frequency as vv nears vdd (bench dco, schematic).
-*   The total is set by header 3 with wire 1.2 at slow (1034 MHz against 1020);
-*   the split keeps the step from code 1 to code 2 under a header's band span with
-*   wire 1.2 (~1.3x), since that seam lies inside 780-1020 MHz at fast; the larger
-*   first step leaves a gap between codes 0 and 1 with wire 1.2 only below 780 MHz
-*   (note dco-range-w12).
-*   A leg's gate is vbp when its bit is 1 (transmission gate), vdd when 0 (pull-up).
-*   Bit 1 = leg on = faster.
-* - vv decoupled by a 3.4 pF MOS capacitor: holds vv against the ring's edge
-*   currents (ripple ~0.15 V/pC), settles in ~10 ns after a code change.
-* - Ring nodes n1 -> n2 -> n3 -> n1 (L = 0.15: the ring needs all its speed for
-*   1020 MHz at slow with wire 1.2 C_min; longer L misses it).
-* - Banks: a bit is nfet varactors (gate on the ring node, source and drain on x,
-*   body on vss, no isolated well) with an NMOS switch from x to vss and a PMOS
-*   pull-up from x to vdd, both gated by the bit (an inverter onto x): bit 1 -> x at
-*   vss, the channel inverts above Vt (C_on ~ 0.7 Cox averaged over the swing);
-*   bit 0 -> x at vdd, no channel can form (Vgs <= vv - vdd < Vt), only depletion
-*   and overlap (C_off ~ 0.35 Cox at L = 1): x is never floating (F4).
-*   Switch and pull-up scale with the bit (m = weight), so every bit has the unit's
-*   C_on/C_off and the weights stay binary.
-* - Band bank: 4 bits on each node, unit = pair of 2.4 um x 1 um varactors (L = 1
-*   for C_on/C_off 2.9, against 2.4 at L = 0.5: less off-capacitance carried for the
-*   same span): bands span ~1.6x at mid fine at each header code.
-* - Fine bank: 8 bits on n1 only (R8), unit = one 0.42 um x 0.5 um varactor
-*   (0.72 fF switched): LSB ~0.4 MHz at 1000 MHz.
-* - out: buffered from n3 (first stage on vv so its threshold tracks the ring swing).
-* - wire: wire-load estimate on each ring node as a multiple of C_min = 320 fF, the
-*   node's effective capacitance with every switch off (from the frequency shift of
-*   200 fF added a node, tt, band 0, fine 0, every header code: 311-342 fF); benches
-*   use 0.25, 1.2.
-* Junctions: ad=as=w*0.29, pd=ps=2*(w+0.29) (0.29 um extension); sizes in um.
+* - Header: PMOS legs of one unit (4/0.5) from vdd to the ring's virtual supply
+*   vv, every gate on vbp. bias.spice's replica is two units behind their
+*   switch, so a leg carries (its units / 2) x the bias current. Base leg 120
+*   units (always on, header code 0), hdr0 70, hdr1 410: codes 120, 190, 530,
+*   600 units. Code 0 keeps band 15 at fine 255 below 796 MHz at ff, 1.89 V,
+*   -40 C; code 1 is the smallest step that leaves no gap below 1000 MHz at ff
+*   with the passives high; code 3 is the top the ring reaches at ss, 1.71 V,
+*   -40 C with wire 1.2. A unit at 16 uA sits at gm/ID ~7.5 (oltable vgs --dev
+*   pfet_01v8 --l 0.5 --w 4 --id 16u): strong enough inversion for matching
+*   and flicker, Vsg ~1.2 V leaves vv its headroom.
+*   Each leg is switched at its source by a PMOS of 1.5/0.15 a unit, gate low
+*   when the bit is 1; the legs' gates never move, so a code change puts no
+*   gate charge on vbp. Bit 1 = leg on = faster.
+* - vv decoupled by a MOS capacitor against the ring's edge currents.
+* - Ring n1 -> n2 -> n3 -> n1, L = 0.15, p = 2 n; widths set by the top code's
+*   speed with wire 1.2 at ss, 1.71 V, -40 C: six stage delays of an n 28.6 / p
+*   57.2 inverter into C_min plus that wire (oltable inv --corner cold_ss --k 28.6
+*   --load 850f) stay under 1 ns with the starving header's margin.
+* - Banks: a bit is nfet varactors (gate on the ring node, source and drain on
+*   x, body on vss, no isolated well) with an NMOS switch from x to vss and a
+*   PMOS pull-up from x to vdd, both gated by the bit: bit 1 puts x at vss and
+*   the channel inverts; bit 0 puts x at vdd, where no channel forms. x never
+*   floats. Switch and pull-up scale with the bit, so the weights stay binary.
+* - Band bank: 4 bits on each node, unit a pair of 2.8/1 varactors (L = 1 for
+*   the larger on/off ratio): each header code's bands span more than its step
+*   to the next code with wire 0.25.
+* - Fine bank: 8 bits on n1 only, unit one 0.42/0.5 varactor.
+* - out: buffered from n3.
+* - wire: wire-load estimate on each ring node as a multiple of C_min = 385 fF,
+*   the node's capacitance with every switch off (from the frequency shift of
+*   200 fF added a node, tt, band 0, fine 0, every header code); benches use
+*   0.25 and 1.2.
+* Junctions: ad=as=w*0.29, pd=ps=2*(w+0.29); sizes in um.
 .subckt dco vbp hdr0 hdr1 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 out vdd vss
 + wire=0.25
-* ---- header: unit 4/0.5 (L = 0.5 for the starving device's flicker and output
-* ---- resistance); units set so band 0 at mid fine reaches ~1030 MHz at header 0
-* ---- at every corner (so the loop runs header 0) and header 3 with wire 1.2 reaches
-* ---- 1020 MHz at slow (1034 MHz, bench dco)
-XMhb vv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=106 mult=106 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base leg, 106 units, always on: header code 0
-XMh0 vv g0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=80 mult=80 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr0 leg, 80 units: code 1 = 1.75x code 0's current
-XMh1 vv g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=170 mult=170 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr1 leg, 170 units: codes 2, 3 = 2.6x, 3.4x
-* ---- leg gate select (static): g = vbp when bit = 1, vdd when bit = 0
-XMi0n h0b hdr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter, minimum: static
-XMi0p h0b hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter, minimum: static
-XMt0n g0 hdr0 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TG n side: passes vbp (~0.6 V) well
-XMt0p g0 h0b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TG p side: passes vbp = vdd when en is low
-XMu0 g0 hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up: leg off when bit = 0
-XMi1n h1b hdr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter, minimum: static
-XMi1p h1b hdr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter, minimum: static
-XMt1n g1 hdr1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TG n side: passes vbp (~0.6 V) well
-XMt1p g1 h1b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TG p side: passes vbp = vdd when en is low
-XMu1 g1 hdr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up: leg off when bit = 0
-* ---- vv decoupling: NMOS capacitor (gate on vv, inverted at vv ~1.2-1.6 V), 400 um^2
-XCvv vss vv vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ~3.4 pF: vv ripple and a code change's vv step settle in ~10 ns
-* ---- ring: drive for ~0.6-1 pF a node at 1 GHz; p = 2 n for balanced edges (duty)
-XMn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ring inverter 1, n
-XMp1 n2 n1 vv vv sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ ring inverter 1, p (bulk on vv: own n-well)
-XMn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ring inverter 2, n
-XMp2 n3 n2 vv vv sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ ring inverter 2, p (bulk on vv: own n-well)
-XMn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ring inverter 3, n
-XMp3 n1 n3 vv vv sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ ring inverter 3, p (bulk on vv: own n-well)
-* ---- band banks: unit = pair of 2.4/1 varactors (~25 fF on, ~9 fF off); switch 1/0.15 a
-* ---- unit (~0.4 kohm: RC ~10 ps against a 1 ns period); pull-up 0.5/0.15 a unit holds x
-* ---- at vdd against the ~9 fF coupled from the node
-XMvb10 xb10 n1 xb10 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=2 mult=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band0 varactors, 1 pair(s) on n1
+* ---- header: legs of one unit (4/0.5), every gate on vbp; each leg switched
+* ---- at its source by a PMOS of 1.5/0.15 a unit, so a code change leaves the
+* ---- legs' gates where they are
+XMsb sb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=120 mult=120 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ base switch, always on: the same drop as a switched leg
+XMhb vv vbp sb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=120 mult=120 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base leg, always on: header code 0
+XMs0 s0 h0b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=70 mult=70 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hdr0 source switch, on when the bit is 1
+XMh0 vv vbp s0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=70 mult=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr0 leg
+XMs1 s1 h1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=410 mult=410 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hdr1 source switch, on when the bit is 1
+XMh1 vv vbp s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=410 mult=410 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr1 leg
+* ---- bit inverters: switch gates low when the bit is 1
+XMi0n h0b hdr0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static: drives the switches' gates
+XMi0p h0b hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static: drives the switches' gates
+XMi1n h1b hdr1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static: drives the switches' gates
+XMi1p h1b hdr1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static: drives the switches' gates
+* ---- vv decoupling: NMOS capacitor, gate on vv (inverted)
+XCvv vss vv vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ~3.4 pF: holds vv against the ring's edges
+* ---- ring: p = 2 n for balanced edges
+XMn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=28.6 l=0.15 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ ring inverter 1, n
+XMp1 n2 n1 vv vv sky130_fd_pr__pfet_01v8 w=57.2 l=0.15 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ ring inverter 1, p (bulk on vv: own n-well)
+XMn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=28.6 l=0.15 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ ring inverter 2, n
+XMp2 n3 n2 vv vv sky130_fd_pr__pfet_01v8 w=57.2 l=0.15 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ ring inverter 2, p (bulk on vv: own n-well)
+XMn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=28.6 l=0.15 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ ring inverter 3, n
+XMp3 n1 n3 vv vv sky130_fd_pr__pfet_01v8 w=57.2 l=0.15 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ ring inverter 3, p (bulk on vv: own n-well)
+* ---- band banks: unit a pair of 2.8/1 varactors; switch 1/0.15 a unit (its RC
+* ---- small against a period); pull-up 0.5/0.15 a unit holds x at vdd against the
+* ---- off varactors' coupling
+XMvb10 xb10 n1 xb10 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band0 varactors, 1 pair(s) on n1
 XMsb10 xb10 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band0 switch x1: x to vss when the bit is 1
 XMpb10 xb10 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band0 pull-up x1: x to vdd when the bit is 0
-XMvb11 xb11 n1 xb11 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=4 mult=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band1 varactors, 2 pair(s) on n1
+XMvb11 xb11 n1 xb11 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band1 varactors, 2 pair(s) on n1
 XMsb11 xb11 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band1 switch x2: x to vss when the bit is 1
 XMpb11 xb11 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band1 pull-up x2: x to vdd when the bit is 0
-XMvb12 xb12 n1 xb12 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=8 mult=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band2 varactors, 4 pair(s) on n1
+XMvb12 xb12 n1 xb12 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=8 mult=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band2 varactors, 4 pair(s) on n1
 XMsb12 xb12 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band2 switch x4: x to vss when the bit is 1
 XMpb12 xb12 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band2 pull-up x4: x to vdd when the bit is 0
-XMvb13 xb13 n1 xb13 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=16 mult=16 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band3 varactors, 8 pair(s) on n1
+XMvb13 xb13 n1 xb13 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=16 mult=16 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band3 varactors, 8 pair(s) on n1
 XMsb13 xb13 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band3 switch x8: x to vss when the bit is 1
 XMpb13 xb13 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band3 pull-up x8: x to vdd when the bit is 0
-XMvb20 xb20 n2 xb20 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=2 mult=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band0 varactors, 1 pair(s) on n2
+XMvb20 xb20 n2 xb20 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band0 varactors, 1 pair(s) on n2
 XMsb20 xb20 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band0 switch x1: x to vss when the bit is 1
 XMpb20 xb20 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band0 pull-up x1: x to vdd when the bit is 0
-XMvb21 xb21 n2 xb21 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=4 mult=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band1 varactors, 2 pair(s) on n2
+XMvb21 xb21 n2 xb21 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band1 varactors, 2 pair(s) on n2
 XMsb21 xb21 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band1 switch x2: x to vss when the bit is 1
 XMpb21 xb21 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band1 pull-up x2: x to vdd when the bit is 0
-XMvb22 xb22 n2 xb22 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=8 mult=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band2 varactors, 4 pair(s) on n2
+XMvb22 xb22 n2 xb22 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=8 mult=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band2 varactors, 4 pair(s) on n2
 XMsb22 xb22 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band2 switch x4: x to vss when the bit is 1
 XMpb22 xb22 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band2 pull-up x4: x to vdd when the bit is 0
-XMvb23 xb23 n2 xb23 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=16 mult=16 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band3 varactors, 8 pair(s) on n2
+XMvb23 xb23 n2 xb23 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=16 mult=16 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band3 varactors, 8 pair(s) on n2
 XMsb23 xb23 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band3 switch x8: x to vss when the bit is 1
 XMpb23 xb23 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band3 pull-up x8: x to vdd when the bit is 0
-XMvb30 xb30 n3 xb30 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=2 mult=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band0 varactors, 1 pair(s) on n3
+XMvb30 xb30 n3 xb30 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band0 varactors, 1 pair(s) on n3
 XMsb30 xb30 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band0 switch x1: x to vss when the bit is 1
 XMpb30 xb30 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band0 pull-up x1: x to vdd when the bit is 0
-XMvb31 xb31 n3 xb31 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=4 mult=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band1 varactors, 2 pair(s) on n3
+XMvb31 xb31 n3 xb31 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band1 varactors, 2 pair(s) on n3
 XMsb31 xb31 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band1 switch x2: x to vss when the bit is 1
 XMpb31 xb31 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band1 pull-up x2: x to vdd when the bit is 0
-XMvb32 xb32 n3 xb32 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=8 mult=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band2 varactors, 4 pair(s) on n3
+XMvb32 xb32 n3 xb32 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=8 mult=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band2 varactors, 4 pair(s) on n3
 XMsb32 xb32 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band2 switch x4: x to vss when the bit is 1
 XMpb32 xb32 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band2 pull-up x4: x to vdd when the bit is 0
-XMvb33 xb33 n3 xb33 vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=16 mult=16 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ band3 varactors, 8 pair(s) on n3
+XMvb33 xb33 n3 xb33 vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=16 mult=16 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ band3 varactors, 8 pair(s) on n3
 XMsb33 xb33 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band3 switch x8: x to vss when the bit is 1
 XMpb33 xb33 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ band3 pull-up x8: x to vdd when the bit is 0
-* ---- fine bank on n1: unit = one 0.42/0.5 varactor (~0.72 fF switched); switch and pull-up
+* ---- fine bank on n1: unit one 0.42/0.5 varactor; switch and pull-up
 * ---- 0.42/0.15 a 4 units (minimum for bits 0-2)
 XMvf0 xf0 n1 xf0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine0 varactors x1
 XMsf0 xf0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine0 switch x1
@@ -133,9 +124,9 @@ XMvf7 xf7 n1 xf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=128 mult=128 ad=0.12
 XMsf7 xf7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine7 switch x32
 XMpf7 xf7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine7 pull-up x32
 * ---- wire loads
-Cwn1 n1 vss {wire*320f} $ * estimate
-Cwn2 n2 vss {wire*320f} $ * estimate
-Cwn3 n3 vss {wire*320f} $ * estimate
+Cwn1 n1 vss {wire*385f} $ * estimate
+Cwn2 n2 vss {wire*385f} $ * estimate
+Cwn3 n3 vss {wire*385f} $ * estimate
 Cwvv vv vss 20f $ * estimate
 * ---- output buffer from n3: TDC chain input, divider, retime clock and outbuf input
 * ---- (~30 fF) and 15 fF of wire: ~45 fF, edges <= 60 ps at slow

@@ -98,7 +98,7 @@ N = len(dcol) - 2                     # d0..d(N+1)
 scol = [k for k, h in enumerate(head) if re.fullmatch(r"v\(xdut\.c(k?)\d+\)", h)]
 if N < 8 or len(scol) != N + 1:
     fail(f"run A: {len(dcol)} chain and {len(scol)} spine columns")
-iin = a[:, col["vin#branch"]]
+iin = a[:, col["vain#branch"]]
 vin = a[:, col["v(in)"]]
 vref = a[:, col["v(ref)"]]
 vg = a[:, col["v(xdut.g)"]]
@@ -162,14 +162,16 @@ def sweep(name):
     head, a = load(name)
     col = {h: k for k, h in enumerate(head)}
     t = a[:, 0]
-    iref, vref, vin, idd = (a[:, col[k]] for k in ("vref2#branch", "v(ref)", "v(in)", "vd#branch"))
+    iref, vref, vin, idd = (a[:, col[k]] for k in ("varef#branch", "v(ref)", "v(in)", "vd#branch"))
     vg, vdn, vna = a[:, col["v(xdut.g)"]], a[:, col[f"v(xdut.d{N})"]], a[:, col["v(xdut.na)"]]
     qc = [col[f"q{i}"] for i in range(N) if f"q{i}" in col]
     if len(qc) != N:
         fail(f"{name}: {len(qc)} q columns, chain has {N} taps")
     q = a[:, qc]
+    # ref's edges from its source's first (1 ns on): the refbuf may settle from the operating point
     tr = crossings(t, vref, vdd / 2, True)
     tf = crossings(t, vref, vdd / 2, False)
+    tr, tf = tr[tr > 1e-9], tf[tf > 1e-9]
     ir = crossings(t, vin, vdd / 2, True)
     ifl = crossings(t, vin, vdd / 2, False)
     if len(tr) < 8:
@@ -265,8 +267,9 @@ tau_code = 1.0 / sol[0]              # ps
 # run B: the loop cycle (ref rises, high 10 ns, low 10 ns, rises): power, stop
 B = runs[0]
 t, idd, tr, ir = B["t"], B["idd"], B["tr"], B["ir"]
-if not (abs(tr[0] - 10e-9) < 0.3e-9 and abs(tr[1] - 30e-9) < 0.3e-9):
-    fail("run B: the loop cycle's ref edges are not at 10 and 30 ns")
+# (source edges at 10 and 30 ns; the refbuf delays the pin)
+if not (10e-9 < tr[0] < 11.5e-9 and abs(tr[1] - tr[0] - 20e-9) < 0.3e-9):
+    fail("run B: the loop cycle's ref edges are not 20 ns apart, the first 0-1.5 ns after 10 ns")
 win0 = ir[(ir > 3e-9) & (ir < tr[0] - 0.1e-9)]
 if len(win0) < 2:
     fail("no whole `in` period before the first ref edge")

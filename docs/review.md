@@ -61,3 +61,21 @@ logic issue ("Logic complete"): the logic bench (tb/run_bench.sh, Icarus; behavi
 | F14 refbuf steps shrink at slow | transmission-gate dither switches; refbuf bench prints dither_step_tap | see the README's refbuf row |
 | F15 duty bench off the operating point | header and band from the DCO table, fine trimmed to 1000 MHz in each sample; the bench prints hdr_sel, band_sel, fine_sel, f_mhz; its runs start from a true operating point (`.option gminsteps=0`) and the judged run from en low (note duty-fast-start) | see the README's duty row |
 | F16 fresh machine trips on CI | .ci/run: numpy and matplotlib from apt, kit check and d_cosim smoke deck before anything long, HOME-free; `make lock` and `make fstep` targets | CI on a clean clone: see the README |
+
+## Review of the lock and logic landings, G1–G17
+
+The findings of the Olispan design review, part "Review of the lock and
+logic landings", that the DCO issue (the DCO over the whole temperature
+range, its header switched at the sources, every block at the crossings)
+covers; G5–G8, G10 and G12–G16 are the acquisition issue's. Figures are
+schematic; the README names each run.
+
+| finding | test or run | result |
+|---|---|---|
+| G1 the DCO covers 796–1000 MHz only at the judged corners | a Vgs/R bias (spice/bias.spice: the reference device at its zero-tempco density, R of P+ poly and N+ diffusion so the current falls hot as the ring's own speed rises), note dco-bias-tempco; dco bench tc_1000 and tc_796 (f(125 °C) ÷ f(−40 °C) at the lock codes, rows dco_tempco, dco_tempco_796); the end-code bench dco_ends at slow and fast, each at −40 and 125 °C, both wire estimates (rows x_range_low, x_range_high, x_range_low_w12, x_range_high_w12) | see the README's DCO rows |
+| G2 a header change throws the ring off | every leg's gate on vbp, each leg switched at its source (spice/dco.spice); dco bench header-step run: the header one code up and back, f 0.5 µs after each step against 0.8 µs after (row dco_hdr_settle, 0.5%) | see the README's header-step row |
+| G3 the header rule and the range read different codes | the dco bench and dco_ends pick h(f) as the sequencer does (band 0 at fine 128 reaching 1.02 f) and dco_ends prints, for wire 0.25 and 1.2, h(1000), h(796) and the least margin of every target of 796–1000 MHz inside the pick's codes (rows x_cover, x_cover_w12) | wire 0.25: every target held at slow and fast, −40 and 125 °C; wire 1.2: gaps (pending x_cover_w12, note dco-header-w12: two header bits can't span the spread with wire 1.2) |
+| G4 duty judged at header 0 only | see the README's duty row | see the README's duty row |
+| G9 dither step on the tone's sidelobe | refbuf bench dither_step_tap | see the README's refbuf row |
+| G11 the flops' offset left out of the TDC tables | bench tdc_offset (each flop's threshold by bisection, the draws of the tdc bench's sample) and benches/tdc_table.py with offsets | not done: the threshold depends on the edge's direction (odd and even taps 56.6 and 82.0 ps at tt, nominal), the sample runs fail their own bracket check; tables unchanged (pending tdc-tables, note tdc-flop-offset) |
+| G17 smaller points | tdc bench from refbuf and a copy of the DCO's output stage with the loop's loads, q into kit buffers (note tdc-bench-loop-drive); outbuf.spice as X cards; comments that quoted figures rewritten in the blocks this issue touched (dco, bias, refbuf, outbuf) | tdc bench at tt and slow, nominal: tap, span and stop as before; its mismatch runs fail at tt sample 2 and slow (pending tdc-bench-samples); the retime bench is not changed (pending retime-bench-drive); settle_us, S's bridge edges, loop.py's exit code: the acquisition issue |

@@ -32,6 +32,7 @@ ref_in ─► refbuf ──ref──┬─────────────�
 | logic bench and reset test (Icarus) | tb/ |
 | ngspice benches and the loop script | benches/ |
 | measurement library (C++) and its known-answer tests | model/ |
+| sizing tables (benches/tables.py) and their reader (C++) with its known-answer tests | tools/ |
 | sign-off configuration and open items | signoff/ |
 | review table, notes, interfaces | docs/ |
 
@@ -92,6 +93,8 @@ the fits and re-measured with its script.
     make behav    # the first loop: every analog block behavioural, tt
     make sta      # the logic's one-cycle path: Yosys mapping and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, setup and hold slack
     make planted  # the logic bench against 19 faults planted in copies of rtl/ (the review's five among them)
+    make tables   # minutes: the sizing tables (gm/ID, inverter delay) at seven corners in build/tables/ and their reader build/tools/oltable
+    make crossings  # each block's shortest bench once at the crossing corners (ss cold, ff hot, ff hot at 1.71 V, passives against the transistors); build/crossings/results.md
 
 .ci/run installs what these need (apt packages included) and runs `make test`
 on a clean clone; it prints each bench's CPU minutes, the wall time and

@@ -38,6 +38,16 @@ ref_in ─► refbuf ──ref──┬─────────────�
 
 ## Results
 
+The DCO and bias changed in this issue (the DCO over -40 to 125 C); the rows
+below that quote the DCO, duty and the loop are still the landed design's (CI
+run of 912a325). This commit's DCO bench at tt (`signoff sim signoff/olispan.toml
+dco --corner tt`, folder build/signoff/dev-dco-tt, schematic): 595-2370 MHz,
+band overlap 61%, f(125 C)/f(-40 C) 1.021 at the 1000 MHz lock code and 1.046
+at the 796 MHz one, a header step within 0.004% of settled after 0.5 us, DCO
+and bias 5.54 mW near 1000 MHz. Its local CI (clone of 3c73772) failed: the
+loop bench reached its 60-minute limit at every corner (signoff/pending,
+loop-cost).
+
 Every figure below is a **schematic** figure: no block is drawn or extracted
 yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
 .ci/run on a clean clone of commit 912a325); a block bench's figures come

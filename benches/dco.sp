@@ -390,6 +390,8 @@ let fine_lsb_mhz = (fa[kop] - fb[kop])/255
 let power_mw = pm[kop]
 let f_visit_max_mhz = fa[hdr_1000*16]
 let f_visit_min_mhz = fb[15]
+* cost so far
+rusage cputime
 * ---- drift after a code change (wire 0.25) ----
 * This run alone at reltol 1e-4, a 10 ps step ceiling and bypass=0. With the sweep's
 * settings the ring's frequency wanders by +-1..2 MHz over hundreds of ns at constant
@@ -464,6 +466,8 @@ let f_drift_100ns_mhz = $sv1
 let f_drift_2us_mhz = $sv2
 let drift_mhz = $sv3
 let drift_lsb = $sv4
+* cost so far
+rusage cputime
 * ---- header steps (the drift run's settings, a 20 ps step ceiling) ----
 * (h(1000), band_1000, fine 128); the header goes one code up (down from code
 * 3) at 100 ns and back at 1 us; f over 40 periods from 0.5 us and from
@@ -560,6 +564,8 @@ let hdr_settle_pct = 100*abs(f_hup_05_mhz/f_hup_08_mhz - 1)
 if 100*abs(f_hdn_05_mhz/f_hdn_08_mhz - 1) > hdr_settle_pct
   let hdr_settle_pct = 100*abs(f_hdn_05_mhz/f_hdn_08_mhz - 1)
 end
+* cost so far
+rusage cputime
 * ---- temperature: f(125 C) / f(-40 C) at the lock codes ----
 * (h(1000), band_1000, fine 128) and (h(796), band_796, fine 128) at this
 * corner's process and supply, without device bypass (it moves a code's
@@ -662,6 +668,8 @@ print f_796_m40_mhz
 print f_796_125_mhz
 print tc_1000
 print tc_796
+* cost in all
+rusage cputime
 echo "table: index = header*16 + band; fa, fm, fb = f at fine 0, 128, 255 (MHz), wire 0.25"
 print fa fm fb
 .endc

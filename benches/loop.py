@@ -33,7 +33,7 @@ R10, R11, F1, F2, F7, F12):
           comes with the model).
   T1, T2  every analog block as transistors, ten reference cycles after the
           loop closes: T1 at N = 15.875 (moduli 14-18 across 16) starting
-          0.15 UI late, T2 at N = 20 (1000 MHz) 0.15 UI early; from the
+          0.19 UI late, T2 at N = 20 (1000 MHz) 0.19 UI early; from the
           logic's reset state and the fit deck's bias voltages, run again once
           (word and REF moved) where the open-loop part falls outside bounds.
           -> count_errors, sign_errors, power_mw (T2)
@@ -69,7 +69,7 @@ LOCK_WINDOW_UI = 1 / 16    # the lock detector's window, +-1/16 UI about the fin
 HOLD_S = 1.0e-6            # the lock is held at least 1 us to the end of the run
 S_MIN_END, S_CAP = 1.5e-6, 2.6e-6
 S_START_UI = 0.33          # S: phase error when the loop closes (>= 1/4 UI required)
-T_START_UI = 0.15          # T1 late by this, T2 early
+T_START_UI = 0.19          # T1 late by this, T2 early: the middle of PROBE_E_UI
 T_CYCLES = 10
 F_STEP_AFTER = 0.1e-6      # F: the step, this long after the loop closes
 F_TAIL = 1.5e-6
@@ -96,6 +96,13 @@ J_LATE = 3                 # T runs: g may come up to this many edges later (see
 # TDC: ref pin to its flops' clock at each corner (bench tdc, schematic); it
 # only places REF for a run's start error, which each run then measures
 T_TDC_CK = {"tt": 0.207e-9, "slow": 0.256e-9, "fast": 0.170e-9}
+# TDC: its reading is of the in pin's phase this long before its flops'
+# clock: the head's delay from the in pin to the chain, less the flops'
+# decision time. From the T runs at tt (build/signoff/dev-loop-tt: the lock
+# phase their open-loop words locate lay 57-90 ps from the estimate without
+# it); slow and fast scaled from tt by the TDC's tap (bench tdc, nominal).
+# Like T_TDC_CK it only places REF; every run measures its own start.
+T_TDC_HEAD = {"tt": 70e-12, "slow": 91e-12, "fast": 54e-12}
 C_TDC_IN = 3.4e-15         # TDC: its in pin's load on the DCO (tdc bench)
 C_TDC_REF = 9.4e-15        # TDC: its ref pin's load on refbuf (tdc bench)
 FIT_START = 30e-9          # band sweep: the first dwell starts here (it only picks the band)
@@ -110,7 +117,7 @@ TMAX_T = 20e-12            # transistor DCO decks: 50 steps a 1 GHz cycle (known
 TDC_WORD_PORTS = 4         # the TDC word crosses d_cosim in 32-bit ports (F1)
 T_CAL = 5                  # T runs: open-loop cycles before closing that locate the TDC's reading
 PROBE_F_HZ = 0.48e6        # T runs: an open-loop part within this of N f_ref (the run's check: 0.5 MHz)
-PROBE_E_UI = (0.08, 0.30)  # ... and a start error of the placed sign within this (placed for 0.15;
+PROBE_E_UI = (0.08, 0.30)  # ... and a start error of the placed sign within this (placed for 0.19;
                            # the run's own check: over the lock window, 1/16 UI)
 
 
@@ -282,7 +289,7 @@ def bridge_models(vdd, resets=None):
 
 IN_PORTS = ["ref_d", "dco_d", "ckr_d", "div_d", "pclk_d", "rstn_d", "nstep_d"]
 OUT_BITS = (["en", "hdr1", "hdr0"] + [f"band{i}" for i in (3, 2, 1, 0)] + [f"fine{i}" for i in range(7, -1, -1)]
-            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o", "closed", "phase_lock"])
+            + ["dith1", "dith0"] + [f"mod{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "ckr_o", "div_o", "closed", "settled"])
 
 
 def logic_block(vvp, ntap, tdc_line, q_source):
@@ -345,12 +352,17 @@ def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False,
              bridge_models(run.vdd),
              f".param c_tdc_in={C_TDC_IN}",
              f".csparam t_stop={t_stop}"]
+    # the DCO's stop detect at its running state (run high, stp low): from a
+    # free start the operating point at fast failed gmin and source stepping
+    # and fell to ngspice's transient one, which ran for over 20 minutes
+    # (note loop-op-stop-detect)
+    det = f" v(xdco.run)={run.vdd:.4f} v(xdco.stp)=0"
     if ic:
-        lines.append(f".ic v(vbp)={ic['vbp']:.5f} v(xbias.ya)={ic['ya']:.5f} v(xdco.vv)={ic['vv']:.5f}")
+        lines.append(f".ic v(vbp)={ic['vbp']:.5f} v(xbias.ya)={ic['ya']:.5f} v(xdco.vv)={ic['vv']:.5f}" + det)
     else:
         # the ring's supply near its running level, so that the ring's start
         # does not first drain vv and kick vbp through the header legs
-        lines.append(f".ic v(xdco.vv)={0.75 * run.vdd:.4f}")
+        lines.append(f".ic v(xdco.vv)={0.75 * run.vdd:.4f}" + det)
     # code levels: piecewise constant with 50 ps steps (then the kit buffer's edge)
     for p, bits in pins.items():
         pwl = [f"0 {run.vdd * bits[0]}"]
@@ -632,7 +644,7 @@ def prep_s(run, fits, ntap, ref_dly, div_dly, mode):
     vvp = compile_cosim(run, name, ["BEH_DIV"], {
         "TDC_N": ntap, "N_RESET": fixed(N_S), "STEP_DATA": fixed(N_F), "FTUNE_RESET": word,
         "BAND_RESET": b, "HDR_RESET": h, "KINV_RESET": kinv, "DIV_TCQ_NS": f"{div_dly * 1e9:.4f}"})
-    d_eff = ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt'])
+    d_eff = ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt']) - T_TDC_HEAD.get(run.corner, T_TDC_HEAD['tt'])
     e_lock = lock_phase(N_S, f_lock, d_eff)
     e_start = S_START_UI if mode == "S" else 0.0
     edges = dosc_edges(f_pre, 2 * (J_CLOSE + 2) * T_REF)
@@ -659,7 +671,7 @@ def measure_s(run, prep, d, text):
     rows = read_trace(d / "trace.txt", prep["t0"], "S")
     j_close = trace_checks(rows, "S", N_S)
     t_end = float(re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)[-1])
-    phase_lock = re.findall(r"(?m)^phase_lock_s = ([-+0-9.eE]+)", text)
+    settled = re.findall(r"(?m)^settled_s = ([-+0-9.eE]+)", text)
     m = olmeas("phase", d / "wave.txt", "v(dco)", "--n", N_S, "--fref", F_REF, "--t0", prep["t0"],
                "--from", prep["t_reset"], "--to", t_end, "--window", LOCK_WINDOW_UI, "--hold", HOLD_S * 1e6,
                "--thr", run.vdd / 2, "--dump", d / "phase.txt")
@@ -671,16 +683,16 @@ def measure_s(run, prep, d, text):
     log(f"run S ({run.corner}): behavioural DCO and divider fitted at this corner; refbuf, TDC and retime as"
         " transistors (schematic); logic co-simulated; N = 19.875, from the fitted lock word")
     log(f"run S: loop closed on REF edge {j_close} ({t_close * 1e6:.3f} us) {init_err:+.3f} UI from the final"
-        f" phase; lock window +-{LOCK_WINDOW_UI:.4f} UI; the lock detector's phase rule held from "
-        + (f"{float(phase_lock[0]) * 1e6:.3f} us" if phase_lock else "no time (never)")
+        f" phase; lock window +-{LOCK_WINDOW_UI:.4f} UI; the bench's end rule (16 cycles within 1/8 UI) held from "
+        + (f"{float(settled[0]) * 1e6:.3f} us" if settled else "no time (never)")
         + f"; run ended at {t_end * 1e6:.3f} us; the estimate of the lock phase was"
         f" {wrap(prep['e_lock'] - final):+.3f} UI off")
     write_cycles(d, rows, seq, prep["t0"], final)
     if abs(init_err) < 0.25:
         raise SystemExit(f"run S started only {init_err:+.3f} UI from its lock phase (needs >= 1/4 UI)")
     print(f"s_init_err_ui = {abs(init_err):.4f}")
-    if phase_lock:
-        print(f"s_phase_lock_us = {float(phase_lock[0]) * 1e6:.4f}")
+    if settled:
+        print(f"s_end_rule_us = {float(settled[0]) * 1e6:.4f}")
     print(f"freq_err_ppm = {abs(m['freq_err_ppm']):.3f}")
     if "settle_us" not in m:
         raise SystemExit("run S did not settle")
@@ -783,10 +795,11 @@ def t_inc(run, vvp, ntap, hdr, band, word, n, place, bias, j_late_max=J_CLOSE + 
     # 0.5 ns (loop_t.sp's hold_d): the operating point in the logic's reset state
     pres = ".model dor d_or(rise_delay=1e-12 fall_delay=1e-12)\n" + "".join(
         f"aor_{p} [{p}_d {'hold_d' if bit else 'zero_d'}] {p}_q dor\n" for p, bit in sorted(resets.items()))
-    ic = ""
+    # the DCO's stop detect at its running state, as in the fit decks
+    ic = f".ic v(xtop.xdco.run)={run.vdd:.4f} v(xtop.xdco.stp)=0\n"
     if bias:
         ic = (f".ic v(xtop.vbp)={bias['vbp']:.5f} v(xtop.xbias.ya)={bias['ya']:.5f}"
-              f" v(xtop.xdco.vv)={bias['vv']:.5f}\n")
+              f" v(xtop.xdco.vv)={bias['vv']:.5f} v(xtop.xdco.run)={run.vdd:.4f} v(xtop.xdco.stp)=0\n")
     return (corner_head(run, analog_top=True) + bridge_models(run.vdd) + pres
             + f".csparam t_pause={T_PAUSE:.6e}\n.csparam t_max={TMAX_T:.3e}\n"
             + f".csparam t_ref_fit={place['t_ref_fit']:.6e}\n.csparam e_fit={place['e_fit']:.9e}\n"
@@ -867,7 +880,8 @@ def prep_t(run, fits, ntap, ref_dly, name, n, e_start):
         word = word2
     bias = read_bias(dz)
     edges = rising_edges(dz / "fit.txt", "v(dco)", run.vdd / 2)
-    e_lock = lock_phase(n, f, ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt']))
+    e_lock = lock_phase(n, f, ref_dly + T_TDC_CK.get(run.corner, T_TDC_CK['tt'])
+                        - T_TDC_HEAD.get(run.corner, T_TDC_HEAD['tt']))
     t_ref_fit = place_ref(edges, n, e_lock, e_start, J_CLOSE, T_REF_LO, T_REF_LO + T_REF - 1.5e-9)
     before = [e for e in edges if e < T_PAUSE]
     log(f"run {name} ({run.corner}): preset word {word} ({f_pre / 1e6:.3f} MHz at the closing time), bias"

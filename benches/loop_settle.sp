@@ -5,10 +5,9 @@
 * benches/loop.py writes run.inc (models and netlists of the corner, the
 * run's parameters, the DCO's fitted table, the TDC with its bridges and the
 * logic) in the run's own folder and runs this deck there.
-* S ends 1 us after the lock detector's phase rule holds (16 cycles within
-* 1/16 UI; the logic's lock also needs a right div-edge count over 256
-* cycles, 5.1 us, past the cap), at 1.5 us at the earliest and at t_cap at
-* the latest; F ends at t_cap.
+* S ends 1 us after the bench's end rule holds (16 cycles with the logic's
+* phase error within 1/8 UI; S is judged from DCO edges, never from it), at
+* 1.5 us at the earliest and at t_cap at the latest; F ends at t_cap.
 .include run.inc
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
@@ -43,7 +42,7 @@ xb_dith0 dith0_l 0 0 vddl vddl dith0 sky130_fd_sc_hd__buf_2
 alg_dith1 [dith1_d] [dith1_l] d2a_r0
 xb_dith1 dith1_l 0 0 vddl vddl dith1 sky130_fd_sc_hd__buf_2
 alock [lock_d] [lock] d2a_r0
-aplock [phase_lock_d] [plock] d2a_r0
+asettled [settled_d] [settled] d2a_r0
 .control
 set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1; keep the standard 7
@@ -54,11 +53,11 @@ set xtrtol=7
 * (build/dev/sx, note loop-s-cost); the signals are volts and tens of uA
 option method=trap bypass=1 klu vntol=1e-4 abstol=1e-10
 * keep only what is measured: a whole-circuit record runs to gigabytes
-save v(refsrc) v(dco) v(ftune) v(ckr) v(lock) v(plock)
+save v(refsrc) v(dco) v(ftune) v(ckr) v(lock) v(settled)
 let tcap = t_cap
 let tmin = t_min
 if run_s > 0
-  stop when v(plock) > 0.8
+  stop when v(settled) > 0.8
 end
 * no 10 ps step ceiling: the DCO is d_osc, whose edges are events; without
 * a tmax ngspice would take tstep (10 ps) as one. 50 ps: the TDC chain and
@@ -69,8 +68,8 @@ end
 tran 10p $&tcap 0 50p
 let tl = time[length(time)-1]
 if tl < tcap - 1n
-  * S: the phase rule held from tl; run on for 1 us, and at least to t_min
-  echo phase_lock_s = $&tl
+  * S: the bench's end rule held from tl; run on for 1 us, and at least to t_min
+  echo settled_s = $&tl
   let te = tl + 1u
   if te < tmin
     let te = tmin
@@ -87,7 +86,7 @@ echo run_end_s = $&tl
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(refsrc) v(dco) v(ftune) v(ckr) v(lock) v(plock)
+wrdata wave.txt v(refsrc) v(dco) v(ftune) v(ckr) v(lock) v(settled)
 quit
 .endc
 .end

@@ -6,7 +6,7 @@
 RUN_FOLDER is run S's folder (the loop bench's s/): phase.txt (olmeas phase
 --dump: time from REF's first edge and phase error in UI against the ideal
 N x 50 MHz timeline, from DCO edges) and wave.txt (ngspice wrdata: the tuning
-word v(ftune) and the lock detector's phase rule v(plock)). The figure says which run made it.
+word v(ftune) and the bench's end rule v(settled), 16 cycles within 1/8 UI). The figure says which run made it.
 """
 import sys
 from pathlib import Path
@@ -35,13 +35,13 @@ def main():
     step = max(1, len(wave) // 4000)
     t_w = [r[0] * 1e6 for r in wave[::step]]
     ft = [r[k] for r in wave[::step]]
-    kl = head.index("v(plock)")
+    kl = head.index("v(settled)")
     lk = [r[kl] for r in wave[::step]]
     t_lock = next((t for t, v in zip(t_w, lk) if v > 0.8), None)
     def marks(a):
         a.axhspan(-1 / 16, 1 / 16, color="g", alpha=0.15, label="lock window +-1/16 UI")
         if t_lock is not None:
-            a.axvline(t_lock, color="k", ls=":", lw=0.8, label="lock detector's phase rule holds")
+            a.axvline(t_lock, color="k", ls=":", lw=0.8, label="bench's end rule holds (1/8 UI)")
         a.legend(loc="upper right", fontsize=7)
     draw(out, (t_ph, e), (t_w, ft), "time (us)",
          f"Olispan settling run ({label}): DCO edges against N x 50 MHz;\n"

@@ -11,10 +11,10 @@ Olispan refbuf bench: delay, edges, dither step over the TDC tap, power, jitter 
 * (9.4 fF, measured in the tdc bench, see spice/tdc.spice's header), a real
 * retime cell's d pin (its clk held low: master transparent, d's gates
 * with their Miller load) and 10 fF of wire, as the loop decks' CwRef.
-* After ten cycles of warm-up (periodic steady state), the dither code is
-* 0,1,2,3,0 on the rising edges at 220, 240, 260, 280, 300 ns; as in the
-* loop (the logic's dither register is clocked by ckr, REF retimed by the
-* DCO a few ns after REF rises) it changes 3 ns after each rising source
+* After four cycles of warm-up (periodic steady state), the dither code is
+* 0,1,2,3,0 on the rising edges at 100, 120, 140, 160, 180 ns; as in the
+* loop (the logic's dither register is clocked by ckr, REF retimed by
+* the DCO a few ns after REF rises) it changes 3 ns after each rising source
 * edge, while node a and ref are high, through 1 kohm with 100 ps edges,
 * like a kit buffer. dither_glitch_mv is ref's largest dip below its supply
 * while the code changes (3 to 9 ns after each of those edges), over x1-x3.
@@ -25,14 +25,11 @@ Olispan refbuf bench: delay, edges, dither step over the TDC tap, power, jitter 
 * falling (7 ns) edge from a pulse source through 50 ohm (60 ps edges, like
 * the DCO's). The tap is one chain stage (the flops compare d(i) and
 * d(i+1)): tap_ps is the mean stage delay from d10 to d50 (40 stages),
-* averaged over both edges. dither_step_tap is dither_step_ps / tap_ps
-* (architecture, refbuf row: 0.5-0.7 at every corner); _min/_max are the
-* least and greatest single step (codes 0->1, 1->2, 2->3) over the tap.
-* Time step: the TDC's ~1800 devices cost ~13 ms a time point even while
-* idle, so the transient adapts its step (tmax 20 ps) with trtol=1 and
-* reltol=1e-4 instead of a fixed 2 ps (the first landing's refbuf at tt,
-* without the TDC: delays within 0.6 ps, steps within 0.1 ps and edges
-* within 0.1 ps of the 2 ps run). The run takes ~13 minutes at tt.
+* averaged over both edges. dither_step_tap is dither_step_ps / tap_ps;
+* _min/_max are the least and greatest single step (codes 0->1, 1->2,
+* 2->3) over the tap.
+* Time step: the transient adapts its step (tmax 20 ps) with trtol=1 and
+* reltol=1e-4 instead of a fixed 2 ps.
 * Jitter estimate (labelled so; ngspice devices are silent in transient):
 * the rising ref_in edge fires the Schmitt when MN2's gate-source voltage
 * v(ref_in) - v(xn) reaches its threshold while sn is still high. x5 is a
@@ -66,9 +63,9 @@ R3 s3 in3 50
 Vs4 s4 0 PWL(0 0 50n {vdd} 100n 0)
 R4 s4 in4 50
 
-* dither code from the logic: 1 at 223 ns, 2 at 243 ns, 3 at 263 ns, 0 at 283 ns
-Vd0 d0s 0 PWL(0 0 223n 0 223.1n {vdd} 243n {vdd} 243.1n 0 263n 0 263.1n {vdd} 283n {vdd} 283.1n 0)
-Vd1 d1s 0 PWL(0 0 243n 0 243.1n {vdd} 283n {vdd} 283.1n 0)
+* dither code from the logic: 1 at 103 ns, 2 at 123 ns, 3 at 143 ns, 0 at 163 ns
+Vd0 d0s 0 PWL(0 0 103n 0 103.1n {vdd} 123n {vdd} 123.1n 0 143n 0 143.1n {vdd} 163n {vdd} 163.1n 0)
+Vd1 d1s 0 PWL(0 0 123n 0 123.1n {vdd} 163n {vdd} 163.1n 0)
 Rd0 d0s d0 1k
 Rd1 d1s d1 1k
 
@@ -141,7 +138,7 @@ set vh = "$&vvh"
 set v10 = "$&vv10"
 set v90 = "$&vv90"
 * ---------------- transient ----------------
-tran 2p 304n 0 20p
+tran 2p 186n 0 20p
 * Schmitt thresholds on x4's ramp
 meas tran ttu when v(x4.sn)=$vh fall=1
 meas tran ttd when v(x4.sn)=$vh rise=1
@@ -149,9 +146,9 @@ meas tran vtu find v(in4) at=ttu
 meas tran vtd find v(in4) at=ttd
 * delays per edge: input crossing vdd/2 to the next ref crossing vdd/2
 foreach k 1 2 3 4 5
-  meas tran t1in_$k when v(in1)=$vh rise=$k td=210n
-  meas tran t2in_$k when v(in2)=$vh rise=$k td=210n
-  meas tran t3in_$k when v(in3)=$vh rise=$k td=210n
+  meas tran t1in_$k when v(in1)=$vh rise=$k td=90n
+  meas tran t2in_$k when v(in2)=$vh rise=$k td=90n
+  meas tran t3in_$k when v(in3)=$vh rise=$k td=90n
 end
 foreach k 1 2 3 4 5
   let tt = t1in_$k
@@ -162,18 +159,18 @@ foreach k 1 2 3 4 5
   meas tran t3o_$k when v(ref3)=$vh rise=1 td=$&tt
 end
 * output edges, 10-90 %, third cycle (code 2)
-meas tran tr1 trig v(ref1) val=$v10 rise=3 td=210n targ v(ref1) val=$v90 rise=3 td=210n
-meas tran tf1 trig v(ref1) val=$v90 fall=3 td=210n targ v(ref1) val=$v10 fall=3 td=210n
-meas tran tr2 trig v(ref2) val=$v10 rise=3 td=210n targ v(ref2) val=$v90 rise=3 td=210n
-meas tran tf2 trig v(ref2) val=$v90 fall=3 td=210n targ v(ref2) val=$v10 fall=3 td=210n
-meas tran tr3 trig v(ref3) val=$v10 rise=3 td=210n targ v(ref3) val=$v90 rise=3 td=210n
-meas tran tf3 trig v(ref3) val=$v90 fall=3 td=210n targ v(ref3) val=$v10 fall=3 td=210n
+meas tran tr1 trig v(ref1) val=$v10 rise=3 td=90n targ v(ref1) val=$v90 rise=3 td=90n
+meas tran tf1 trig v(ref1) val=$v90 fall=3 td=90n targ v(ref1) val=$v10 fall=3 td=90n
+meas tran tr2 trig v(ref2) val=$v10 rise=3 td=90n targ v(ref2) val=$v90 rise=3 td=90n
+meas tran tf2 trig v(ref2) val=$v90 fall=3 td=90n targ v(ref2) val=$v10 fall=3 td=90n
+meas tran tr3 trig v(ref3) val=$v10 rise=3 td=90n targ v(ref3) val=$v90 rise=3 td=90n
+meas tran tf3 trig v(ref3) val=$v90 fall=3 td=90n targ v(ref3) val=$v10 fall=3 td=90n
 * supply current over four whole cycles
-meas tran i1 avg i(Vdd1) from=220n to=300n
-meas tran i2 avg i(Vdd2) from=220n to=300n
-meas tran i3 avg i(Vdd3) from=220n to=300n
+meas tran i1 avg i(Vdd1) from=100n to=180n
+meas tran i2 avg i(Vdd2) from=100n to=180n
+meas tran i3 avg i(Vdd3) from=100n to=180n
 * the loop's source: source mid-edge to ref's, first edge after warm-up
-meas tran t7in when v(s7)=$vh rise=1 td=210n
+meas tran t7in when v(s7)=$vh rise=1 td=90n
 let tt = t7in
 meas tran t7o when v(ref7)=$vh rise=1 td=$&tt
 * TDC tap: d10 -> d50 (40 stages), both edges of `in`
@@ -182,18 +179,18 @@ meas tran tpb1 when v(xtdc.d50)=$vh cross=1
 meas tran tpa2 when v(xtdc.d10)=$vh cross=2
 meas tran tpb2 when v(xtdc.d50)=$vh cross=2
 * ref's dips while the dither code changes (ref high)
-meas tran gm1_1 min v(ref1) from=223n to=229n
-meas tran gm1_2 min v(ref1) from=243n to=249n
-meas tran gm1_3 min v(ref1) from=263n to=269n
-meas tran gm1_4 min v(ref1) from=283n to=289n
-meas tran gm2_1 min v(ref2) from=223n to=229n
-meas tran gm2_2 min v(ref2) from=243n to=249n
-meas tran gm2_3 min v(ref2) from=263n to=269n
-meas tran gm2_4 min v(ref2) from=283n to=289n
-meas tran gm3_1 min v(ref3) from=223n to=229n
-meas tran gm3_2 min v(ref3) from=243n to=249n
-meas tran gm3_3 min v(ref3) from=263n to=269n
-meas tran gm3_4 min v(ref3) from=283n to=289n
+meas tran gm1_1 min v(ref1) from=103n to=109n
+meas tran gm1_2 min v(ref1) from=123n to=129n
+meas tran gm1_3 min v(ref1) from=143n to=149n
+meas tran gm1_4 min v(ref1) from=163n to=169n
+meas tran gm2_1 min v(ref2) from=103n to=109n
+meas tran gm2_2 min v(ref2) from=123n to=129n
+meas tran gm2_3 min v(ref2) from=143n to=149n
+meas tran gm2_4 min v(ref2) from=163n to=169n
+meas tran gm3_1 min v(ref3) from=103n to=109n
+meas tran gm3_2 min v(ref3) from=123n to=129n
+meas tran gm3_3 min v(ref3) from=143n to=149n
+meas tran gm3_4 min v(ref3) from=163n to=169n
 * every measure above must have succeeded
 let need = vector(1)
 foreach m t7in t7o tpa1 tpb1 tpa2 tpb2 gm1_1 gm1_2 gm1_3 gm1_4 gm2_1 gm2_2 gm2_3 gm2_4 gm3_1 gm3_2 gm3_3 gm3_4 ttu ttd vtu vtd t1in_5 t2in_5 t3in_5 t1o_1 t1o_2 t1o_3 t1o_4 t1o_5 t2o_1 t2o_2 t2o_3 t2o_4 t2o_5 t3o_1 t3o_2 t3o_3 t3o_4 t3o_5 tr1 tf1 tr2 tf2 tr3 tf3 i1 i2 i3
@@ -216,12 +213,12 @@ let vlo = vtu - 0.01
 let vhi = vtu + 0.01
 set vlo = "$&vlo"
 set vhi = "$&vhi"
-meas tran a1 when v(in1)=$vlo rise=2 td=210n
-meas tran b1 when v(in1)=$vhi rise=2 td=210n
-meas tran a2 when v(in2)=$vlo rise=2 td=210n
-meas tran b2 when v(in2)=$vhi rise=2 td=210n
-meas tran a3 when v(in3)=$vlo rise=2 td=210n
-meas tran b3 when v(in3)=$vhi rise=2 td=210n
+meas tran a1 when v(in1)=$vlo rise=2 td=90n
+meas tran b1 when v(in1)=$vhi rise=2 td=90n
+meas tran a2 when v(in2)=$vlo rise=2 td=90n
+meas tran b2 when v(in2)=$vhi rise=2 td=90n
+meas tran a3 when v(in3)=$vlo rise=2 td=90n
+meas tran b3 when v(in3)=$vhi rise=2 td=90n
 foreach m a1 b1 a2 b2 a3 b3
   if length($m) = 0
     let ok = 0

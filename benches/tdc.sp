@@ -6,9 +6,11 @@ Olispan TDC bench: tap delay and INL with the clock spine, gating, decoding, t_v
 * (MC_MM_SWITCH = 1, seed = the sample's number); without, the nominal chain.
 * Runs (one .control, three transients):
 *  A  chain and clock: en rises at 1 ns with ref low (chain running), a 1 GHz
-*     `in` starts at 1.2 ns; its first rising and falling edges cross the
-*     whole chain, then ref rises at 5.2 ns and the flops' clock runs along
-*     the spine. Every chain node d0..d89, every spine node (c0..c88, the
+*     `in` starts at 4.2 ns, once whatever the operating point left in the
+*     chain has drained (a mismatch sample's operating point may send a
+*     pulse along it); its first rising and falling edges cross the whole
+*     chain, then ref rises at 8.2 ns and the flops' clock runs along the
+*     spine. Every chain node d0..d89, every spine node (c0..c88, the
 *     drivers' nodes ck0..ck3 among them), g and na are written at <= 4 ps:
 *     each tap's switching delay T_i = (crossing of d_i and d_(i+1) after the
 *     `in` edge) - (its flop's clock after ref), so the tap delay, INL and
@@ -62,13 +64,13 @@ XDUT refp inp en
 Vain inp in 0 $ ammeter: the TDC's in pin
 Varef refp ref 0 $ ammeter: the TDC's ref pin
 * ref: the refbuf, its ref_in through 50 ohm
-Vref1 sref sr1 pulse(0 {vdd} 5.2n 80p 80p 10n 20n)
+Vref1 sref sr1 pulse(0 {vdd} 8.2n 80p 80p 10n 20n)
 Vref2 sr1 0 pulse(0 0 1u 80p 80p 1n 2n)
 Rref sref ref_in 50
 Xrb ref_in 0 0 ref vdl 0 refbuf
 CwRef ref 0 10f $ * estimate: the top's ref wire to the TDC tree root and retime
 * in: a copy of the DCO's output stage 2, its input from a source through 50 ohm
-Vin sin 0 pulse({vdd} 0 1.2n 60p 60p 440p 1n)
+Vin sin 0 pulse({vdd} 0 4.2n 60p 60p 440p 1n)
 Rin sin o1 50
 Cwo1 o1 0 2f $ * estimate: as in the DCO
 XMO2N in o1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the DCO's out stage 2
@@ -363,7 +365,7 @@ print @m.xdut.xt87.xmia.msky130_fd_pr__nfet_01v8[delvto] @m.xdut.xt87.xmib.msky1
 * ---- end of the draw check
 * --- A: chain and clock timing, gate stop
 save vain#branch varef#branch v(in) v(ref) v(xdut.g) v(xdut.na) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.d8) v(xdut.d9) v(xdut.d10) v(xdut.d11) v(xdut.d12) v(xdut.d13) v(xdut.d14) v(xdut.d15) v(xdut.d16) v(xdut.d17) v(xdut.d18) v(xdut.d19) v(xdut.d20) v(xdut.d21) v(xdut.d22) v(xdut.d23) v(xdut.d24) v(xdut.d25) v(xdut.d26) v(xdut.d27) v(xdut.d28) v(xdut.d29) v(xdut.d30) v(xdut.d31) v(xdut.d32) v(xdut.d33) v(xdut.d34) v(xdut.d35) v(xdut.d36) v(xdut.d37) v(xdut.d38) v(xdut.d39) v(xdut.d40) v(xdut.d41) v(xdut.d42) v(xdut.d43) v(xdut.d44) v(xdut.d45) v(xdut.d46) v(xdut.d47) v(xdut.d48) v(xdut.d49) v(xdut.d50) v(xdut.d51) v(xdut.d52) v(xdut.d53) v(xdut.d54) v(xdut.d55) v(xdut.d56) v(xdut.d57) v(xdut.d58) v(xdut.d59) v(xdut.d60) v(xdut.d61) v(xdut.d62) v(xdut.d63) v(xdut.d64) v(xdut.d65) v(xdut.d66) v(xdut.d67) v(xdut.d68) v(xdut.d69) v(xdut.d70) v(xdut.d71) v(xdut.d72) v(xdut.d73) v(xdut.d74) v(xdut.d75) v(xdut.d76) v(xdut.d77) v(xdut.d78) v(xdut.d79) v(xdut.d80) v(xdut.d81) v(xdut.d82) v(xdut.d83) v(xdut.d84) v(xdut.d85) v(xdut.d86) v(xdut.d87) v(xdut.d88) v(xdut.d89) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.ck0) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.c16) v(xdut.c17) v(xdut.c18) v(xdut.c19) v(xdut.c20) v(xdut.c21) v(xdut.c22) v(xdut.c23) v(xdut.c24) v(xdut.c25) v(xdut.c26) v(xdut.c27) v(xdut.c28) v(xdut.c29) v(xdut.c30) v(xdut.c31) v(xdut.c32) v(xdut.ck1) v(xdut.c34) v(xdut.c35) v(xdut.c36) v(xdut.c37) v(xdut.c38) v(xdut.c39) v(xdut.c40) v(xdut.c41) v(xdut.c42) v(xdut.c43) v(xdut.c44) v(xdut.c45) v(xdut.c46) v(xdut.c47) v(xdut.c48) v(xdut.c49) v(xdut.c50) v(xdut.c51) v(xdut.c52) v(xdut.c53) v(xdut.c54) v(xdut.ck2) v(xdut.c56) v(xdut.c57) v(xdut.c58) v(xdut.c59) v(xdut.c60) v(xdut.c61) v(xdut.c62) v(xdut.c63) v(xdut.c64) v(xdut.c65) v(xdut.c66) v(xdut.c67) v(xdut.c68) v(xdut.c69) v(xdut.c70) v(xdut.c71) v(xdut.c72) v(xdut.c73) v(xdut.c74) v(xdut.c75) v(xdut.c76) v(xdut.ck3) v(xdut.c78) v(xdut.c79) v(xdut.c80) v(xdut.c81) v(xdut.c82) v(xdut.c83) v(xdut.c84) v(xdut.c85) v(xdut.c86) v(xdut.c87) v(xdut.c88)
-tran 4p 7.4n 0 4p
+tran 4p 10.4n 0 4p
 wrdata tdc_chain.txt vain#branch varef#branch v(in) v(ref) v(xdut.g) v(xdut.na) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.d8) v(xdut.d9) v(xdut.d10) v(xdut.d11) v(xdut.d12) v(xdut.d13) v(xdut.d14) v(xdut.d15) v(xdut.d16) v(xdut.d17) v(xdut.d18) v(xdut.d19) v(xdut.d20) v(xdut.d21) v(xdut.d22) v(xdut.d23) v(xdut.d24) v(xdut.d25) v(xdut.d26) v(xdut.d27) v(xdut.d28) v(xdut.d29) v(xdut.d30) v(xdut.d31) v(xdut.d32) v(xdut.d33) v(xdut.d34) v(xdut.d35) v(xdut.d36) v(xdut.d37) v(xdut.d38) v(xdut.d39) v(xdut.d40) v(xdut.d41) v(xdut.d42) v(xdut.d43) v(xdut.d44) v(xdut.d45) v(xdut.d46) v(xdut.d47) v(xdut.d48) v(xdut.d49) v(xdut.d50) v(xdut.d51) v(xdut.d52) v(xdut.d53) v(xdut.d54) v(xdut.d55) v(xdut.d56) v(xdut.d57) v(xdut.d58) v(xdut.d59) v(xdut.d60) v(xdut.d61) v(xdut.d62) v(xdut.d63) v(xdut.d64) v(xdut.d65) v(xdut.d66) v(xdut.d67) v(xdut.d68) v(xdut.d69) v(xdut.d70) v(xdut.d71) v(xdut.d72) v(xdut.d73) v(xdut.d74) v(xdut.d75) v(xdut.d76) v(xdut.d77) v(xdut.d78) v(xdut.d79) v(xdut.d80) v(xdut.d81) v(xdut.d82) v(xdut.d83) v(xdut.d84) v(xdut.d85) v(xdut.d86) v(xdut.d87) v(xdut.d88) v(xdut.d89) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.ck0) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.c16) v(xdut.c17) v(xdut.c18) v(xdut.c19) v(xdut.c20) v(xdut.c21) v(xdut.c22) v(xdut.c23) v(xdut.c24) v(xdut.c25) v(xdut.c26) v(xdut.c27) v(xdut.c28) v(xdut.c29) v(xdut.c30) v(xdut.c31) v(xdut.c32) v(xdut.ck1) v(xdut.c34) v(xdut.c35) v(xdut.c36) v(xdut.c37) v(xdut.c38) v(xdut.c39) v(xdut.c40) v(xdut.c41) v(xdut.c42) v(xdut.c43) v(xdut.c44) v(xdut.c45) v(xdut.c46) v(xdut.c47) v(xdut.c48) v(xdut.c49) v(xdut.c50) v(xdut.c51) v(xdut.c52) v(xdut.c53) v(xdut.c54) v(xdut.ck2) v(xdut.c56) v(xdut.c57) v(xdut.c58) v(xdut.c59) v(xdut.c60) v(xdut.c61) v(xdut.c62) v(xdut.c63) v(xdut.c64) v(xdut.c65) v(xdut.c66) v(xdut.c67) v(xdut.c68) v(xdut.c69) v(xdut.c70) v(xdut.c71) v(xdut.c72) v(xdut.c73) v(xdut.c74) v(xdut.c75) v(xdut.c76) v(xdut.ck3) v(xdut.c78) v(xdut.c79) v(xdut.c80) v(xdut.c81) v(xdut.c82) v(xdut.c83) v(xdut.c84) v(xdut.c85) v(xdut.c86) v(xdut.c87) v(xdut.c88)
 destroy all
 * --- B: 1 GHz, one loop cycle (power) then the sweep

@@ -156,17 +156,31 @@ def draws(fname):
     return out
 
 
-# each tap's data source: odd taps' a rises, even taps' falls, at u<i>
+# each tap's data source: odd taps' a rises, even taps' falls, at u<i>; then
+# np<i> pulses of width pw<i> (the edges behind it until the cell's chain drains)
 def pulse(i, u):
-    return f"[ 0 $vdv {u} 60p 60p $pwv $perv ]" if i % 2 else f"[ $vdv 0 {u} 60p 60p $pwv $perv ]"
+    return (f"[ 0 $vdv {u} 60p 60p $pw{i} $per{i} $np{i} ]" if i % 2
+            else f"[ $vdv 0 {u} 60p 60p $pw{i} $per{i} $np{i} ]")
 
 
 block(DECK, "* ---- data sources (written by benches/tdc_offset_gen.py)", "* ---- end of the data sources",
       [x for i in range(N) for x in (
           f"Vd{i} sd{i} 0 pulse(" + ("0 {vdd}" if i % 2 else "{vdd} 0") + " 1n 60p 60p {0.5/fdco-60p} {1/fdco})",
           f"Rd{i} sd{i} g{i} 50")])
-# the search: bisection of every u<i> at once; then the two check runs
+# the search: bisection of every u<i> at once; then the sweep around its results
 S = [f"set u{i} = \"$ust\"" for i in range(N)]
+# the edges that pass tap i after the sampled one: those in the chain when g
+# falls (at tg), tap i's inputs (i + 3) stages from na: k = floor((tg + (i + 3)
+# tau - tsmp) / half period); k = 0 holds the data after its edge, else np =
+# ceil(k / 2) whole pulses (2 np - 1 edges) and the data ends at rest
+S += ["* edges behind the sampled one, until the chain drains"]
+for i in range(N):
+    S += [f"let kx = floor(($tgv + {i + 3} * $tauv - $tsmpv) / $hpv)",
+          "if kx < 1", "  let npx = 1", "  let pwx = 20n", "  let prx = 40n", "else",
+          "  let npx = ceil(kx / 2)", "  let pwx = $pwv", "  let prx = $perv", "end",
+          f"set np{i} = \"$&npx\"", f"set pw{i} = \"$&pwx\"", f"set per{i} = \"$&prx\""]
+S += ["echo \"# tap np pw (s): the data's pulses after the sampled edge, their width\" > ofs_drain.txt"]
+S += [f"echo \"{i} $np{i} $pw{i}\" >> ofs_drain.txt" for i in range(N)]
 S += ["let it = 0", "while it < nstepsc"]
 S += [f"  alter @vd{i}[pulse] = " + pulse(i, f"$u{i}") for i in range(N)]
 S += ["  save $qvecs", "  tran 10p 4.95n 0 5p", "  linearize $qvecs"]
@@ -176,11 +190,17 @@ for i in range(N):
 S += ["  let hn = $h / 2", "  set h = \"$&hn\"", "  destroy all", "  let it = it + 1", "end",
       f"echo \"# tap u (s): the bisection's result\" > ofs_u.txt"]
 S += [f"echo \"{i} $u{i}\" >> ofs_u.txt" for i in range(N)]
-for name, sign in (("lo", "-"), ("hi", "+")):
-    S.append(f"* check {name}: every u{sign}dchk")
-    for i in range(N):
-        S += [f"let un = $u{i} {sign} dchkc", f"set uc{i} = \"$&un\"", f"alter @vd{i}[pulse] = " + pulse(i, f"$uc{i}")]
-    S += ["save $qvecs", "tran 10p 4.95n 0 5p", "linearize $qvecs", f"wrdata ofs_chk_{name}.txt $qvecs", "destroy all"]
+# the sweep: nsw runs with every u<i> at its result + (k - (nsw - 1)/2) dsw;
+# each flop's final q at each point goes to ofs_sweep.txt (k tap q)
+S += ["echo \"# k tap q (V): the sweep, every tap at u + (k - (nsw - 1)/2) dsw\" > ofs_sweep.txt",
+      "let ks = 0", "while ks < nswc", "  let off = (ks - (nswc - 1) / 2) * dswc", "  set offv = \"$&off\"",
+      "  set kv = \"$&ks\""]
+for i in range(N):
+    S += [f"  let un = $u{i} + $offv", f"  set uc{i} = \"$&un\"", f"  alter @vd{i}[pulse] = " + pulse(i, f"$uc{i}")]
+S += ["  save $qvecs", "  tran 10p 4.95n 0 5p", "  linearize $qvecs"]
+for i in range(N):
+    S += [f"  let qv = v(q{i})[495]", f"  echo \"$kv {i} $&qv\" >> ofs_sweep.txt"]
+S += ["  destroy all", "  let ks = ks + 1", "end"]
 block(DECK, "* ---- search (written by benches/tdc_offset_gen.py)", "* ---- end of the search", S)
 
 DB, DE = "* ---- draw check (written by benches/tdc_offset_gen.py)", "* ---- end of the draw check"

@@ -1,30 +1,41 @@
 #!/usr/bin/env python3
 """Post script of bench `tdc_offset` (benches/tdc_offset.sp): reads
-ofs_cal.txt, ofs_u.txt, ofs_chk_lo.txt, ofs_chk_hi.txt and ofs_draws.txt
-from $SIGNOFF_DIR, prints the flops' threshold figures as "name = number"
-and writes tdc_offsets.txt there (one line a tap; read by
-benches/tdc_table.py). Exits non-zero, printing nothing more, if a file is
-missing or a threshold can't be formed. Schematic figures; under
-`--samples` each run is one fixed-seed mismatch sample.
+ofs_cal.txt, ofs_u.txt, ofs_sweep.txt and ofs_draws.txt from $SIGNOFF_DIR,
+prints the flops' threshold figures as "name = number" and writes
+tdc_offsets.txt there (one line a tap; read by benches/tdc_table.py). Exits
+non-zero, printing nothing more, if a file is missing or a threshold can't
+be formed. Schematic figures; under `--samples` each run is one fixed-seed
+mismatch sample.
 
 Tap i's flop sees the DCO edge at theta_i (zero crossing of a_i - y_i, its
 + and - inputs) and its clock at s_i (rising vdd/2 crossing of its spine
 node). The cal run, with every data source at 1 ns, gives x_i(1 ns) =
 theta_i - s_i; a source delay u moves theta_i by u - 1 ns and nothing else
 (the flop's state at the operating point is the same in every run). The
-search leaves u*_i (ofs_u.txt); the threshold is x*_i = x_i(1 ns) + u*_i -
-1 ns. The check runs put every source at u*_i - dchk and u*_i + dchk: every
-flop's q must be high (edge seen) in the first and low in the second, each
-below 0.2 or above 0.8 vdd; else the run fails. So each x*_i is known to
-+-dchk (printed as ofs_bracket_ps).
+search leaves u*_i (ofs_u.txt); the sweep then puts every source at
+u*_i + (k - (nsw - 1)/2) dsw, k = 0..nsw-1, and writes each flop's final q
+(ofs_sweep.txt). Every q must be below 0.2 or above 0.8 vdd, and every flop
+must see the edge (q high) at k = 0 and miss it at k = nsw-1: a bracket of
++-(nsw - 1)/2 dsw; else the run fails. Near the threshold a flop may
+resolve either way in a window a fraction of a ps wide (its decisions
+along the sweep are then not one step), so the threshold is taken from the
+count n_i of points where it saw the edge: u_i = u*_i - (nsw - 1)/2 dsw +
+(n_i - 1/2) dsw, the step's middle when the decisions are one step, and
+x*_i = x_i(1 ns) + u_i - 1 ns.
 
 Printed: ofs_taps (N), ofs_mean_ps (the mean threshold, theta - s), the
 spread of x*_i: ofs_rms_ps (standard deviation), ofs_min_ps and ofs_max_ps
-(against the mean), ofs_bracket_ps, ofs_search_lo_ps and ofs_search_hi_ps
-(the least and greatest x*_i against the ends of the search's reach,
-x_mid -+ 2 h0 at tap 44; both must be positive). The tdc table script
-converts to taps with the tdc bench's tap of the same sample. Python 3
-with numpy.
+(against the mean), ofs_bracket_ps (half the widest transition: from the
+last point before a flop first missed the edge to the first point after it
+last saw it; dsw/2 when every flop's decisions are one step),
+ofs_nonmono_taps (flops whose decisions are not one step), ofs_search_lo_ps
+and ofs_search_hi_ps (the least and greatest x*_i against the ends of the
+search's reach, x_mid -+ 2 h0 at tap 44; both must be positive),
+ofs_odd_mean_ps and ofs_even_mean_ps (the mean threshold of the odd and of
+the even taps). The deck stops each tap's data once the cell's chain would
+have drained (ofs_drain.txt), so the decisions are read on still inputs.
+The tdc table script converts to taps with the tdc bench's tap of the same
+sample. Python 3 with numpy.
 """
 import os
 import re
@@ -66,7 +77,7 @@ def params():
                 got[name.lower()] = float(v.group(1)) * scale[v.group(2)]
             except (ValueError, AttributeError):
                 pass
-    for k in ("vdd", "x_mid", "h0", "dchk"):
+    for k in ("vdd", "x_mid", "h0", "nsw", "dsw"):
         if k not in got:
             fail(f"parameter {k} not found in run.sp")
     return got
@@ -109,13 +120,29 @@ def xcal(cal, n, p):
     return np.array(out)
 
 
-def decisions(name, n, vdd):
-    """Each q at the end of a check run, as True (seen) / False; fails on a q between 0.2 and 0.8 vdd."""
-    a = load(name)
-    q = np.array([a[f"v(q{i})"][-1] for i in range(n)]) / vdd
-    mid = np.nonzero((q > 0.2) & (q < 0.8))[0]
+def sweep(n, p):
+    """Each flop's decisions along the sweep: array (nsw, n) of True (seen)."""
+    path = os.path.join(D, "ofs_sweep.txt")
+    if not os.path.exists(path):
+        fail("ofs_sweep.txt missing: the sweep did not finish")
+    k_n = int(round(p["nsw"]))
+    q = np.full((k_n, n), np.nan)
+    for line in open(path):
+        w = line.split()
+        if not w or w[0].startswith("#"):
+            continue
+        try:
+            k, i, v = int(float(w[0])), int(w[1]), float(w[2])
+        except (ValueError, IndexError):
+            fail(f"ofs_sweep.txt: not `k tap q`: {line.strip()!r}")
+        if 0 <= k < k_n and 0 <= i < n:
+            q[k, i] = v / p["vdd"]
+    if np.isnan(q).any():
+        fail(f"ofs_sweep.txt lacks {int(np.isnan(q).sum())} of its {k_n * n} decisions")
+    mid = np.argwhere((q > 0.2) & (q < 0.8))
     if len(mid):
-        fail(f"{name}: tap {mid[0]}'s q at {q[mid[0]] * vdd:.2f} V: undecided")
+        k, i = mid[0]
+        fail(f"sweep point {k}: tap {i}'s q at {q[k, i] * p['vdd']:.2f} V: undecided")
     return q > 0.5
 
 
@@ -140,11 +167,18 @@ def main():
     if sorted(u) != list(range(n)):
         fail(f"ofs_u.txt holds {len(u)} taps, not 0..{n - 1}")
     u = np.array([u[i] for i in range(n)])
-    lo, hi = decisions("ofs_chk_lo.txt", n, p["vdd"]), decisions("ofs_chk_hi.txt", n, p["vdd"])
-    bad = [i for i in range(n) if not lo[i] or hi[i]]
+    seen = sweep(n, p)
+    k_n, dsw = seen.shape[0], p["dsw"]
+    bad = [i for i in range(n) if not seen[0, i] or seen[-1, i]]
     if bad:
-        fail(f"taps {bad[:10]}: not seen at u* - dchk or seen at u* + dchk (the search did not converge)")
-    thr = x1 + (u - 1e-9)
+        fail(f"taps {bad[:10]}: not seen at the sweep's first point or seen at its last"
+             f" (+-{(k_n - 1) / 2 * dsw * 1e12:g} ps about the search's result)")
+    cnt = seen.sum(axis=0)
+    first_miss = np.argmax(~seen, axis=0)
+    last_seen = k_n - 1 - np.argmax(seen[::-1], axis=0)
+    span = (last_seen - first_miss + 2) * dsw          # dsw for one step
+    nonmono = int(np.sum(last_seen >= first_miss))
+    thr = x1 + (u - 1e-9) + (-(k_n - 1) / 2 + cnt - 0.5) * dsw
     mean = thr.mean()
     reach_lo = p["x_mid"] - 2 * p["h0"] + (x1 - x1[44 if n > 44 else 0])
     reach_hi = p["x_mid"] + 2 * p["h0"] + (x1 - x1[44 if n > 44 else 0])
@@ -154,9 +188,13 @@ def main():
     print(f"ofs_rms_ps = {thr.std() * 1e12:.4f}")
     print(f"ofs_min_ps = {(thr.min() - mean) * 1e12:.4f}")
     print(f"ofs_max_ps = {(thr.max() - mean) * 1e12:.4f}")
-    print(f"ofs_bracket_ps = {p['dchk'] * 1e12:.4f}")
+    print(f"ofs_bracket_ps = {np.max(span) / 2 * 1e12:.4f}")
+    print(f"ofs_nonmono_taps = {nonmono}")
     print(f"ofs_search_lo_ps = {np.min(thr - reach_lo) * 1e12:.4f}")
     print(f"ofs_search_hi_ps = {np.min(reach_hi - thr) * 1e12:.4f}")
+    # odd taps see d(i) rise at a rising DCO edge, even taps see it fall
+    print(f"ofs_odd_mean_ps = {thr[1::2].mean() * 1e12:.4f}")
+    print(f"ofs_even_mean_ps = {thr[0::2].mean() * 1e12:.4f}")
 
     sp = open(os.path.join(D, "run.sp")).read()
     seed = re.search(r"(?im)^\.option\s+seed\s*=\s*(\d+)", sp)
@@ -166,7 +204,8 @@ def main():
         f.write("# flop thresholds of bench tdc_offset (benches/tdc_offset.sp), schematic\n")
         f.write(f"# run at {at.group(1).strip() if at else '(corner not stated)'}; mismatch "
                 f"{'on' if mm and mm.group(1) != '0' else 'off'}; seed {seed.group(1) if seed else '?'}\n")
-        f.write(f"# each threshold to +-{p['dchk'] * 1e12:g} ps; mean {mean * 1e12:.4f} ps; rms {thr.std() * 1e12:.4f} ps\n")
+        f.write(f"# each threshold to +-{np.max(span) / 2 * 1e12:g} ps ({nonmono} flops not one step along the sweep);"
+                f" mean {mean * 1e12:.4f} ps; rms {thr.std() * 1e12:.4f} ps\n")
         f.write("# columns: tap x_ps (threshold: theta - s at which the flop decides)\n")
         for i in range(n):
             f.write(f"{i} {thr[i] * 1e12:.4f}\n")

@@ -103,13 +103,15 @@ vin = a[:, col["v(in)"]]
 vref = a[:, col["v(ref)"]]
 vg = a[:, col["v(xdut.g)"]]
 vdd = float(np.percentile(vin, 95))
-t_en = 1.05e-9
+t_en = 4.05e-9                        # `in` starts at 4.2 ns, after the chain has drained
 tin_r = first(crossings(t, vin, vdd / 2, True), t_en, "`in` rising edge")
 tin_f = first(crossings(t, vin, vdd / 2, False), t_en, "`in` falling edge")
 t_ref = first(crossings(t, vref, vdd / 2, True), t_en, "ref rising edge")
 theta = np.zeros((2, N))
 for i in range(N):
     c = crossings(t, a[:, dcol[i]] - a[:, dcol[i + 1]], 0.0)
+    if np.any((c > t_en) & (c < tin_r)):
+        fail(f"tap {i}: its inputs cross before the `in` edge (the chain had not drained)")
     c = c[c > t_en]
     if len(c) < 2:
         fail(f"tap {i}: {len(c)} input crossings in run A (2 expected)")

@@ -3,11 +3,13 @@
 * - Header: PMOS legs of one unit (4/0.5) from vdd to the ring's virtual supply
 *   vv, every gate on vbp. bias.spice's replica is two units behind their
 *   switch, so a leg carries (its units / 2) x the bias current. Base leg 120
-*   units (always on, header code 0), hdr0 70, hdr1 410: codes 120, 190, 530,
-*   600 units. Code 0 keeps band 15 at fine 255 below 796 MHz at ff, 1.89 V,
-*   -40 C; code 1 is the smallest step that leaves no gap below 1000 MHz at ff
-*   with the passives high; code 3 is the top the ring reaches at ss, 1.71 V,
-*   -40 C with wire 1.2. A unit at 16 uA sits at gm/ID ~7.5 (oltable vgs --dev
+*   units (always on, header code 0), hdr0 78, hdr1 410: codes 120, 198, 530,
+*   608 units. Code 0 keeps band 15 at fine 255 below 796 MHz at ff, 1.89 V,
+*   -40 C. Code 1 sits between two limits: band 0 at fine 128 must reach
+*   1020 MHz at ss, 1.71 V, -40 C with the passives high, and its band 15 at
+*   fine 255 must stay under code 0's reach at ff, -40 C with the passives
+*   high (a smaller code 1 fails the first, a larger the second). Code 3 is
+*   the top the ring reaches at ss, 1.71 V, -40 C with wire 1.2. A unit at 16 uA sits at gm/ID ~7.5 (oltable vgs --dev
 *   pfet_01v8 --l 0.5 --w 4 --id 16u): strong enough inversion for matching
 *   and flicker, Vsg ~1.2 V leaves vv its headroom.
 *   Each leg is switched at its source by a PMOS of 1.5/0.15 a unit, gate low
@@ -40,8 +42,8 @@
 * ---- legs' gates where they are
 XMsb sb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=120 mult=120 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ base switch, always on: the same drop as a switched leg
 XMhb vv vbp sb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=120 mult=120 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base leg, always on: header code 0
-XMs0 s0 h0b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=70 mult=70 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hdr0 source switch, on when the bit is 1
-XMh0 vv vbp s0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=70 mult=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr0 leg
+XMs0 s0 h0b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=78 mult=78 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hdr0 source switch, on when the bit is 1
+XMh0 vv vbp s0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=78 mult=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr0 leg
 XMs1 s1 h1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=410 mult=410 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hdr1 source switch, on when the bit is 1
 XMh1 vv vbp s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=410 mult=410 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hdr1 leg
 * ---- bit inverters: switch gates low when the bit is 1
@@ -130,8 +132,20 @@ Cwn3 n3 vss {wire*385f} $ * estimate
 Cwvv vv vss 20f $ * estimate
 * ---- output buffer from n3: TDC chain input, divider, retime clock and outbuf input
 * ---- (~30 fF) and 15 fF of wire: ~45 fF, edges <= 60 ps at slow
-XMo1n o1 n3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stage 1 on vv: threshold tracks the ring swing
-XMo1p o1 n3 vv vv sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ stage 1 p, p/n = 2.5: raises its threshold on the starved swing (vv ~1.25 V) so clk duty is 48-51% at tt, slow, fast, sf, fs (w=10 gave 55-56%)
+* ---- stage 1 on vdd, AC-coupled from n3 and held at its own trip point, so it
+* ---- switches near the middle of n3's swing whatever vv is
+XCo1 n3 g1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ ~165 fF coupling: the trip point leaves vv
+XRo1 o1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=30 $ ~29 kohm DC restore: g1's mean at o1's mean; linear, unlike xhigh_po
+XMo1n o1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stage 1 n
+XMo1p o1 g1 e1 vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ stage 1 p: 2.6 n, the switch's drop made up
+XMo1e e1 stp vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ stage 1 supply switch, 2 x its p: off while the ring is stopped
+XMo1k o1 stp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring stopped: o1 and g1 low, out rests at vdd
+* ---- stop detect from vbp: en low puts vbp at vdd and stops the ring
+XMrp run vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one header unit: run high while the bias runs
+XMrn run vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, a few uA: run low with vbp at vdd
+XMsn stp run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stp = not run
+XMsp stp run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stp = not run
+* ---- stage 2
 XMo2n out o1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stage 2 on vdd: ~45 fF with edges < 60 ps at slow
 XMo2p out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ stage 2, p = 1.9 n: edges matched at slow
 Cwo1 o1 vss 2f $ * estimate

@@ -11,10 +11,11 @@
 // unused bits tied low in the deck): ngspice's Icarus link keeps each port's
 // value in one 32-bit word and garbles a wider one (design review F1).
 // closed (bench only) is the logic's loop_on: the T deck ends ten cycles
-// after it rises. phase_lock (bench only) is the lock detector's phase rule
-// (16 cycles within 1/16 UI): run S ends 1 us after it rises, since the
-// logic's lock also needs a right div-edge count over 256 reference cycles
-// (5.1 us, past S's 2.6 us cap).
+// after it rises. settled (bench only) rises after 16 cycles with the
+// logic's phase error within 1/8 UI: run S ends 1 us after it rises. The
+// logic's lock needs a right div-edge count over 256 reference cycles (5.1
+// us, past S's cap), and the detector's own phase rule (1/16 UI) can wait
+// on the TDC's INL; S is judged from DCO edges, never from either.
 // The logic runs from the bench's presets: CAL_EN_RESET = 0 (the codes and
 // kinv of the registers, no acquisition) and DITH_EN_RESET = 0 (refbuf's
 // dither off), as the runs are placed; the LMS is on, as in the product.
@@ -64,7 +65,7 @@ module loop_top #(
     output logic             ckr,
     output logic             div,
     output logic             closed,   // bench only: the logic's loop_on, for the T deck's end
-    output logic             phase_lock // bench only: the lock detector's phase rule, for S's end
+    output logic             settled   // bench only: S's end, 16 cycles within 1/8 UI
 );
     logic [TDC_N-1:0] tdc_q;
     logic [127:0]     tdc_in;
@@ -112,7 +113,13 @@ module loop_top #(
 
     // ---- bench checks and trace (not product logic) ----
     assign closed = u_ctrl.loop_on;
-    assign phase_lock = u_ctrl.u_lock.phase_ok;
+    // S's end: 16 cycles within 1/8 UI once the loop is on
+    localparam logic signed [19:0] EIGHTH = 20'sd131072;
+    logic [4:0] run8 = '0;
+    always @(posedge ckr)
+        if (!u_ctrl.loop_on || !u_ctrl.phi_ok || u_ctrl.phi_e >= EIGHTH || u_ctrl.phi_e <= -EIGHTH) run8 <= '0;
+        else if (run8 != 5'd16) run8 <= run8 + 5'd1;
+    assign settled = (run8 == 5'd16);
     integer fd, nref = 0, nx = 0;
     initial fd = $fopen(TRACE, "w");
     always @(posedge ref_clk) nref = nref + 1;

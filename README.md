@@ -38,15 +38,21 @@ ref_in ─► refbuf ──ref──┬─────────────�
 
 ## Results
 
-The DCO and bias changed in this issue (the DCO over -40 to 125 C); the rows
-below that quote the DCO, duty and the loop are still the landed design's (CI
-run of 912a325). This commit's DCO bench at tt (`signoff sim signoff/olispan.toml
-dco --corner tt`, folder build/signoff/dev-dco-tt, schematic): 595-2370 MHz,
-band overlap 61%, f(125 C)/f(-40 C) 1.021 at the 1000 MHz lock code and 1.046
-at the 796 MHz one, a header step within 0.004% of settled after 0.5 us, DCO
-and bias 5.54 mW near 1000 MHz. Its local CI (clone of 3c73772) failed: the
-loop bench reached its 60-minute limit at every corner (signoff/pending,
-loop-cost).
+The DCO, bias, output stage and refbuf changed in this issue (the DCO over
+-40 to 125 C); the table's rows that quote the DCO, duty, refbuf and the loop
+are still the landed design's (CI run of 912a325) unless they say otherwise.
+This issue's block runs (`signoff sim signoff/olispan.toml BENCH --corner C`,
+folders under build/signoff/, schematic):
+
+| figure | value | run |
+|---|---|---|
+| range, overlap (dco) | 617.6-2412.4 MHz tt, 549.9-1974.2 slow, 746.1-3174.0 fast; band overlap 60.9, 60.3, 61.3% | dev-dco3 |
+| f(125 C)/f(-40 C) at the lock codes (dco_tempco, dco_tempco_796) | 0.973-1.107 at 1000 MHz and 0.944-1.132 at 796 MHz over tt, slow, fast (limits 0.82-1.22) | dev-dco3 |
+| header step, f 0.5 us after against 0.8 us (dco_hdr_settle) | within 0.004-0.024% (limit 0.5%) | dev-dco3 |
+| end codes at -40 and 125 C, wire 0.25 (x_range_low, x_range_high, x_cover) | 493.9-3172.7 MHz over slow, fast, tt and the five crossings; every target of 796-1000 MHz inside the picked header's bands, least margin 32.3 MHz (ff, 1.89 V, -40 C, passives high); with wire 1.2 gaps remain (pending x_cover_w12) | dev-ends-all |
+| duty, both wire estimates' headers | 49.4-51.7% over tt, slow, fast, sf, fs and ss -40 C, ff 125 C, two mismatch samples each (limit 45-55); out rests at vdd with en low | h-duty-* (note dco-duty-vv) |
+| refbuf dither step over the TDC tap | 0.753 tt, 0.733 slow, 0.714 fast, 0.774 ss -40 C, 0.762 ff 125 C, 0.773 ff 1.71 V 125 C, 0.733 ss passives low, 0.714 ff passives high (plan 0.70-0.80) | h-ref-* (note refbuf-dither-step) |
+| loop at tt, runs S, T1, T2 | settle 0.310 us, 16.7 ppm, 0 count and 0 sign errors, 9.08 mW (before the output stage and refbuf of this commit); run S again with this commit's DCO and the new end rule: settle 0.310 us, 21.6 ppm, ended at 1.649 us, 32.3 CPU minutes | dev-loop-tt, dev-s-tt |
 
 Every figure below is a **schematic** figure: no block is drawn or extracted
 yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,

@@ -73,5 +73,5 @@ fast (build/h-dco2-tt, -slow, -fast, schematic): met.
 Open: the sweep's figures (bypass on, reltol 1e-3) carry the bypass's
 code-dependent offsets of up to ~1%; the loop bench's transistor decks
 (bypass on with KLU) carry them too, so a fit at one code and a T run at
-another may differ by that much (told to the lead; those decks are not this
+another may differ by that much (noted for the loop bench; those decks are not this
 note's).

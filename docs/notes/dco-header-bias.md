@@ -20,7 +20,7 @@ legs and a base leg the current steps are B, B+a, B+b, B+a+b, which no choice
 makes geometric; the base leg is the largest leg, not "well below the others":
 the bottom of the range (header 0 must reach 1000 MHz at band 0 at every corner)
 and its top (header 3 with wire 1.2 at slow) fix the base and the total, and a
-small base leg would make the first step >= 1.6x. Told to the lead.
+small base leg would make the first step >= 1.6x. Noted for the header's sizing.
 
 Since (this issue, note dco-range-w12): the legs are 106/80/170 units
 (codes 106/186/276/356: 1.75, 1.48, 1.29 in current; 1.50, 1.26, 1.07 in

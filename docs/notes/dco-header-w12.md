@@ -5,7 +5,9 @@ slowest whose band 0 at fine 128 reaches 1.02 x the target) does not always
 hold the target in its bands. Some targets between 796 and 1000 MHz lie
 above the picked header's band 0 at fine 0 or below its band 15 at fine 255.
 Acquisition would end with cause 2 there, or lock with fine near a rail.
-With wire 0.25 every target is held at every corner and crossing. The figure
+With wire 0.25 every target is held at every corner and crossing since
+header code 1 moved to 198 units (note "dco: header code 1 left 990-1000 MHz
+without a header at ss, -40 C"; at 190 units slow, −40 °C missed by 58.8 MHz). The figure
 is dco_ends' cover_w12_mhz: over targets 796-1000 MHz by 2, the least
 distance of a target inside its pick's codes (negative: a gap, or the
 shortfall where no header reaches 1.02 x the target).

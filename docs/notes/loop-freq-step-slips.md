@@ -13,5 +13,5 @@ the peak as about 0.25 UI; that figure does not hold for this filter.
 **Fix (open).** agree_freq stays pending. Candidates for the next issue: a
 frequency feed-forward of N changes into the tuning word (ΔN·kinv), which
 the spread's triangle wants anyway, or a step of 1/16 (peak about 0.26 UI)
-if the lead revises the row. The settling run in CI stops before the step;
+if the row is revised. The settling run in CI stops before the step;
 `LOOP_STEP=1` adds the step and its 1.5 µs tail.

@@ -1,113 +1,151 @@
-# refbuf: dither step 0.75 tap, a buffer ahead of the dither node
+# refbuf: dither step 0.75 tap, transmission gates as the load
 
 What was asked: the design review "Review of the lock and logic landings",
-finding G9, and Olispan architecture (refbuf row; "Loop equations",
-Dither) move refbuf's dither step from about 0.62 TDC tap to 0.75 tap,
-within 0.7-0.8 tap at every corner, the crossings ss 1.71 V -40 C and
-ff 1.89 V 125 C included. Four steps of 0.75 tap null the TDC's tap-rate
-tone and its next two harmonics.
+finding G9, and the Olispan architecture (refbuf row; "Loop equations",
+Dither) set refbuf's dither step to 0.75 TDC tap, within 0.70-0.80 tap at
+every corner: tt, slow, fast and the crossings cold_ss (ss 1.71 V -40 C),
+hot_ff (ff 1.89 V 125 C), hot_ff_lv (ff 1.71 V 125 C), ss_rlow and
+ff_rhigh. Four steps of 0.75 tap null the TDC's tap-rate tone and its next
+two harmonics. The refbuf bench also needed 37-40 minutes a run.
 
-What was seen: scaling the gate loads alone could not hold the window.
-With the loads at 2.4 um (n and p pairs, 0.5 um long) the step was 0.75
-tap at tt but 0.67 at ss -40 C and 0.82 at ff 125 C. Changing the load's
-kind moved the spread between those two crossings (ff 125 C over ss -40 C)
-only from 1.22 (n+p pair) to 1.15 (PMOS only) or 1.35 (NMOS only); the
-window allows 1.14. Scratch runs, schematic: refbuf alone on the bench's
-square input and loads, tap from a TDC-only deck at the same corner
-(25.50 / 33.23 / 19.78 / 32.22 / 22.10 ps at tt / slow / fast /
-ss -40 C / ff 125 C).
+## Where it stood
 
-Cause: node `a` was driven straight from the Schmitt's output `sn`, and
-`sn` falls about as slowly as `ref_in` rises (10-90 % in 130-180 ps on
-the bench's 1 ns square edge). `a` followed that ramp, so much of the step
-was set by the input's slope, which does not move with the FET corner,
-while the TDC tap does. The step thus changed less over the corners than
-the tap. The same ramp made the step depend on the input: each added unit
-of load added less delay at ss -40 C.
+An earlier working tree put a two-inverter buffer (s1, s2) between the Schmitt's
+output sn and a's inverter, so that a rises from a sharp edge, and loaded a
+through transmission gates (3 um n and p) with a PMOS gate (3.6/0.5 um a
+unit). The step over the tap was 0.746 tt, 0.774 fast, 0.721 ss -40 C,
+0.776 ff 125 C, but 0.676 at slow (that working tree's runs; folders not kept).
+The buffer stays: it took the input's slope out of the step.
 
-Fix (spice/refbuf.spice):
-- A two-inverter buffer (s1, s2) between `sn` and a's inverter, skewed
-  so that each stage switches early on the timed edge: s1 p 6 / n 1.5 um,
-  s2 n 4 / p 3 um. `a` now rises from a sharp edge, and the step is the
-  delay of a loaded inverter, as the tap is.
-- The dither load is now a PMOS gate alone (3.6/0.5 um a unit; bit 1 is
-  two units, m=2 mult=2). Its channel stays inverted from 0 to about
-  vdd - Vtp, over a's rise to the pre-driver's threshold; the n/p pair's
-  n gate came on only above Vtn, which cost charge at high Vt.
-- The transmission-gate switches went from 1.5 to 3 um. With 1.5 um the
-  first unit (code 0 to 1) added about 14 % less delay than the next at
-  ff 125 C, the switch's resistance hiding part of the load on a sharp
-  edge; at 3 um the three single steps lie within 2-4 %.
-- Kept: the Schmitt (thresholds), the keepers, the local inverters, the
-  pre-driver and driver, and the code-change rule (code changes while `a`
-  is high, the load held at vdd by its keeper).
+## Cause
 
-Cost: a's inverter now fires after two more stages. The delay from the
-loop's REF source to ref (delay_loop_ps) rose by 22-40 ps: 352.9 to 381.6
-at tt, 462.4 to 496.8 slow, 266.0 to 288.3 fast, 392.1 to 431.8 at
-ss -40 C, 330.2 to 353.5 at ff 125 C. The earlier figures are from a
-scratch copy of the bench (TDC tap fixed from the TDC-only deck): at tt the
-block as it was; at the other corners the same topology with 2.4 um loads,
-which sit behind off switches at code 0, where delay_loop_ps is read.
-Power rose slightly (tt 0.148 to 0.154 mW, the buffer's switching), far
-below 0.7 mW.
+Scratch runs (schematic; folders under /work/scratch/ref, outside git): the
+bench's square input and loads, each variant in the same deck, the tap from
+24 of the TDC's tap cells at the same corner (within 0.01 % of the tdc
+cell's d10-d50 tap at tt: 25.502 against 25.503 ps, run v0). Step over
+tap, mean of the three single steps:
 
-Scratch runs before the choice (same set-up as above; step over tap,
-mean of the three single steps; ss -40 C / ff 125 C):
+| load on a (run) | slow | cold_ss | hot_ff_lv | hot_ff | greatest / least |
+|---|---|---|---|---|---|
+| as it stood: 3 um gates, PMOS 3.6/0.5 (b2) | 0.675 | 0.719 | 0.761 | 0.776 | 1.150 |
+| PMOS gate on a, its source and drain switched by a strong inverter, no switch in the path (b3, 8.4/0.5 um) | 0.741 | 0.689 | 0.839 | 0.889 | 1.290 |
+| as it stood, switch gates driven by two local inverters (b4, t3) | 0.706 | 0.747 | 0.781 | 0.795 | 1.126 |
+| the same, 6 um switches, PMOS 2.6 (b4, t6s) | 0.839 | 0.887 | 0.919 | 0.920 | 1.097 |
+| the same, 10 um switches, PMOS 2.2 (b4, t10s) | 1.055 | 1.129 | 1.153 | 1.142 | 1.093 |
+| switches alone, 6.5 um, no PMOS gate (b6, c2) | 0.679 | - | - | 0.710 | 1.045 (two corners) |
+| switches alone, 8 um, no PMOS gate (b6, c4) | 0.814 | - | - | 0.851 | 1.046 (two corners) |
 
-| variant | ss -40 C | ff 125 C | ratio |
-|---|---|---|---|
-| old topology, n+p loads 2.4/0.5 um | 0.671 | 0.819 | 1.22 |
-| old topology, PMOS loads 4.8/0.5 um | 0.783 | 0.897 | 1.15 |
-| old topology, PMOS loads 9.5/0.15 um | 0.646 | 0.730 | 1.13 |
-| buffer, 1.5 um switches, PMOS 5.4/0.5 um | 0.704 | 0.730 | 1.04 (single steps 0.65-0.79 at ff 125 C) |
-| buffer, 3 um switches, PMOS 4.0/0.5 um | 0.760 | 0.816 | 1.07 (single steps within 2-4 %) |
+Two things set the spread:
+- The PMOS gate load grows faster than the tap towards ff and hot: alone
+  and driven stiffly (b3) it spreads 1.29 from cold_ss to hot_ff. The
+  switch's resistance in series hid part of it, more at ff, which is why
+  the old load spread only 1.15.
+- The switches' gates were not stiff: the n switch's gate was the dith pin
+  itself (a kit buffer, 1 kohm in the bench, shared by three copies) and
+  the p switch's gate a minimum inverter. a's edge couples into both gates
+  through the switches' channels. The step therefore moved with the pin's
+  source: the same cell read 0.705 at slow and 0.794 at hot_ff in a deck
+  where four copies shared the pins (b1) against 0.675 and 0.776 with
+  another mix (b2).
 
-Test: bench `refbuf`, schematic, at the three locked corners and the two
-crossings. signoff's refbuf runs stopped at its 30-minute time-out (the
-bench needed about 37 minutes a run on this machine while it was shared),
-so each deck signoff wrote was run to its end by hand, unchanged, in its
-own folder: `cd build/signoff/h-ref/C/spec/refbuf/CORNER && ngspice -b
-run.sp` (output in run_direct.log there).
+The switches' own channel and junction capacitance is transistor
+capacitance of the kind that loads a TDC chain node; as a load alone, with
+stiff gates, it follows the tap within 5 % from slow to hot_ff (b6).
 
-| corner (run folder) | step ps | tap ps | step/tap (least-greatest) | ref dip mV | power mW | delay_loop ps |
+## Fix (spice/refbuf.spice)
+
+- The PMOS gate loads are gone. Each bit's load is its transmission gate,
+  n and p 7.1/0.15 um (bit 1 two units, m=2 mult=2), onto a node c held at
+  vdd by a minimum keeper while off.
+- Two local inverters a bit (n 1 / p 2 um; bit 1's m=2) drive the switch
+  gates: d0b the p switch, d0t the n switch and the keeper. The dith pins
+  now see only an inverter's gate, and the step no longer depends on what
+  drives them: at tt a scratch deck with one copy on the pins (b7, tmax
+  200 ps) read 0.7529 tap, the bench with three copies sharing them
+  0.7528.
+- 7.1 um from the two switch-only runs (6.5 and 8 um), for a mean of 0.75.
+- Kept: the Schmitt (thresholds, noise), the buffer s1/s2, a's inverter,
+  the pre-driver and the driver (55 fF), and the code-change rule (the
+  code changes while a is high; the off node waits at vdd, a's level).
+
+## Bench (benches/refbuf.sp)
+
+- Four cycles of warm-up instead of ten: codes 0,1,2,3,0 on the edges at
+  100-180 ns, the transient 186 ns instead of 304. A copy held at code 0
+  on the square in the scratch decks moved by 0.1 ps or less from the
+  fifth edge to the eighth (b2: tt, slow, fast, cold_ss, hot_ff,
+  hot_ff_lv), under 0.002 tap on the mean step; on the 0.6 Vpp sine at
+  cold_ss, the slowest to settle, a lone copy holds its delay within 0.1 ps
+  from the third edge to the twelfth (b8).
+- The tap is still read from a whole tdc cell: signoff writes into a run
+  only the cells its deck instantiates, and refuses a bench `cell` list
+  naming a cell the deck does not instantiate, so a short chain of the
+  TDC's tap cells cannot be used. A ceiling of 200 ps instead of 20 ps on
+  the time step saved almost nothing (a scratch deck with the tdc cell: 339
+  against 358 s), so the bench keeps 20 ps.
+- The bench's header no longer quotes the old window or a run time.
+- signoff/olispan.toml: refbuf `minutes = 25` (about twice the longest run).
+
+Cost a run: 12-13 minutes wall (tt 752 s, slow 781, fast 800, cold_ss 785,
+hot_ff 715, hot_ff_lv 783, ss_rlow 789, ff_rhigh 764), two runs at once on
+a machine shared with other runs, against 37-40 minutes
+before. The tdc cell's ~1800 devices are most of what is left.
+
+## Runs
+
+`signoff sim signoff/olispan.toml refbuf --corner C -j 2 --out
+build/signoff/h-ref-C`, schematic, the committed spice/tdc.spice (N = 88).
+Step over tap: mean of the three single steps (least-greatest single step):
+
+| corner (run folder) | step ps | tap ps | step/tap (least-greatest) | delay_loop ps | power mW | ref dip mV |
 |---|---|---|---|---|---|---|
-| tt (h-ref/tt) | 19.03 | 25.50 | 0.746 (0.741-0.749) | 0.075 | 0.154 | 381.6 |
-| slow (h-ref/slow) | 22.47 | 33.23 | **0.676 (0.662-0.689)** | 0.084 | 0.137 | 496.8 |
-| fast (h-ref/fast) | 15.33 | 19.81 | 0.774 (0.772-0.777) | 0.059 | 0.190 | 288.3 |
-| ss 1.71 V -40 C (h-ref/ss-40) | 23.23 | 32.22 | 0.721 (0.714-0.729) | see below | 0.137 | 431.8 |
-| ff 1.89 V 125 C (h-ref/ff125) | 17.17 | 22.13 | 0.776 (0.764-0.795) | 0.114 | 0.275 | 353.5 |
+| tt (h-ref-tt) | 19.2 | 25.50 | **0.753** (0.737-0.769) | 403.0 | 0.160 | 0.357 |
+| slow (h-ref-slow) | 24.37 | 33.23 | **0.733** (0.719-0.746) | 522.8 | 0.142 | 0.338 |
+| fast (h-ref-fast) | 14.13 | 19.78 | **0.714** (0.698-0.728) | 303.6 | 0.196 | 0.330 |
+| cold_ss (h-ref-cold_ss) | 24.93 | 32.22 | **0.774** (0.754-0.798) | 463.7 | 0.142 | see below |
+| hot_ff (h-ref-hot_ff) | 16.83 | 22.10 | **0.762** (0.760-0.765) | 367.1 | 0.280 | 0.373 |
+| hot_ff_lv (h-ref-hot_ff_lv) | 19.07 | 24.65 | **0.773** (0.767-0.779) | 411.5 | 0.163 | 0.344 |
+| ss_rlow (h-ref-ss_rlow) | 24.37 | 33.23 | **0.733** (0.719-0.746) | 503.2 | 0.135 | 0.337 |
+| ff_rhigh (h-ref-ff_rhigh) | 14.13 | 19.78 | **0.714** (0.698-0.728) | 318.3 | 0.206 | 0.326 |
 
-The ref dip at ss -40 C reads 1796 mV, and it is not a dip: on the
-0.6 Vpp sine, ref rises 3.01 ns after the source's mid crossing at that
-crossing (delay_sine06_ps), and the bench changes the code 3 ns after the
-source's edge and looks for the dip from then, so its window opens while
-that copy's ref is still low (the driver's kick-back takes it to -86 mV).
-The square and the 1.8 Vpp sine, high by then, show no dip. The old
-topology read the same (1795 mV, delay_sine06_ps 2995, scratch copy of the
-bench), so this is the bench's timing, not the change. In the loop
-the code changes at ckr, after ref has risen. The bench would need its
-window (and code change) timed from each copy's own ref edge to read this
-case.
+Every corner is inside 0.70-0.80 on the mean step; the spread from the
+least to the greatest is 1.084 (fast and ff_rhigh 0.714 to cold_ss
+0.774), against 1.15 before. The single steps differ by 1-6 % (the first
+unit adds a little more than the third, as a's edge slows with load); at
+fast and ff_rhigh the least single step is 0.698, just under 0.70, and at
+cold_ss the greatest is 0.798.
+The centre of the spread is about 0.744, a little under the nominal 0.75;
+the switch width (7.1 um) was set from two scratch corners before fast and
+cold_ss were known, and a rerun of all eight corners did not fit the time.
+About 7.2 um would centre it (scaling from 6.5 and 8 um; not run).
 
-Still open: slow (ss 1.71 V 125 C) is outside the window, 0.676 tap
-(single steps 0.662-0.689). No scratch run was made at slow before the
-bench runs: the old topology put slow between tt and ss -40 C, and the
-buffer changed that. The buffer removed most of the process spread (ff over
-ss at -40 C: 1.07, against 1.13 before) but left a temperature slope of its
-own: from -40 C to 125 C the step over the tap falls 6 % at ss and stays
-flat at ff, where the old topology's rose 8 % at both. Slow to fast is now
-1.145, more than the window's 1.143. Scratch runs at slow and fast (same set-up as
-above) with the buffer found no load that helps: PMOS 3.6/0.5 um 1.140,
-n+p 2.0/0.5 um 1.137, lvt n + p 1.8/0.5 um 1.136, PMOS 8/0.15 um 1.135, a
-weaker s2 1.136. Scaling the load only moves the window's edges: slow at
-0.70 puts fast and ff 125 C at about 0.80. Next to try: since the two
-drives have opposite temperature slopes, drive part of a's rise from sn
-directly (a small PMOS from sn beside MP4) and size the share so that the
-slopes cancel; then rerun all five corners.
+Against the design as it stood: delay_loop_ps rose by 15-26 ps (tt 381.6
+to 403.0, slow 496.8 to 522.8, fast 288.3 to 303.6), as the off switches'
+junctions (7.1 um n and p, three units) load a at code 0; power rose from
+0.154 to 0.160 mW at tt, far below 0.7 mW. The Schmitt, its thresholds and
+the .noise estimate are unchanged in kind (same devices; tt vth 1.016 /
+0.726 V, jitter_fs_est 1357 fs on the 0.6 Vpp sine, 64 fs on the square).
 
-Not covered: the step with the loop's own REF source (100 ps edges); the
-bench's dithered copies see a 1 ns square and the two sines. With the
-buffer the step on the 0.6 Vpp sine is within 1 % of the square's at all
-five corners (dither_step_sine06_ps; the old topology's was 10 % larger at
-tt), so the loop's sharper edge should read about the same.
+cold_ss: the ref dip reads 1798 mV and dither_step_sine06_ps 19.87 ps
+(the square's 24.93). On the 0.6 Vpp sine ref rises 3.11 ns after the
+source's mid crossing there (delay_sine06_ps), after the code change the
+bench times 3 ns from the source: that copy's code changes while its a is
+still low, and its dip window opens while its ref is low. The square and
+the 1.8 Vpp sine are unaffected. This is the bench's timing: the dip read
+the same before this change, when that copy's ref rose 3.01 ns after the
+source and its step still matched the square's; now they come about
+0.1 ns later, past the code change. (Not the shorter warm-up: a lone copy
+on that sine at cold_ss, scratch b8, settles from its third edge on, 3040.6
+ps within 0.1 ps through the twelfth.) In the loop the
+code changes at ckr, which follows ref. The bench would need the code change timed from each copy's
+own ref edge to read this case.
+
+## Not run, not covered
+
+- The retime bench's drives and loads (design review G17): not done.
+- The step with the loop's own REF source (100 ps edges); the step with
+  mismatch (no Monte Carlo of the switches).
+- A code change while a is low (see refbuf-dither-tgate: the older cell,
+  scratch, lifted a by 0.21 V and ref by under 1 mV).
+- The TDC's working tree was being changed in the same working tree during this
+  work (tdc_tap's ports); these runs used the committed tdc.spice.

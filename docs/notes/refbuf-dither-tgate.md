@@ -47,3 +47,8 @@ Bench refbuf, schematic, spice/tdc.spice with N = 88. Runs
 Not covered by the bench: a code change while `a` is low. A scratch run at
 tt (refbuf only) switched the codes at the falling edge. It lifted `a` by up
 to 0.21 V and moved ref by less than 1 mV.
+
+Later: the plan moved the step to 0.75 tap at every corner, crossings
+included. The gate load and switch sizes above no longer hold; see the note
+"refbuf: dither step 0.75 tap, transmission gates as the load"
+(refbuf-dither-step).

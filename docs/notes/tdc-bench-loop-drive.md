@@ -30,6 +30,16 @@ settles from the operating point: run B's first ref edge was at 0.03 ns
 mismatch, seed 2 at tt and seeds 1 and 2 at slow, the chain's operating
 point left a pulse that crosses the chain in the first 2 ns of run A, so its
 taps' first crossings after en are not the `in` edge (tap_ps 1.9 and -9.4
-ps, rise 14.6 against fall 30.0 ps). Fix, not yet run: start run A's `in`
-after the chain has drained (3 ns later, ref and the run's end with it) and
-take crossings after that.
+ps, rise 14.6 against fall 30.0 ps).
+
+**Run A's start (fix of failure 2).** Run A's `in` now starts at 4.2 ns,
+ref at 8.2 ns and the run ends at 10.4 ns (each 3 ns later); the post script
+takes crossings after 4.05 ns and fails if any tap's inputs cross between
+then and the `in` edge (the chain had not drained). In tt sample 2 (run
+build/signoff/h-tdc2-mc-tt, schematic) the operating point's pulse crossed
+79 taps' inputs, the last at 1.95 ns, and run A now measures the `in` edge:
+tap 25.490 / 25.549 ps (samples 1 / 2), span 2.243 / 2.248 ns, INL peak
+0.176 / 0.136 tap, INL fundamental 0.035 / 0.040 tap, stop 0.571 / 0.563
+ns, t_valid 1.25 / 1.00 ns (0.42 / 0.43 ns away from an edge), hold errors
+1 / 0, decode rms 0.549 / 0.539 tap, 2.06 / 2.04 mW. Slow samples: see
+below.

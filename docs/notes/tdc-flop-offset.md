@@ -56,3 +56,18 @@ such a table as it stands, and the split is a design question for the flop
 /work/scratch/tdc/v1g (data at 1 GHz); validation script
 /work/scratch/tdc/val/val.py against build/signoff/h-tdc-b-tt. Samples:
 build/signoff/h-tdcofs-tt (seeds 1, 2; check failed), h-tdc-mc-tt.
+
+**The bracket, mended.** The offset deck now stops each tap's data once the
+cell's own chain would have drained (ofs_drain.txt), so each decision is read
+on still inputs, and replaces the two check runs with a sweep about the
+bisection's result: every flop must see the edge at the sweep's first point
+and miss it at its last, and its threshold comes from the count of points at
+which it saw the edge (benches/tdc_offset_post.py says how). At tt with
+mismatch, seeds 1 and 2 (`signoff sim signoff/olispan.toml tdc_offset
+--corner tt --samples 2`, build/signoff/h-tdcofs3-mc-tt, schematic): all 88
+flops bracketed within 0.25 ps, none non-monotone or undecided; mean
+threshold 70.3 and 69.8 ps, rms 13.2 and 12.6 ps; odd taps 57.5 and 57.8 ps,
+even taps 83.1 and 81.8 ps. The split is the one found nominally, and the
+flops' own spread is about half a tap. Slow and fast were not run with this
+deck (a nominal run at slow was stopped before its end), and no table was
+written: the split still leaves half the code bins near zero width.

@@ -55,7 +55,8 @@ Rf7 pf7 f7 1k
 Xbias en vbp vdd 0 bias
 Xdut vbp h0 h1 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 out vdd 0 dco wire={wire}
 Cload out 0 45f
-.ic v(xdut.n1)=0 v(xdut.vv)={0.75*vdd}
+* stop detect preset running: a free start can fail the operating point (note loop-op-stop-detect)
+.ic v(xdut.n1)=0 v(xdut.vv)={0.75*vdd} v(xdut.run)={vdd} v(xdut.stp)=0
 .control
 set num_threads=1
 let vd = vddc

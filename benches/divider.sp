@@ -116,7 +116,8 @@ Rf7 pf7 f7 1k
 Xbias en vbp vdo 0 bias
 Xdco vbp h0 h1 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 dout vdo 0 dco wire={wire}
 Cdout dout 0 50f
-.ic v(xdco.n1)=0
+* stop detect preset running: a free start can fail the operating point (note loop-op-stop-detect)
+.ic v(xdco.n1)=0 v(xdco.run)={vdd} v(xdco.stp)=0
 
 * ---------------- part 2: the divider ----------------------------------
 * the clock: PULSE through 100 ohm into a copy of the DCO's output buffer

@@ -85,7 +85,8 @@ Xdut vbp h0 h1 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 out vdd 0 dco wire={wire}
 Cnext out 0 30f
 Xob out clk vddo 0 outbuf
 Cload clk 0 200f
-.ic v(xdut.n1)=0 v(xdut.vv)={vvic}
+* stop detect preset running: a free start can fail the operating point (note loop-op-stop-detect)
+.ic v(xdut.n1)=0 v(xdut.vv)={vvic} v(xdut.run)={vdd} v(xdut.stp)=0
 .control
 set num_threads=1
 let vd = vddc

@@ -18,9 +18,16 @@ gmin stepping, and so did a copy with .ic on the stage's g1 and o1 instead,
 or with the bias's .ic left out. In the solved copies g1 and o1 sat at the
 stage's trip point (0.842 V) and run at 1.80 V, stp at 0: the running state.
 
-**Fix.** The loop bench's fit decks and T decks set .ic on the stop detect at
-its running state (run at vdd, stp at 0), beside the bias and vv they
-already preset: the ring runs from its start in every one of them. The dco,
-dco_ends and duty benches solved at every corner they ran with this stage
-(build/signoff/dev-dco3, dev-ends-all, the duty runs of note dco-duty-vv)
-and are unchanged.
+The duty bench met the same trap in the CI run of 699c4b4 (.ci/run on a
+clean clone): at fast, mismatch sample 8, source stepping failed, ngspice
+fell to its transient operating point, and the run stopped at its 30-minute
+limit twice (the duty row gave no value there; the other 48 runs had solved,
+as had the 307 runs of note dco-duty-vv). That sample's deck with the same
+.ic added ran in 40 s, every operating point by source stepping, clk duty
+49.02% (wire 0.25) and 50.60% (wire 1.2) (/work/scratch/d8, schematic).
+
+**Fix.** Every deck that holds the DCO sets .ic on the stop detect at its
+running state (run at vdd, stp at 0): the loop bench's fit decks and T decks,
+beside the bias and vv they already preset, and the dco, dco_ends, duty and
+divider benches, beside their ring kick. The ring runs from its start in
+each of them, so the preset is the state the run reads anyway.

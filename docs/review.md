@@ -48,7 +48,7 @@ logic issue ("Logic complete"): the logic bench (tb/run_bench.sh, Icarus; behavi
 | F1 TDC word garbled by d_cosim's 32-bit ports | the word crosses in four 32-bit ports (benches/cosim/loop_top.sv) in every loop deck; the bench top prints XCHECK on any x or z logic input after REF's first edge and benches/loop.py fails the run on it; g from the words (rtl/gain_est.sv), the loop closes only once g is valid (loop_on = loop_en and g_ok); the 40-bit case tests/cases/cosim in the logic bench's script and the smoke deck; run S at every corner | logic bench 0 failures, the 40-bit word arrives whole; S: see lock_tt and lock_all in the README |
 | F2 CI took 94 minutes | TDC chain gated by REF (tdc bench gate_stop_ns, stopped_dn_edges); fits in parallel, each block delay once, header fits only as the rule asks, the band sweep in four decks; S starts as soon as its fit is done and runs at full priority, the T runs at nice 10; S's deck at vntol 0.1 mV and abstol 0.1 nA and the lock indicator over 16 cycles (note loop-s-cost); T decks that start settled and serve as their own probes, ending ten cycles after the loop closes (note loop-t-bias-settle); the loop bench prints cost_<run>_minutes, points a nanosecond and iterations a point; .ci/run prints each bench's CPU and the wall time | met: CI of b47f327 took 42 minutes on 8 cores (268.6 CPU minutes), the loop bench 32.0, 28.8 and 38.4 minutes at tt, slow and fast (note ci-loop-time-limit) |
 | F3 one-cycle logic path | `make sta` (tb/sta.sh; the logic bench prints it): Yosys mapping, OpenSTA at ss_100C_1v60 and ff_n40C_1v95, ckr 18.7 ns, 5% derate, no wires; the restructure and three recorded attempts in note logic-timing | CI run of 912a325: setup slack **−0.197 ns** at slow (the word to the integral step's select; +0.360 ns on 9ec6031, ABC's mapping moves by about 0.5 ns), +6.04 ns at fast; hold +0.07, +0.02 ns; the word-to-fine path 18.2 ns at slow (slack +0.30), 5.2 ns at fast; recovery −90 ns with the reset nets unbuffered before placement (flow_setup and flow_hold stay pending with these figures) |
-| F4 varactor bodies float | PMOS pull-up beside every varactor switch, bodies on vss (spice/dco.spice); dco bench drift_lsb (100 ns against 2 µs after a code change), its drift run without ngspice's device bypass (note dco-bypass-wander) | drift −0.037, −0.006, −0.028 LSB at tt, slow, fast (runs h-dco2-*; plan ±0.1): met |
+| F4 varactor bodies float | PMOS pull-up beside every varactor switch, bodies on vss (spice/dco.spice); dco bench drift_lsb (100 ns against 2 µs after a code change), its drift run without ngspice's device bypass (note dco-bypass-wander) | drift −0.037, −0.006, −0.028 LSB at tt, slow, fast with the landed bias (runs h-dco2-*; plan ±0.1): met then; with the Vgs/R bias of the temperature issue +0.64, +0.43, −2.15 LSB (build/signoff/dev-dco3): not met (pending dco-drift-f4) |
 | F5 header barely tunes | header legs 106 (base, always on), 80, 170 units, vbp from a replica bias, vv decoupled; band unit shrunk; dco bench prints hstep1-3, span_h0-3, fine_gain_ratio, the range with wire 1.2 | steps 1.50/1.26/1.07 tt, 1.42/1.12/1.04 slow, 1.52/1.31/1.17 fast; top with wire 1.2 at slow 1034 MHz (runs h-dco2-*); see the README's DCO rows |
 | F6 divider verified only at 0.6–1.35 GHz | divider bench: 0.8× the lowest to 1.2× the highest frequency that acquisition's codes give, from the DCO in the same run, both wire loads, and 125 °C at the low end (ff, 1.89 V, 125 °C at fast) | 0 count errors at tt, slow, fast with the header legs 80/170 (172, 175, 167 counts; up to 1400, 1334, 1551 MHz): run build/dev/div of this issue; see the README's divider row |
 | F7 ten-cycle runs cannot fail on a stuck loop | T presets (word, bias voltages) read from the loaded DCO at the closing time; the T deck starts in the logic's reset state with those voltages, its open-loop part is its own probe and a run outside the bounds runs again once with word and REF moved; run fails if the open-loop DCO is over 0.5 MHz from N·f_ref; T1 −0.15 UI, T2 +0.15 UI; sign errors: a departure from the preset word that grows the error, a still word while the error exceeds two windows, a DCO period against the code; the transistor DCO decks run without device bypass (note dco-bypass-wander) | CI of b47f327: every T run on its first try, open loop within 0.17 MHz of N·f_ref, 0 count errors and 0 sign errors at tt, slow and fast (lock_count, lock_sign met); the planted reversed fine bank that must fail lock_sign is pending (faults) |

@@ -421,8 +421,12 @@ while w < 2
       echo "duty bench: a duty measure failed (wire index $&w)"
       quit 1
     end
-    let iob = 0
+    let iob = 1
     meas tran iob avg i(vddo) from=$&r1 to=$&r11
+    if iob >= 0
+      echo "duty bench: outbuf's supply current not measured (wire index $&w)"
+      quit 1
+    end
     let rduty[w] = 100*hi_c/(r11-r1)
     let rodut[w] = 100*hi_o/(s11-s1)
     let rf[w] = 10e-6/(r11-r1)

@@ -54,6 +54,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+T_BENCH = time.time()      # each run's start is printed from here
 BENCHES = ROOT / "benches"
 OLMEAS = ROOT / "build" / "model" / "olmeas"
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -115,6 +116,11 @@ FIT_READ = 12e-9
 FIT_START_HDR = 160e-9
 TMAX_T = 20e-12            # transistor DCO decks: 50 steps a 1 GHz cycle (known here)
 TDC_WORD_PORTS = 4         # the TDC word crosses d_cosim in 32-bit ports (F1)
+# d_cosim's output delay: longer than every deck's step ceiling (50 ps in S
+# and F, 20 ps in T), so it never cuts a step short for a logic output; when
+# it does, it drops the input events queued behind it, a ckr edge among them
+# (note loop-cosim-dropped-clock)
+COSIM_DELAY = 60e-12
 T_CAL = 5                  # T runs: open-loop cycles before closing that locate the TDC's reading
 PROBE_F_HZ = 0.48e6        # T runs: an open-loop part within this of N f_ref (the run's check: 0.5 MHz)
 PROBE_E_UI = (0.08, 0.30)  # ... and a start error of the placed sign within this (placed for 0.19;
@@ -175,7 +181,7 @@ def run_deck(run, name, deck, inc_name, inc_text, low=False):
     pts = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*([0-9]+)", text)
     its = re.findall(r"(?m)^\s*Transient iterations\s*=\s*([0-9]+)", text)
     end = re.findall(r"(?m)^run_end_s = ([-+0-9.eE]+)", text)
-    cost = {"name": name, "minutes": minutes}
+    cost = {"name": name, "minutes": minutes, "start": (t0 - T_BENCH) / 60}
     if pts and its:
         cost["points"], cost["iterations"] = int(pts[-1]), int(its[-1])
     run.costs.append(cost)
@@ -183,11 +189,12 @@ def run_deck(run, name, deck, inc_name, inc_text, low=False):
 
 
 def print_costs(run):
-    """Each run's minutes, time points a nanosecond and Newton iterations a
-    point (F2), as figures."""
+    """Each run's minutes, its start from the bench's, time points a
+    nanosecond and Newton iterations a point (F2), as figures."""
     for c in run.costs:
         key = re.sub(r"\W", "_", c["name"])
         print(f"cost_{key}_minutes = {c['minutes']:.2f}")
+        print(f"cost_{key}_start_minutes = {c['start']:.2f}")
         if "points" in c and c.get("t_ns"):
             print(f"cost_{key}_points_per_ns = {c['points'] / c['t_ns']:.1f}")
             print(f"cost_{key}_iterations_per_point = {c['iterations'] / max(1, c['points']):.2f}")
@@ -305,8 +312,7 @@ def logic_block(vvp, ntap, tdc_line, q_source):
              "azero [zero] [zero_d] a2d"]
     if q_source:
         lines.append(f"aq [{' '.join(q)}] [{' '.join(n + '_d' for n in q)}] a2d")
-    # d_cosim delays its outputs by 1 ns unless told (tests/cases/cosim)
-    lines += [f'.model vlog d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12',
+    lines += [f'.model vlog d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY:.0e}',
               f"acosim [{' '.join(IN_PORTS + word)}] [{' '.join(b + '_d' for b in OUT_BITS)}] vlog"]
     return "\n".join(lines) + "\n"
 
@@ -550,9 +556,10 @@ def read_trace(path, t0=None, name=None):
     (REF's first rising edge at the logic's input, s), each row's nref is the
     count of REF edges up to that ckr edge by time, t0 + k*T_REF: the bench's
     counter in loop_top (nref_logic) counts REF's edges as d_cosim delivers
-    them, and d_cosim drops an input event that falls in a time step it cuts
-    short for the logic's own delayed output (the behavioural divider's), so
-    that counter can fall behind (note loop-trace-ref-count). The logic
+    them, and d_cosim dropped input events behind an output that cut a time
+    step short, so that counter fell behind (note loop-trace-ref-count;
+    COSIM_DELAY now keeps d_cosim from cutting steps, note
+    loop-cosim-dropped-clock). The logic
     itself never reads REF; the number of rows whose two counts differ is
     logged for run name and kept as rows[0]["nref_missed"]."""
     keys = ["t_ps", "nref", "eps", "eps_ok", "per", "per_ok", "g", "g_ok", "r", "phi", "phi_ok",
@@ -570,6 +577,11 @@ def read_trace(path, t0=None, name=None):
         rows.append(dict(zip(keys, map(int, v))))
     if not rows:
         raise SystemExit(f"the logic's trace {path} is empty")
+    # one row a ckr edge: a gap of two periods is an edge the logic missed
+    for a, b in zip(rows, rows[1:]):
+        if (b["t_ps"] - a["t_ps"]) * 1e-12 > 1.5 * T_REF:
+            raise SystemExit(f"the logic saw no ckr edge between {a['t_ps'] / 1e3:.3f} and {b['t_ps'] / 1e3:.3f} ns"
+                             f" ({path}; note loop-cosim-dropped-clock)")
     missed = 0
     if t0 is not None:
         for r in rows:

@@ -79,3 +79,21 @@ schematic; the README names each run.
 | G9 dither step on the tone's sidelobe | refbuf bench dither_step_tap | see the README's refbuf row |
 | G11 the flops' offset left out of the TDC tables | bench tdc_offset (each flop's threshold by bisection, the draws of the tdc bench's sample) and benches/tdc_table.py with offsets | not done: the offset bench now brackets all 88 thresholds within 0.25 ps (tt, seeds 1 and 2), and confirms that the threshold depends on the edge's direction (odd taps 57.5–57.8 ps, even 81.8–83.1 ps); with that split the table can't be read by the logic bench, so the tables are unchanged (pending tdc-tables, note tdc-flop-offset) |
 | G17 smaller points | tdc bench from refbuf and a copy of the DCO's output stage with the loop's loads, q into kit buffers (note tdc-bench-loop-drive); outbuf.spice as X cards; comments that quoted figures rewritten in the blocks this issue touched (dco, bias, refbuf, outbuf) | tdc bench at tt and slow, nominal: tap, span and stop as before; run A now starts after the chain has drained, and tt sample 2 measures (slow's samples not rerun, pending tdc-bench-samples); the retime bench is not changed (pending retime-bench-drive); settle_us, S's bridge edges, loop.py's exit code: the acquisition issue |
+
+## Review of the DCO landing, H1–H9
+
+The findings of the Olispan design review, part "Review of the DCO
+landing". Each names the issue that takes it; those not yet taken stand in
+signoff/pending under the rows or parts they touch.
+
+| finding | test or run | result |
+|---|---|---|
+| H1 the TDC's quantizer is two taps wide | the TDC's flop issue: a flop deciding at one point for both edge directions, bench tdc_offset printing the odd–even threshold difference at tt, slow and fast; the loop model's TDC tables carry each flop's threshold for the edge it sees (the model issue) | open: odd taps 57.5 ps, even 83.1 ps at tt (bench tdc_offset, note tdc-flop-offset; pending tdc-tables) |
+| H2 the DCO follows its supply | the DCO's header and bias issue: the dco bench prints df/dvdd at the lock codes at every corner | open |
+| H3 vbp settles in 55 ns, code changes kick it | the DCO's header and bias issue: drift within ±0.1 LSB at tt, slow and fast, the header step read 80 ns after the change | open (pending dco-drift-f4) |
+| H4 the top header code wasted, wire 1.2 leaves a hole | the DCO's header and bias issue: three header bits, the x rows at tt too, each code's legs' Vsd − Vdsat printed | open (pending x_cover_w12) |
+| H5 the bias's output branch out of headroom cold | the DCO's header and bias issue: the bias current's change per 20 mV at each corner and crossing | open |
+| H6 the DCO benches read the cold ring before it settles | the DCO's header and bias issue: each reading's settling printed (two windows within 0.1%), the x rows and header code 1 rerun | open |
+| H7 CI cannot land on a 2-core machine | stated in the README's CI row, not hidden; .ci/run prints make test's exact CPU and each bench's | stated: see the README's CI row |
+| H8 small | docs/blocks.md's refbuf row now gives the dither step the plan sets (0.7–0.8 tap) and the switches and inverters as drawn in spice/refbuf.spice; the sequencer's 1 µs wait after en stays (rtl/sequencer.sv) | done |
+| H9 CI fails on a slower or busier machine | every bench's minutes in signoff/olispan.toml a hang guard at about twice its run's wall in CI (the loop bench's the longest that ends inside CI's 120 minutes); .ci/run prints each bench's CPU, start and end minute, its longest run beside its guard, and the critical path with the loop's own runs; the loop bench listed first (signoff still queues runs by the locked rows: pending ci-loop-first); d_cosim's output delay past every deck's step ceiling and a trace check that fails a run whose logic missed a ckr edge (note loop-cosim-dropped-clock) | see the README's CI row |

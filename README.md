@@ -40,30 +40,30 @@ ref_in ─► refbuf ──ref──┬─────────────�
 
 Every figure below is a **schematic** figure: no block is drawn or extracted
 yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
-.ci/run on a clean clone of commit 918cd27); a block bench's figures come
+.ci/run on a clean clone of commit acfda02); a block bench's figures come
 from `signoff sim signoff/olispan.toml BENCH --corner C` runs, named by their
 folder under build/signoff/ (`make blocks` repeats the block benches).
 
 | figure | value | run | kind |
 |---|---|---|---|
-| lock at tt (lock_tt) | **0.330 µs** (limit 1.5): closed at REF edge 11, +0.359 UI from its final phase; the bench's end rule (16 cycles within 1/8 UI) held from 0.648 µs; run ended at 1.648 µs | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
-| lock at every corner (lock_all) | tt 0.330 µs, slow **0.310 µs** (closed +0.394 UI off), fast **0.310 µs** (closed +0.362 UI off) | CI run, bench `loop`, run S at each corner | schematic |
-| frequency over the 1 µs hold (lock_freq) | 20.4 ppm tt, 8.2 slow, 20.0 fast (limit 100) | the same runs | schematic |
+| lock at tt (lock_tt) | **0.330 µs** (limit 1.5): closed at REF edge 11, +0.360 UI from its final phase; the bench's end rule (16 cycles within 1/8 UI) held from 0.648 µs; run ended at 1.648 µs | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
+| lock at every corner (lock_all) | tt 0.330 µs, slow **0.310 µs** (closed +0.393 UI off), fast **0.310 µs** (closed +0.362 UI off) | CI run, bench `loop`, run S at each corner | schematic |
+| frequency over the 1 µs hold (lock_freq) | 12.2 ppm tt, 15.7 slow, 23.3 fast (limit 100) | the same runs | schematic |
 | divider counts (lock_count) | **0** count errors at tt, slow and fast: T1 (moduli 15–17) and T2 (moduli 20) at each corner | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
-| correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try, closed −0.206, −0.184, −0.188 UI from the lock phase (T1, placed for −0.19) and +0.149, +0.229, +0.210 UI (T2, placed for +0.19) at tt, slow, fast | the same runs | schematic |
+| correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try, closed −0.201, −0.190, −0.197 UI from the lock phase (T1, placed for −0.19) and +0.168, +0.221, +0.202 UI (T2, placed for +0.19) at tt, slow, fast | the same runs | schematic |
 | analog power at 1000 MHz (power) | **9.58 mW** at tt over T2's ten closed cycles at N = 20 (limit 25); 8.33 slow, 8.72 fast (not judged there) | CI run, run T2 | schematic |
-| loop bench cost | wall from the bench's start 38.8 minutes at the slowest corner (fast), 222.7 CPU minutes over three corners; run S to 1.648 µs at each corner: 24.4 CPU min tt (57.8 points/ns, 4.35 iterations/point), 20.8 slow (49.8, 4.14), 31.9 fast (69.7, 5.11); T1 and T2 18.2 and 18.9 min tt, 16.4 and 16.5 slow, 24.6 and 25.2 fast, at nice 10, every one on its first try (notes loop-s-end-rule, loop-op-stop-detect) | CI run, bench `loop` (cost_* figures, folder times) | — |
+| loop bench cost | from minute 7.0 of make test (signoff queues it behind the dco and duty runs, pending ci-loop-first) to 64.8 at fast, the critical path: 57.6 minutes at fast, 327.9 CPU minutes over three corners; run S to 1.648 µs, from minute 7.6–8.8 of the bench after the fits: 38.6 minutes tt (56.8 points/ns, 4.36 iterations/point), 32.2 slow (48.5, 4.15), 50.0 fast (68.7, 5.14); T1 and T2 26.9 and 27.7 minutes tt, 23.8 and 24.1 slow, 38.3 and 38.3 fast, at nice 10 from minute 14–17 of the bench after two preset reads each, every one on its first try | CI run, bench `loop` (cost_* figures; .ci/run's critical path) | — |
 | run F, step of N by 1/16 (F12) | peak 0.351 UI against the moduli the logic applied (written at 0.326 µs, applied 80 ns later); from a 50 ps-ceiling deck whose TDC reads 4% slow | the landed design's blocks: `make fstep` at tt, re-measured with the final script (build/signoff/fstep); the plot is docs/plots/fstep_tt.png | schematic |
-| output range, all codes (range_low, range_high) | 617.5–2412.4 MHz at tt; 549.9–1974.2 slow; 746.1–3174.0 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
-| range with wire 1.2 C_min a node | 412.3–1350.5 MHz at tt; 375.9–1113.2 slow; 494.6–1770.7 fast | the same runs | schematic |
-| band overlap (band_overlap) | 60.9% tt, 60.3% slow, 61.3% fast (limit ≥ 25) | the same runs | schematic |
-| f(125 °C) ÷ f(−40 °C) at the lock codes (dco_tempco, dco_tempco_796) | 1.016 and 1.037 at tt; 1.108 and 1.132 slow; 0.973 and 0.944 fast (1000 and 796 MHz codes; limits 0.82–1.22) | the same runs | schematic |
-| header step, f 0.5 µs after it against 0.8 µs (dco_hdr_settle) | 0.004% tt, 0.024% slow, 0.010% fast (limit 0.5%) | the same runs | schematic |
-| header steps, band 0 at mid fine | 1.44, 1.57, 1.03 at tt; 1.38, 1.50, 1.03 slow; 1.46, 1.72, 1.04 fast (legs 120 always on, 78 and 410 units) | the same runs | schematic |
-| band span of each header code | 1.52–1.55× tt; 1.47–1.56× slow; 1.48–1.51× fast | the same runs | schematic |
-| fine LSB; fine gain ratio over the bands used | 0.298 MHz and 1.35 at tt; 0.328 and 1.23 slow; 0.287 and 1.40 fast | the same runs | schematic |
-| drift after a code change, 100 ns to 2 µs (F4) | **+0.64** LSB tt, **+0.43** slow, **−2.15** fast (plan ±0.1): not met with the Vgs/R bias (pending dco-drift-f4); its run has no device bypass | the same runs | schematic |
-| DCO and bias power, band 0 near 1000 MHz | 5.91 mW tt, 4.84 slow, 4.76 fast (plan ≤ 8) | the same runs | schematic |
+| output range, all codes (range_low, range_high) | 617.2–2413.0 MHz at tt; 547.6–1974.3 slow; 746.6–3174.6 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
+| range with wire 1.2 C_min a node | 411.9–1350 MHz at tt; 375.8–1113 slow; 493.3–1771 fast | the same runs | schematic |
+| band overlap (band_overlap) | 59.9% tt, 60.0% slow, 61.9% fast (limit ≥ 25) | the same runs | schematic |
+| f(125 °C) ÷ f(−40 °C) at the lock codes (dco_tempco, dco_tempco_796) | 1.016 and 1.037 at tt; 1.107 and 1.132 slow; 0.973 and 0.944 fast (1000 and 796 MHz codes; limits 0.82–1.22) | the same runs | schematic |
+| header step, f 0.5 µs after it against 0.8 µs (dco_hdr_settle) | 0.005% tt, 0.024% slow, 0.010% fast (limit 0.5%) | the same runs | schematic |
+| header steps, band 0 at mid fine | 1.45, 1.57, 1.03 at tt; 1.38, 1.50, 1.03 slow; 1.46, 1.73, 1.04 fast (legs 120 always on, 78 and 410 units) | the same runs | schematic |
+| band span of each header code | 1.52–1.55× tt; 1.47–1.55× slow; 1.49–1.51× fast | the same runs | schematic |
+| fine LSB; fine gain ratio over the bands used | 0.280 MHz and 1.36 at tt; 0.325 and 1.21 slow; 0.281 and 1.40 fast | the same runs | schematic |
+| drift after a code change, 100 ns to 2 µs (F4) | **+0.68** LSB tt, **+0.36** slow, **−2.20** fast (plan ±0.1): not met with the Vgs/R bias (pending dco-drift-f4); its run has no device bypass | the same runs | schematic |
+| DCO and bias power, band 0 near 1000 MHz | 5.92 mW tt, 4.84 slow, 4.76 fast (plan ≤ 8) | the same runs | schematic |
 | end codes at −40 and 125 °C (x_range_low, x_range_high, x_range_low_w12, x_range_high_w12) | slow and fast at −40 and 125 °C: lowest 736.4 MHz (fast, −40 °C; limit ≤ 796), highest 1835.5 (slow, −40 °C; ≥ 1000); with wire 1.2: 490.3 and 1025.9 MHz | CI run, bench `dco_ends` | schematic |
 | header pick holds every target of 796–1000 MHz (x_cover, x_cover_w12) | wire 0.25: least margin 59.6 MHz over slow and fast at −40 and 125 °C; 32.3 MHz over tt and the five crossings too (build/signoff/dev-ends-all); wire 1.2: gaps, down to −271.4 MHz at fast, −40 °C (pending x_cover_w12) | CI run, bench `dco_ends`; dev-ends-all | schematic |
 | duty cycle (duty) | over 10 mismatch samples at each corner, each wire estimate at the header, band and fine its own search picked (fine trimmed to 1000 MHz), wire 0.25 / wire 1.2: 50.2–51.1 / 50.7–51.1% tt; 49.3–50.0 / 49.3–49.9% slow; 49.0–50.0 / 50.5–50.9% fast (wire 1.2 at header 2's slowest code, 1216–1243 MHz: no code of header 1 reaches 1020 MHz there, pending x_cover_w12); 50.6–51.3 / 51.1–51.6% sf; 50.0–50.6 / 50.3–50.8% fs (limit 45–55; the row takes the wire farther from 50%); out rests at vdd with en low (note dco-duty-vv) | CI run, bench `duty` | schematic |
@@ -75,7 +75,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
 | reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
-| CI time | **47 minutes** wall on 8 cores (make test 47.6; aim 45, ceiling 60), 316.0 CPU minutes for make test (exact); sampled by bench: loop 222.7 (three corners), dco 41.0, duty 33.1, logic 6.4, dco_ends 5.6; the loop bench started about 9 minutes in, behind the duty bench's 50 runs in signoff's queue; verdict SIGNOFF OPEN: every failed row on the pending list (the model's rows, agreement with the model, the flow, x_cover_w12), faults 1 of 1 passed; olispan_dco SIGNOFF OPEN. The run before it (699c4b4) took 60 minutes and failed: two duty runs at fast sample 8 stalled in ngspice's transient operating point (note loop-op-stop-detect) | .ci/run on a clean clone of 918cd27 | — |
+| CI time | **69 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 1 of 1 passed), 443.7 CPU minutes for make test (exact); by bench, CPU, then the longest run's wall against its hang guard: loop 327.9, 57.6 of 108 minutes (fast); dco 51.1, 20.0 of 70 (a run of the same dco bench took 32.6 in a CI run of the previous issue's work); duty 40.7, 13.4 of 30 (fast sample 9, beside the loop's start); dco_ends 7.7, 2.3 of 30; logic 7.3, 5.9 of 20; reset 0.0 of 5. Over the plan's 60 minutes (pending ci-time): this machine's device iterations cost about 1.5 times those of the CI run of 918cd27 (47 minutes; S at tt 24.4 minutes at the same points a nanosecond and iterations a point), and S at fast, 50.0 minutes from minute 7.6 of the loop bench, is the critical path. A 2-core machine cannot land this CI (design review H7): make test needs about 444 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of acfda02 | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
 the model's agreement with the transistors and the logic's flow are not built

@@ -89,3 +89,20 @@ minutes (loop 37.5 minutes at fast: S 33.3, T1 24.9, T2 26.0; dco 31.8, duty
 24.1 CPU minutes). The logic's co-simulation costs little against the
 decks: Icarus runs 3 us of the loop top with the behavioural blocks in
 1.6 s (0.5 s for the landed logic).
+
+**Loop-model issue, first part (a CI that lands).** A rerun of ab99f13's
+CI on a machine shared with other work had failed at 70 minutes with the
+loop bench at its 60-minute limit, while the runs themselves were healthy:
+a limit near the idle wall fails on a slower or busier machine. Every
+bench's minutes is now a hang guard at about twice its run's wall (the
+loop's 108, the most that still ends inside CI's 120 minutes from the
+loop's start in signoff's queue), and .ci/run prints each bench's longest
+run beside its guard and the critical path. The work of the previous
+session (pseudo-differential TDC with a start delay), whose CI took 72
+minutes and was refused, is kept apart for the TDC's flop issue (git
+branch parked/stop19); this part carries over only d_cosim's 60 ps output
+delay and the trace's missed-edge check (note loop-cosim-dropped-clock).
+CI run of acfda02 (.ci/run on a clean clone, 8 cores, nothing else on the
+machine): green in 69 minutes, 443.7 CPU minutes; the loop bench from
+minute 7.0 to 64.8, S at fast 50.0 minutes on the critical path (README,
+CI row; pending ci-time).

@@ -559,9 +559,9 @@ def read_trace(path, t0=None, name=None):
     them, and d_cosim dropped input events behind an output that cut a time
     step short, so that counter fell behind (note loop-trace-ref-count;
     COSIM_DELAY now keeps d_cosim from cutting steps, note
-    loop-cosim-dropped-clock). The logic
-    itself never reads REF; the number of rows whose two counts differ is
-    logged for run name and kept as rows[0]["nref_missed"]."""
+    loop-cosim-dropped-clock). The logic itself never reads REF; the number
+    of rows whose two counts differ is logged for run name and kept as
+    rows[0]["nref_missed"]."""
     keys = ["t_ps", "nref", "eps", "eps_ok", "per", "per_ok", "g", "g_ok", "r", "phi", "phi_ok",
             "ftune", "loop_on", "lock"]
     rows = []

@@ -52,7 +52,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | divider counts (lock_count) | **0** count errors at tt, slow and fast: T1 (moduli 15–17) and T2 (moduli 20) at each corner | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
 | correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try, closed −0.201, −0.190, −0.197 UI from the lock phase (T1, placed for −0.19) and +0.168, +0.221, +0.202 UI (T2, placed for +0.19) at tt, slow, fast | the same runs | schematic |
 | analog power at 1000 MHz (power) | **9.58 mW** at tt over T2's ten closed cycles at N = 20 (limit 25); 8.33 slow, 8.72 fast (not judged there) | CI run, run T2 | schematic |
-| loop bench cost | from minute 7.0 of make test (signoff queues it behind the dco and duty runs, pending ci-loop-first) to 64.8 at fast, the critical path: 57.6 minutes at fast, 327.9 CPU minutes over three corners; run S to 1.648 µs, from minute 7.6–8.8 of the bench after the fits: 38.6 minutes tt (56.8 points/ns, 4.36 iterations/point), 32.2 slow (48.5, 4.15), 50.0 fast (68.7, 5.14); T1 and T2 26.9 and 27.7 minutes tt, 23.8 and 24.1 slow, 38.3 and 38.3 fast, at nice 10 from minute 14–17 of the bench after two preset reads each, every one on its first try | CI run, bench `loop` (cost_* figures; .ci/run's critical path) | — |
+| loop bench cost | from minute 7.0 of make test (signoff queues it behind the dco and duty runs, pending ci-loop-first) to 64.8 at fast, the critical path: 57.6 minutes at fast, 327.9 CPU minutes over three corners; run S to 1.648 µs, from minute 7.6–8.8 of the bench after the fits: 38.6 minutes tt (56.8 points/ns, 4.36 iterations/point), 32.2 slow (48.5, 4.15), 50.0 fast (68.7, 5.14); T1 and T2 26.9 and 27.7 minutes tt, 23.8 and 24.1 slow, 38.3 and 38.3 fast, at nice 10 from minute 15.9–16.8 of the bench after two preset reads each, every one on its first try | CI run, bench `loop` (cost_* figures; .ci/run's critical path) | — |
 | run F, step of N by 1/16 (F12) | peak 0.351 UI against the moduli the logic applied (written at 0.326 µs, applied 80 ns later); from a 50 ps-ceiling deck whose TDC reads 4% slow | the landed design's blocks: `make fstep` at tt, re-measured with the final script (build/signoff/fstep); the plot is docs/plots/fstep_tt.png | schematic |
 | output range, all codes (range_low, range_high) | 617.2–2413.0 MHz at tt; 547.6–1974.3 slow; 746.6–3174.6 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
 | range with wire 1.2 C_min a node | 411.9–1350 MHz at tt; 375.8–1113 slow; 493.3–1771 fast | the same runs | schematic |
@@ -75,7 +75,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
 | reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
-| CI time | **69 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 1 of 1 passed), 443.7 CPU minutes for make test (exact); by bench, CPU, then the longest run's wall against its hang guard: loop 327.9, 57.6 of 108 minutes (fast); dco 51.1, 20.0 of 70 (a run of the same dco bench took 32.6 in a CI run of the previous issue's work); duty 40.7, 13.4 of 30 (fast sample 9, beside the loop's start); dco_ends 7.7, 2.3 of 30; logic 7.3, 5.9 of 20; reset 0.0 of 5. Over the plan's 60 minutes (pending ci-time): this machine's device iterations cost about 1.5 times those of the CI run of 918cd27 (47 minutes; S at tt 24.4 minutes at the same points a nanosecond and iterations a point), and S at fast, 50.0 minutes from minute 7.6 of the loop bench, is the critical path. A 2-core machine cannot land this CI (design review H7): make test needs about 444 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of acfda02 | — |
+| CI time | **69 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 1 of 1 passed), 443.7 CPU minutes for make test (exact); by bench, CPU, then the longest run's wall against its hang guard: loop 327.9, 57.6 of 108 minutes (fast); dco 51.1, 20.0 of 70 (a run of the same dco bench took 32.6 in a CI run of the previous issue's work); duty 40.7, 13.4 of 30 (fast sample 9, beside the loop's start); dco_ends 7.7, 2.3 of 30; logic 7.3, 5.9 of 20; reset 0.0 of 5. The block benches, which CI does not run, have guards at about twice one tt run's wall on this machine with up to seven such runs side by side (build/signoff/m-*): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time): this machine's device iterations cost about 1.5 times those of the CI run of 918cd27 (47 minutes; S at tt 24.4 minutes at the same points a nanosecond and iterations a point), and S at fast, 50.0 minutes from minute 7.6 of the loop bench, is the critical path. A 2-core machine cannot land this CI (design review H7): make test needs about 444 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of acfda02 | — |
 
 Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
 the model's agreement with the transistors and the logic's flow are not built

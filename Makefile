@@ -1,5 +1,5 @@
 # Olispan: build from source, test, and the long runs.
-#   make          build the measurement tool and the logic's images
+#   make          build the measurement tool, the loop model and the logic's images
 #   make smoke    before anything long: the kit check (SKY130's combined
 #                 library loads in ngspice) and the d_cosim smoke deck (a
 #                 40-bit word through ngspice's Icarus link); seconds
@@ -7,6 +7,9 @@
 #                 configuration in signoff/ (which runs the logic bench and the
 #                 reset test among its benches)
 #                 (signoff run signoff/NAME.toml; olispan.toml last)
+#   make model    the model bench at tt (its fits, then the loop model) and its
+#                 plots, docs/plots/model_tt.png: lock from reset, closed-loop
+#                 transfer, spur over N
 #   make lock     the tt settling run (the loop bench at tt) and its plot,
 #                 docs/plots/lock_tt.png
 #   make fstep    run F of the loop bench at tt (N steps by 1/16) and its plot,
@@ -45,17 +48,22 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # one, olispan.toml, last, so that the short ones report first.
 CONFIGS := $(filter-out signoff/olispan.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/olispan.toml
 
-.PHONY: all model logic pyshim smoke test kat logic-bench reset-test signoff \
+.PHONY: all cpp model logic pyshim smoke test kat logic-bench reset-test signoff \
         lock fstep loop behav blocks timing sta planted tables crossings clean
 
-all: pyshim model logic
+all: pyshim cpp logic
 
 pyshim:
 	@mkdir -p build/bin
 	@ln -sfn $(PYTHON) build/bin/python3
 
-model:
+cpp:
 	$(MAKE) -C model
+
+# the plots are drawn whatever rows the run missed (signoff sim exits 1 then)
+model: all
+	-signoff sim signoff/olispan.toml model --corner tt --out build/signoff/model
+	$(PYTHON) benches/plot_model.py build/signoff/model/spec/model/tt docs/plots/model_tt.png
 
 # The logic as Icarus compiles it for the co-simulation (a build check here;
 # each loop run compiles its own image with its presets).
@@ -67,7 +75,7 @@ build/logic/olispan_ctrl.vvp: $(RTL)
 smoke:
 	bash tb/smoke.sh
 
-kat: model
+kat: cpp
 	$(MAKE) -C model test
 	$(MAKE) -C tools test
 

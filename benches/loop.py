@@ -1180,6 +1180,121 @@ def run_behav(run):
     print(f"behav_freq_err_ppm = {m['freq_err_ppm']:.3f}")
 
 
+# ---------------------------------------------------------------------------
+# The model bench
+
+OLMODEL = ROOT / "build" / "model" / "olmodel"
+# N for lock from reset: the ends of the range and the reset value
+M_LOCK_N = [15.92, 19.875, 20.0]
+# closed-loop transfer: REF phase modulation at these frequencies (Hz)
+M_FM = [0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 3.5e6, 4.0e6, 5.0e6, 7.0e6, 10e6]
+# spread: carriers at the ends of the range and the reset value
+M_SPREAD_N = [16.0, 19.875, 20.0]
+# spur: fractions within 1/4096 of a whole number and of a half, both sides, and N = 20
+M_SPUR_N = sorted({x + s / 4096 for x in (16, 17, 18, 19, 20) for s in (-1, 1) if 15.92 <= x + s / 4096 <= 20}
+                  | {x + s / 4096 for x in (16.5, 17.5, 18.5, 19.5) for s in (-1, 1)} | {20.0, 19.875})
+M_JITTER_N = 20.0          # 1000 MHz
+
+
+def model_run(run, table, mode, n, *extra):
+    """One olmodel run; its figures, or SystemExit with the model's reason."""
+    args = [str(OLMODEL), str(table), mode, "--n", repr(n), *map(str, extra)]
+    done = subprocess.run(args, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"olmodel {mode} at N = {n}: {done.stderr.strip()}")
+    return {k: float(v) for k, v in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", done.stdout)}
+
+
+def model_figures(run, table):
+    """The model rows from the corner's table: each run's figures are logged,
+    a row's figure printed only when every run it needs gave one."""
+    d = run.folder("model")
+    jobs = [("lock", n, ("--trace", d / "lock_trace.txt") if n == N_S else ()) for n in M_LOCK_N]
+    jobs += [("transfer", N_S, ("--fm", fm)) for fm in M_FM]
+    jobs += [("spread", n, ()) for n in M_SPREAD_N]
+    jobs += [("spur", n, ()) for n in M_SPUR_N]
+    jobs += [("spur", n, ("--dither", "off")) for n in M_SPUR_N]
+    jobs += [("jitter", M_JITTER_N, ("--noise", "--psd", d / "pn.txt")),
+             ("jitter", M_JITTER_N, ("--noise", "--dither", "off"))]
+
+    def one(job):
+        mode, n, extra = job
+        try:
+            return job, model_run(run, table, mode, n, *extra), None
+        except SystemExit as why:
+            return job, None, str(why)
+
+    t0 = time.time()
+    with ThreadPoolExecutor(2) as pool:
+        res = list(pool.map(one, jobs))
+    run.costs.append({"name": "model_runs", "minutes": (time.time() - t0) / 60, "start": (t0 - T_BENCH) / 60})
+    bad = [why for _, _, why in res if why]
+    for why in bad:
+        log(f"model ({run.corner}): {why}")
+
+    def worst(mode, key, pick, off=False):
+        """(N, figure) of the worst run of a mode, None unless every run gave one."""
+        want = [(job, r) for job, r, _ in res if job[0] == mode and ("off" in job[2]) == off]
+        if not want or not all(r for _, r in want):
+            return None
+        return pick(((job[1], r[key]) for job, r in want), key=lambda x: x[1])
+
+    log(f"loop model ({run.corner}): the corner's tables above, the logic Verilated from rtl/ (model)")
+    w = worst("lock", "lock_us", max)
+    if w:
+        log(f"lock from reset, worst at N = {w[0]}")
+        print(f"lock_us = {w[1]:.3f}")
+    pts = [(job[2][1], r) for job, r, _ in res if job[0] == "transfer" and r]
+    if len(pts) == len(M_FM):
+        (d / "transfer.txt").write_text("f_hz h_mag h_phase_rad\n"
+                                        + "".join(f"{f:.6e} {r['h_mag']:.6f} {r['h_phase_rad']:.6f}\n" for f, r in pts))
+        bw = olmeas("bw", d / "transfer.txt", "--col", "h_mag")
+        log(f"closed-loop transfer at N = {N_S}, REF phase modulated at {len(pts)} frequencies: {d / 'transfer.txt'}")
+        print(f"bw_mhz = {bw['bw_hz'] / 1e6:.4f}")
+        print(f"peaking_db = {bw['peaking_db']:.3f}")
+    w = worst("spread", "spread_err_pct", max)
+    if w:
+        log(f"spread, 1 us averages against the triangle over a whole period, worst at N_c = {w[0]}")
+        print(f"spread_err_pct = {w[1]:.5f}")
+    spurs = {(job[1], "off" in job[2]): r for job, r, _ in res if job[0] == "spur"}
+    (d / "spur.txt").write_text("n spur_dbc spur_hz dither_on\n" + "".join(
+        f"{n:.9f} {r['spur_dbc'] if r else 'nan'} {r['spur_hz'] if r else 'nan'} {0 if off else 1}\n"
+        for (n, off), r in sorted(spurs.items())))
+    w = worst("spur", "spur_dbc", max)
+    if w:
+        log(f"spur, dither on, worst of {len(M_SPUR_N)} N at N = {w[0]}")
+        print(f"spur_dbc = {w[1]:.2f}")
+    w = worst("spur", "spur_dbc", max, off=True)
+    if w:
+        log(f"spur, dither off (not judged), worst at N = {w[0]}")
+        print(f"spur_dither_off_dbc = {w[1]:.2f}")
+    for job, r, _ in res:
+        if job[0] == "jitter" and r:
+            key = "jitter_ps" if "off" not in job[2] else "jitter_dither_off_ps"
+            log(f"jitter at N = {job[1]}, 10 kHz-25 MHz, noise from the corner's estimates ({key})")
+            print(f"{key} = {r['jitter_ps']:.3f}")
+
+
+def run_model(run):
+    """The model bench: the corner's tables from short decks of its own,
+    then the loop model (model/) on them."""
+    if not OLMODEL.exists():
+        raise SystemExit(f"{OLMODEL} is missing: run make first")
+    sys.path.insert(0, str(BENCHES))
+    import model_fit
+    import noise
+    # the noise estimates beside the tables' decks
+    with ThreadPoolExecutor(1) as pool:
+        nz = pool.submit(noise.noise_lines, run)
+        table = model_fit.fit_tables(run)
+        lines = nz.result()
+    with open(table, "a") as f:
+        f.write("# noise estimates (benches/noise.py)\n" + "".join(x + "\n" for x in lines))
+    log(f"model table ({run.corner}): {table}")
+    model_figures(run, table)
+    print_costs(run)
+
+
 def main():
     # LOOP_MODE lets a make target run another mode through the same bench
     mode = os.environ.get("LOOP_MODE") or (sys.argv[1] if len(sys.argv) > 1 else "loop")
@@ -1194,6 +1309,8 @@ def main():
         run_fstep(run)
     elif mode == "loop":
         run_loop(run)
+    elif mode == "model":
+        run_model(run)
     else:
         raise SystemExit(f"unknown mode {mode}")
 

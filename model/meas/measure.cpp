@@ -359,6 +359,58 @@ CompareResult compare(const Seq& a, const Seq& b, Window win, double scale, doub
     return r;
 }
 
+using cplx = std::complex<double>;
+
+// In-place radix-2 FFT (size a power of 2); inverse without the 1/n.
+static void fft2(std::vector<cplx>& a, bool inverse) {
+    const std::size_t n = a.size();
+    for (std::size_t i = 1, j = 0; i < n; ++i) {
+        std::size_t bit = n >> 1;
+        for (; j & bit; bit >>= 1) j ^= bit;
+        j ^= bit;
+        if (i < j) std::swap(a[i], a[j]);
+    }
+    const double sgn = inverse ? 1.0 : -1.0;
+    for (std::size_t len = 2; len <= n; len <<= 1) {
+        std::vector<cplx> w(len / 2);
+        for (std::size_t k = 0; k < len / 2; ++k)
+            w[k] = std::polar(1.0, sgn * 2 * M_PI * double(k) / double(len));
+        for (std::size_t i = 0; i < n; i += len)
+            for (std::size_t k = 0; k < len / 2; ++k) {
+                const cplx u = a[i + k], v = a[i + k + len / 2] * w[k];
+                a[i + k] = u + v;
+                a[i + k + len / 2] = u - v;
+            }
+    }
+}
+
+// DFT of a real sequence of any length (Bluestein when not a power of 2).
+static std::vector<cplx> dft(const std::vector<double>& x) {
+    const std::size_t n = x.size();
+    if ((n & (n - 1)) == 0) {
+        std::vector<cplx> a(x.begin(), x.end());
+        fft2(a, false);
+        return a;
+    }
+    std::size_t m = 1;
+    while (m < 2 * n - 1) m <<= 1;
+    std::vector<cplx> c(n), a(m), b(m);
+    for (std::size_t k = 0; k < n; ++k) {
+        const unsigned long long k2 = (static_cast<unsigned long long>(k) * k) % (2ULL * n);
+        c[k] = std::polar(1.0, -M_PI * double(k2) / double(n));
+        a[k] = x[k] * c[k];
+        b[k] = std::conj(c[k]);
+        if (k) b[m - k] = b[k];
+    }
+    fft2(a, false);
+    fft2(b, false);
+    for (std::size_t k = 0; k < m; ++k) a[k] *= b[k];
+    fft2(a, true);
+    std::vector<cplx> out(n);
+    for (std::size_t k = 0; k < n; ++k) out[k] = c[k] * a[k] / double(m);
+    return out;
+}
+
 SpurResult spur(const Seq& s, double min_hz) {
     const std::size_t N = s.t.size();
     if (N < 16 || s.v.size() != N) throw Error("spur: fewer than 16 samples");
@@ -383,12 +435,8 @@ SpurResult spur(const Seq& s, double min_hz) {
     double best = -1;
     std::size_t best_k = 0;
     std::vector<double> mag(N / 2 + 1);
-    for (std::size_t k = 0; k <= N / 2; ++k) {
-        std::complex<double> acc = 0;
-        const double wk = -2 * M_PI * double(k) / double(N);
-        for (std::size_t i = 0; i < N; ++i) acc += x[i] * std::polar(1.0, wk * double(i));
-        mag[k] = std::abs(acc);
-    }
+    const std::vector<cplx> X = dft(x);
+    for (std::size_t k = 0; k <= N / 2; ++k) mag[k] = std::abs(X[k]);
     std::size_t kmin = 1;
     while (kmin <= N / 2 && double(kmin) * r.bin_hz < min_hz) ++kmin;
     for (std::size_t k = kmin; k <= N / 2; ++k) {
@@ -445,6 +493,265 @@ double integrate_jitter(const std::vector<double>& f, const std::vector<double>&
     }
     const double sigma = std::sqrt(2 * integral);
     return sigma / (2 * M_PI * f0);
+}
+
+// Lengths match, every time and value finite, times strictly increasing.
+static void check_seq(const Seq& s, const std::string& who) {
+    if (s.t.size() != s.v.size()) throw Error(who + ": time and value lengths differ");
+    for (std::size_t i = 0; i < s.t.size(); ++i) {
+        if (!std::isfinite(s.t[i])) throw Error(who + ": time " + std::to_string(i) + " is not finite");
+        if (!std::isfinite(s.v[i]))
+            throw Error(who + ": value at t = " + num(s.t[i]) + " is not finite");
+        if (i && !(s.t[i] > s.t[i - 1]))
+            throw Error(who + ": times not strictly increasing at " + num(s.t[i]));
+    }
+}
+
+ToneFit tone_fit(const Seq& s, double f, Window win) {
+    if (!std::isfinite(f) || !(f > 0)) throw Error("tone: frequency must be finite and > 0");
+    check_seq(s, "tone");
+    std::vector<double> t, v;
+    for (std::size_t i = 0; i < s.t.size(); ++i)
+        if (s.t[i] >= win.from && s.t[i] <= win.to) { t.push_back(s.t[i]); v.push_back(s.v[i]); }
+    const std::size_t n = t.size();
+    if (n < 8) throw Error("tone: fewer than 8 samples in the window (" + std::to_string(n) + ")");
+    const double span = t.back() - t.front();
+    if (span * f < 1)
+        throw Error("tone: samples span " + num(span) + " s, less than one period of " + num(f) +
+                    " Hz");
+    // columns 1, (t - tm)/h, sin, cos; trend centred and scaled
+    const double tm = 0.5 * (t.front() + t.back()), h = 0.5 * span;
+    std::vector<std::vector<double>> q(4, std::vector<double>(n));
+    for (std::size_t i = 0; i < n; ++i) {
+        const double ph = 2 * M_PI * f * t[i];
+        q[0][i] = 1;
+        q[1][i] = (t[i] - tm) / h;
+        q[2][i] = std::sin(ph);
+        q[3][i] = std::cos(ph);
+    }
+    auto dot = [n](const std::vector<double>& a, const std::vector<double>& b) {
+        double d = 0;
+        for (std::size_t i = 0; i < n; ++i) d += a[i] * b[i];
+        return d;
+    };
+    // QR by modified Gram-Schmidt, each column orthogonalised twice
+    // every column is O(1) per sample: one left with a norm under 1e-6 of
+    // sqrt(n) is not independent of the others
+    double R[4][4] = {};
+    const double norm0 = std::sqrt(double(n));
+    for (std::size_t j = 0; j < 4; ++j) {
+        for (int pass = 0; pass < 2; ++pass)
+            for (std::size_t i = 0; i < j; ++i) {
+                const double r = dot(q[i], q[j]);
+                R[i][j] += r;
+                for (std::size_t k = 0; k < n; ++k) q[j][k] -= r * q[i][k];
+            }
+        R[j][j] = std::sqrt(dot(q[j], q[j]));
+        if (!(R[j][j] > 1e-6 * norm0))
+            throw Error("tone: sine, cosine and trend at " + num(f) +
+                        " Hz cannot be told apart on these samples (f near the Nyquist frequency?)");
+        for (std::size_t k = 0; k < n; ++k) q[j][k] /= R[j][j];
+    }
+    double z[4], x[4];
+    std::vector<double> r = v;
+    for (std::size_t i = 0; i < 4; ++i) {
+        z[i] = dot(q[i], r);
+        for (std::size_t k = 0; k < n; ++k) r[k] -= z[i] * q[i][k];
+    }
+    for (int i = 3; i >= 0; --i) {
+        double acc = z[i];
+        for (int j = i + 1; j < 4; ++j) acc -= R[i][j] * x[j];
+        x[i] = acc / R[i][i];
+    }
+    ToneFit out{};
+    out.amp = std::hypot(x[2], x[3]);
+    out.phase_rad = std::atan2(x[3], x[2]);
+    out.c1 = x[1] / h;
+    out.c0 = x[0] - x[1] * tm / h;
+    out.samples = n;
+    return out;
+}
+
+TransferPoint transfer(const Seq& in, const Seq& out, double f, Window win) {
+    const ToneFit a = tone_fit(in, f, win), b = tone_fit(out, f, win);
+    double ss = 0;
+    std::size_t n = 0;
+    for (std::size_t i = 0; i < in.t.size(); ++i)
+        if (in.t[i] >= win.from && in.t[i] <= win.to) { ss += in.v[i] * in.v[i]; ++n; }
+    const double rms = std::sqrt(ss / double(n));
+    if (!(a.amp > 1e-12 * rms))
+        throw Error("transfer: no input tone at " + num(f) + " Hz (amplitude " + num(a.amp) +
+                    ", samples rms " + num(rms) + ")");
+    // phase difference wrapped to (-pi, pi]
+    const double d = b.phase_rad - a.phase_rad;
+    TransferPoint p{};
+    p.f_hz = f;
+    p.mag = b.amp / a.amp;
+    p.phase_rad = d - 2 * M_PI * std::ceil((d - M_PI) / (2 * M_PI));
+    return p;
+}
+
+BwResult bandwidth(const std::vector<double>& f, const std::vector<double>& mag) {
+    if (f.size() != mag.size()) throw Error("bw: frequency and magnitude lengths differ");
+    if (f.size() < 4) throw Error("bw: fewer than 4 points (" + std::to_string(f.size()) + ")");
+    for (std::size_t i = 0; i < f.size(); ++i) {
+        if (!std::isfinite(f[i]) || !(f[i] > 0)) throw Error("bw: frequency " + std::to_string(i) + " not finite and > 0");
+        if (i && !(f[i] > f[i - 1])) throw Error("bw: frequencies not strictly increasing at " + num(f[i]));
+        if (!std::isfinite(mag[i]) || !(mag[i] > 0))
+            throw Error("bw: |H| at " + num(f[i]) + " Hz not finite and > 0");
+    }
+    BwResult r{};
+    r.ref_mag = mag[0];
+    const double level = r.ref_mag / std::sqrt(2.0);
+    // the second point must still lie more than 1 dB above the -3 dB level
+    if (!(20 * std::log10(mag[1] / level) > 1.0))
+        throw Error("bw: the table does not start in band (|H| at " + num(f[1]) +
+                    " Hz is within 1 dB of the -3 dB level of |H(" + num(f[0]) + " Hz)|)");
+    std::size_t i = 1;
+    while (i < f.size() && !(mag[i] < level)) ++i;
+    if (i == f.size())
+        throw Error("bw: |H| never falls 3 dB below its value at " + num(f[0]) + " Hz (table ends at " +
+                    num(f.back()) + " Hz)");
+    // linear in dB against log10 f between points i-1 and i
+    const double y0 = 20 * std::log10(mag[i - 1]), y1 = 20 * std::log10(mag[i]);
+    const double yl = 20 * std::log10(level);
+    const double x0 = std::log10(f[i - 1]), x1 = std::log10(f[i]);
+    r.bw_hz = std::pow(10.0, x0 + (yl - y0) * (x1 - x0) / (y1 - y0));
+    r.peaking_db = 20 * std::log10(*std::max_element(mag.begin(), mag.end()) / r.ref_mag);
+    return r;
+}
+
+SpreadResult spread_error(const std::vector<double>& e, Window win, double avg_s, double fc,
+                          double depth, double period, double t_tri0) {
+    require_finite(avg_s, "spread: averaging time");
+    require_finite(fc, "spread: fc");
+    require_finite(depth, "spread: depth");
+    require_finite(period, "spread: period");
+    require_finite(t_tri0, "spread: triangle origin");
+    if (!(avg_s > 0) || !(fc > 0) || !(period > 0))
+        throw Error("spread: averaging time, fc and period must be > 0");
+    if (e.size() < 2) throw Error("spread: fewer than 2 DCO edges");
+    for (std::size_t i = 0; i < e.size(); ++i) {
+        if (!std::isfinite(e[i])) throw Error("spread: edge " + std::to_string(i) + " is not finite");
+        if (i && !(e[i] > e[i - 1])) throw Error("spread: DCO edges not increasing at " + num(e[i]));
+    }
+    const double lo = std::max(win.from, e.front()), hi = std::min(win.to, e.back());
+    const double nw = hi > lo ? std::floor((hi - lo) / avg_s + 1e-9) : 0.0;
+    if (nw < 2)
+        throw Error("spread: fewer than 2 windows of " + num(avg_s) + " s fit in [" + num(lo) +
+                    ", " + num(hi) + "]");
+    // DCO phase in cycles, linear between edges, for t in [e.front(), e.back()]
+    auto phase = [&](double t) {
+        std::size_t j = std::upper_bound(e.begin(), e.end(), t) - e.begin();
+        j = std::min(std::max<std::size_t>(j, 1), e.size() - 1) - 1;
+        return double(j) + (t - e[j]) / (e[j + 1] - e[j]);
+    };
+    // integral of tri over [0, x]: 1/2 a period, y^2 rising, 2y - y^2 - 1/2 falling
+    auto tri_int = [](double x) {
+        const double fl = std::floor(x), y = x - fl;
+        return 0.5 * fl + (y < 0.5 ? y * y : 2 * y - y * y - 0.5);
+    };
+    SpreadResult r{};
+    double ss = 0;
+    for (std::size_t k = 0; k < std::size_t(nw); ++k) {
+        const double ta = lo + double(k) * avg_s, tb = std::min(lo + double(k + 1) * avg_s, hi);
+        const double len = tb - ta;
+        const double meas = (phase(tb) - phase(ta)) / len;
+        const double di = tri_int((tb - t_tri0) / period) - tri_int((ta - t_tri0) / period);
+        const double ideal = fc * (1 - depth * period * di / len);
+        const double err = 100 * std::fabs(meas - ideal) / fc;
+        r.err_pct_max = std::max(r.err_pct_max, err);
+        ss += err * err;
+    }
+    r.windows = std::size_t(nw);
+    r.err_pct_rms = std::sqrt(ss / nw);
+    return r;
+}
+
+Psd phase_psd(const Seq& s, double seg_s) {
+    check_seq(s, "psd");
+    const std::size_t N = s.t.size();
+    if (N < 2) throw Error("psd: fewer than 2 samples");
+    const double dt = (s.t.back() - s.t.front()) / double(N - 1);
+    for (std::size_t i = 1; i < N; ++i)
+        if (std::fabs((s.t[i] - s.t[i - 1]) - dt) > 0.01 * dt)
+            throw Error("psd: samples not uniform at " + num(s.t[i]));
+    if (!std::isfinite(seg_s) || !(seg_s > 0)) throw Error("psd: segment length must be > 0");
+    const double nseg = std::floor(seg_s / dt * (1 + 1e-9));
+    if (nseg < 16) throw Error("psd: a segment of " + num(seg_s) + " s holds fewer than 16 samples");
+    const std::size_t n = std::size_t(nseg), step = n / 2;
+    const std::size_t K = N >= n ? (N - n) / step + 1 : 0;
+    if (K < 2)
+        throw Error("psd: fewer than 2 segments of " + std::to_string(n) + " samples in " +
+                    std::to_string(N) + " samples");
+    // mean and linear trend of the whole record removed
+    double tm = 0, vm = 0;
+    for (std::size_t i = 0; i < N; ++i) { tm += s.t[i]; vm += s.v[i]; }
+    tm /= double(N);
+    vm /= double(N);
+    double sxy = 0, sxx = 0;
+    for (std::size_t i = 0; i < N; ++i) {
+        sxy += (s.t[i] - tm) * (s.v[i] - vm);
+        sxx += (s.t[i] - tm) * (s.t[i] - tm);
+    }
+    const double slope = sxy / sxx;
+    std::vector<double> th(N);
+    for (std::size_t i = 0; i < N; ++i) th[i] = 2 * M_PI * (s.v[i] - vm - slope * (s.t[i] - tm));
+    // periodic Hann
+    std::vector<double> w(n);
+    double u = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        w[i] = 0.5 - 0.5 * std::cos(2 * M_PI * double(i) / double(n));
+        u += w[i] * w[i];
+    }
+    std::vector<double> p(n / 2 + 1, 0.0), x(n);
+    for (std::size_t k = 0; k < K; ++k) {
+        for (std::size_t i = 0; i < n; ++i) x[i] = th[k * step + i] * w[i];
+        const std::vector<cplx> X = dft(x);
+        for (std::size_t j = 1; j <= n / 2; ++j) p[j] += std::norm(X[j]);
+    }
+    const double fs = 1 / dt;
+    Psd r;
+    r.bin_hz = fs / double(n);
+    r.segments = K;
+    for (std::size_t j = 1; j <= n / 2; ++j) {
+        // one-sided: doubled except at the Nyquist bin of an even segment
+        const double one = (2 * j == n) ? 1.0 : 2.0;
+        const double sp = one * p[j] / double(K) / (fs * u);
+        r.f_hz.push_back(double(j) * r.bin_hz);
+        r.s_phi.push_back(sp);
+        r.l_dbc.push_back(10 * std::log10(sp / 2));
+    }
+    return r;
+}
+
+JitterResult phase_jitter(const Seq& s, double f1, double f2, double f0, double seg_s) {
+    require_finite(f1, "jitter: f1");
+    require_finite(f2, "jitter: f2");
+    require_finite(f0, "jitter: f0");
+    if (!(f1 > 0) || !(f2 > f1) || !(f0 > 0)) throw Error("jitter: need 0 < f1 < f2, f0 > 0");
+    const Psd p = phase_psd(s, seg_s);
+    const double nyq = 0.5 * double(s.t.size() - 1) / (s.t.back() - s.t.front());
+    if (f2 > nyq * (1 + 1e-12))
+        throw Error("jitter: f2 = " + num(f2) + " Hz above the Nyquist frequency " + num(nyq) + " Hz");
+    if (f1 < 2 * p.bin_hz)
+        throw Error("jitter: f1 = " + num(f1) + " Hz below 2 bins of " + num(p.bin_hz) +
+                    " Hz (segment too short)");
+    JitterResult r{};
+    double var = 0;
+    for (std::size_t j = 0; j < p.f_hz.size(); ++j)
+        if (p.f_hz[j] >= f1 && p.f_hz[j] <= f2) {
+            var += p.s_phi[j] * p.bin_hz;
+            ++r.bins;
+        }
+    if (r.bins < 4)
+        throw Error("jitter: " + std::to_string(r.bins) + " bins of " + num(p.bin_hz) +
+                    " Hz in [" + num(f1) + ", " + num(f2) + "] Hz, need 4");
+    r.sigma_rad = std::sqrt(var);
+    r.jitter_s = r.sigma_rad / (2 * M_PI * f0);
+    r.bin_hz = p.bin_hz;
+    r.segments = p.segments;
+    return r;
 }
 
 }  // namespace olmeas

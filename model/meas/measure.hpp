@@ -168,4 +168,82 @@ SpurResult spur(const Seq& s, double min_hz);
 double integrate_jitter(const std::vector<double>& f, const std::vector<double>& l_dbc,
                         double f1, double f2, double f0);
 
+// Least-squares fit of v = c0 + c1*t + a*sin(2*pi*f*t) + b*cos(2*pi*f*t) over
+// the samples inside the window: amp = sqrt(a^2 + b^2), phase_rad = atan2(b,
+// a), so v ~ c0 + c1*t + amp*sin(2*pi*f*t + phase_rad) with t absolute. Error
+// if fewer than 8 samples, if they span less than one period of f, if the
+// sine, cosine and trend cannot be told apart (f at or near the Nyquist
+// frequency of the samples), or if any sample of s is not finite or its times
+// are not strictly increasing.
+struct ToneFit {
+    double amp, phase_rad, c0, c1;
+    std::size_t samples;
+};
+ToneFit tone_fit(const Seq& s, double f_hz, Window win = {});
+
+// Response of `out` to a tone in `in` at f_hz, both fitted with tone_fit over
+// the same window: mag = amp_out / amp_in, phase_rad = phase_out - phase_in
+// wrapped to (-pi, pi]. Error if the input tone's amplitude is not above
+// 1e-12 times the rms of the input samples in the window.
+struct TransferPoint {
+    double f_hz, mag, phase_rad;
+};
+TransferPoint transfer(const Seq& in, const Seq& out, double f_hz, Window win = {});
+
+// Closed-loop -3 dB point and peaking from a table of |H| at f (strictly
+// increasing, > 0, >= 4 points; mag finite and > 0). ref_mag = mag[0]; bw_hz =
+// the first frequency going up where mag < ref_mag/sqrt(2), interpolated
+// linearly in dB against log10(f) between the table points around it;
+// peaking_db = 20*log10(max(mag)/ref_mag). Error if mag never falls below
+// ref_mag/sqrt(2), or if the table does not start in band: its second point
+// already lies within 1 dB of the -3 dB level (or below it).
+struct BwResult {
+    double bw_hz, peaking_db, ref_mag;
+};
+BwResult bandwidth(const std::vector<double>& f_hz, const std::vector<double>& mag);
+
+// Frequency error of a triangular spread against its ideal profile f(t) =
+// fc*(1 - depth*tri((t - t_tri0)/period_s)), tri 0 -> 1 -> 0 over one period.
+// Consecutive windows of avg_s from the start of [win.from, win.to] clipped to
+// the edges, each lying wholly inside it: measured mean = DCO phase (cycles,
+// linear between rising edges) advance / avg_s; ideal mean = exact integral of
+// f / avg_s; error_pct = 100*|measured - ideal|/fc, worst and rms over the
+// windows. Error if fewer than 2 windows fit, or edges not finite or not
+// strictly increasing.
+struct SpreadResult {
+    double err_pct_max, err_pct_rms;
+    std::size_t windows;
+};
+SpreadResult spread_error(const std::vector<double>& dco_rising, Window win, double avg_s,
+                          double fc_hz, double depth, double period_s, double t_tri0);
+
+// Welch phase-noise estimate of a uniformly sampled phase sequence (UI of the
+// carrier): mean and linear trend removed from the whole record, segments of
+// seg_s (rounded down to whole samples), periodic Hann window, 50% overlap;
+// one-sided S_phi of theta = 2*pi*phase in rad^2/Hz and L = 10*log10(S_phi/2)
+// dBc/Hz at bins 1 .. n/2 (a bin without power gives L = -inf). Error if the
+// sampling is not uniform within 1%, a value or time is not finite, the times
+// are not strictly increasing, fewer than 2 segments fit or a segment holds
+// fewer than 16 samples.
+struct Psd {
+    std::vector<double> f_hz, l_dbc;
+    double bin_hz;
+    std::size_t segments;
+    std::vector<double> s_phi;  // rad^2/Hz at f_hz
+};
+Psd phase_psd(const Seq& phase_ui, double seg_s);
+
+// rms jitter of a phase sequence (UI of f0) over [f1, f2]: the Welch S_phi of
+// phase_psd summed over the bins whose centre lies in [f1, f2] times the bin
+// width gives sigma_rad^2; jitter_s = sigma_rad / (2*pi*f0). Error if f2 is
+// above the Nyquist frequency, f1 below 2 bin widths, or fewer than 4 bins
+// fall in the band.
+struct JitterResult {
+    double jitter_s, sigma_rad;
+    std::size_t bins;
+    double bin_hz;
+    std::size_t segments;
+};
+JitterResult phase_jitter(const Seq& phase_ui, double f1, double f2, double f0, double seg_s);
+
 }  // namespace olmeas

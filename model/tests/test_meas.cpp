@@ -685,6 +685,398 @@ static void test_cli_phase() {
     caught("cli phase: N halved freq_err_ppm caught", kvnum(kv, "freq_err_ppm"), 0.0, 0.01);
 }
 
+// v = c0 + c1*t + amp*sin(2*pi*f*t + ph) at the given times
+static Seq tone_seq(const std::vector<double>& t, double f, double amp, double ph, double c0, double c1) {
+    Seq s;
+    for (double x : t) {
+        s.t.push_back(x);
+        s.v.push_back(c0 + c1 * x + amp * std::sin(2 * M_PI * f * x + ph));
+    }
+    return s;
+}
+// n times from t_start, steps drawn from [0.5, 1.5]*dt
+static std::vector<double> jittered_times(double t_start, double dt, std::size_t n, unsigned seed) {
+    std::mt19937 rng(seed);
+    std::uniform_real_distribution<double> u(0.5, 1.5);
+    std::vector<double> t;
+    double x = t_start;
+    for (std::size_t i = 0; i < n; ++i, x += dt * u(rng)) t.push_back(x);
+    return t;
+}
+
+static void test_tone() {
+    const double f = 1e6, A = 0.3, ph = 0.7, c0 = 0.25, c1 = 2e4;
+    std::vector<double> t = jittered_times(3e-6, 1 / (64 * f), 640, 21);  // ~10 periods
+    Seq s = tone_seq(t, f, A, ph, c0, c1);
+    ToneFit r = tone_fit(s, f);
+    kat("tone: amplitude", r.amp, A, 1e-9);
+    kat("tone: phase (rad)", r.phase_rad, ph, 1e-9);
+    kat("tone: c0", r.c0, c0, 1e-9);
+    kat("tone: c1 (1/s)", r.c1, c1, 1e-3);
+    kat("tone: samples", double(r.samples), 640, 0.5);
+    // negative amplitude coefficient: sin(x - 2.5) has phase -2.5
+    kat("tone: phase -2.5 rad", tone_fit(tone_seq(t, f, A, -2.5, c0, c1), f).phase_rad, -2.5, 1e-9);
+    // window: the samples inside it only
+    std::size_t nin = 0;
+    for (double x : t) nin += (x >= 5e-6 && x <= 9e-6);
+    ToneFit rw = tone_fit(s, f, {5e-6, 9e-6});
+    kat("tone: windowed samples", double(rw.samples), double(nin), 0.5);
+    kat("tone: windowed amplitude", rw.amp, A, 1e-9);
+    // factor 2: doubled signal doubles the amplitude; a tone at 2f is not one at f
+    Seq s2 = s;
+    for (double& v : s2.v) v *= 2;
+    kat("tone: doubled input -> amplitude 2A", tone_fit(s2, f).amp, 2 * A, 1e-9);
+    caught("tone: doubled input caught against A", tone_fit(s2, f).amp, A, 1e-6);
+    caught("tone: tone at 2f caught at f", tone_fit(tone_seq(t, 2 * f, A, ph, c0, c1), f).amp, A, 1e-3);
+    // garbled
+    Seq sw = s;
+    std::swap(sw.t[100], sw.t[101]);
+    std::swap(sw.v[100], sw.v[101]);
+    expect_error("tone: swapped pair of samples -> error", [&] { tone_fit(sw, f); });
+    Seq sn = s;
+    sn.v[300] = NAN;
+    expect_error("tone: NaN value -> error", [&] { tone_fit(sn, f); });
+    expect_error("tone: 7 samples -> error", [&] { tone_fit(s, f, {s.t[10], s.t[16]}); });
+    expect_error("tone: window shorter than one period -> error", [&] { tone_fit(s, f, {4e-6, 4.9e-6}); });
+    expect_error("tone: window outside the samples -> error", [&] { tone_fit(s, f, {1e-3, 2e-3}); });
+    std::vector<double> tn;
+    for (int i = 0; i < 64; ++i) tn.push_back(i * 0.5 / f);
+    expect_error("tone: f at the Nyquist frequency -> error", [&] { tone_fit(tone_seq(tn, f, A, ph, c0, 0), f); });
+    // CLI
+    write_table(g_tmp + "/tone.txt", {"t", "v"}, s.t, {s.v});
+    std::map<std::string, std::string> kv;
+    int rc = run_cli("tone " + g_tmp + "/tone.txt v --f 1e6", kv);
+    kat("cli tone: amp", rc == 0 ? kvnum(kv, "amp") : NAN, A, 1e-8);
+    kat("cli tone: phase_rad", kvnum(kv, "phase_rad"), ph, 1e-8);
+    rc = run_cli("tone " + g_tmp + "/tone.txt v --f 1e6 --from 4e-6 --to 4.9e-6", kv);
+    check("cli tone: window under one period -> exit 1", rc == 1 && !kv.count("amp"), stderr_text());
+    rc = run_cli("tone " + g_tmp + "/tone.txt v", kv);
+    check("cli tone: missing --f -> usage error", rc == 2, stderr_text());
+}
+
+static void test_transfer() {
+    const double f = 250e3;
+    std::vector<double> t = jittered_times(0, 1 / (40 * f), 400, 22);
+    Seq in = tone_seq(t, f, 0.1, -2.0, 0.5, 3e3), out = tone_seq(t, f, 0.37, 2.5, -0.2, -1e4);
+    TransferPoint p = transfer(in, out, f);
+    kat("transfer: mag", p.mag, 3.7, 1e-8);
+    // 2.5 - (-2.0) = 4.5 rad wraps to 4.5 - 2 pi
+    kat("transfer: phase wrapped (rad)", p.phase_rad, 4.5 - 2 * M_PI, 1e-8);
+    kat("transfer: f", p.f_hz, f, 0);
+    Seq lag = tone_seq(t, f, 0.05, -2.0 - 0.4, 0, 0);
+    kat("transfer: lag 0.4 rad, mag 0.5", transfer(in, lag, f).phase_rad, -0.4, 1e-8);
+    Seq out2 = out;
+    for (double& v : out2.v) v *= 2;
+    kat("transfer: doubled output -> mag 7.4", transfer(in, out2, f).mag, 7.4, 1e-8);
+    caught("transfer: doubled output caught against 3.7", transfer(in, out2, f).mag, 3.7, 1e-3);
+    Seq sw = out;
+    std::swap(sw.t[50], sw.t[51]);
+    expect_error("transfer: swapped pair of output samples -> error", [&] { transfer(in, sw, f); });
+    Seq flat = tone_seq(t, f, 0, 0, 0.5, 3e3);
+    expect_error("transfer: no input tone -> error", [&] { transfer(flat, out, f); });
+    Seq nan = in;
+    nan.v[7] = NAN;
+    expect_error("transfer: NaN in the input -> error", [&] { transfer(nan, out, f); });
+    write_table(g_tmp + "/tf_in.txt", {"t", "ph"}, in.t, {in.v});
+    write_table(g_tmp + "/tf_out.txt", {"t", "ph"}, out.t, {out.v});
+    std::map<std::string, std::string> kv;
+    int rc = run_cli("transfer " + g_tmp + "/tf_in.txt " + g_tmp + "/tf_out.txt ph --f 250e3", kv);
+    kat("cli transfer: mag", rc == 0 ? kvnum(kv, "mag") : NAN, 3.7, 1e-7);
+    kat("cli transfer: phase_rad", kvnum(kv, "phase_rad"), 4.5 - 2 * M_PI, 1e-7);
+}
+
+// |H| of wn^2/(s^2 + 2 zeta wn s + wn^2) at f / fn = u
+static double h2(double u, double zeta) {
+    return 1 / std::sqrt((1 - u * u) * (1 - u * u) + 4 * zeta * zeta * u * u);
+}
+
+static void test_bw() {
+    const double fn = 100e3;
+    // zeta = 0.707: |H|^2 = 1/2 at u^2 = 1 - 2 z^2 + sqrt((1 - 2 z^2)^2 + 1)
+    auto bw2 = [&](double z) {
+        const double a = 1 - 2 * z * z;
+        return fn * std::sqrt(a + std::sqrt(a * a + 1));
+    };
+    std::vector<double> f, m;
+    for (int k = -400; k <= 200; ++k) {
+        f.push_back(fn * std::pow(10.0, k / 100.0));
+        m.push_back(h2(f.back() / fn, 0.707));
+    }
+    BwResult r = bandwidth(f, m);
+    kat("bw: 2nd order zeta 0.707 -3 dB (Hz)", r.bw_hz, bw2(0.707), 2e-5 * bw2(0.707));
+    kat("bw: 2nd order zeta 0.707 peaking (dB)", r.peaking_db, 0.0, 1e-6);
+    kat("bw: ref_mag", r.ref_mag, m[0], 0);
+    // zeta = 0.3, grid through the peak u_p = sqrt(1 - 2 z^2): Mp = 1/(2 z sqrt(1 - z^2))
+    const double z = 0.3, fp = fn * std::sqrt(1 - 2 * z * z);
+    std::vector<double> f3, m3;
+    for (int k = -400; k <= 200; ++k) {
+        f3.push_back(fp * std::pow(10.0, k / 100.0));
+        m3.push_back(h2(f3.back() / fn, z));
+    }
+    BwResult r3 = bandwidth(f3, m3);
+    const double pk = 20 * std::log10(1 / (2 * z * std::sqrt(1 - z * z)) / m3[0]);
+    kat("bw: 2nd order zeta 0.3 peaking (dB)", r3.peaking_db, pk, 1e-9);
+    kat("bw: 2nd order zeta 0.3 -3 dB (Hz)", r3.bw_hz, bw2(z), 2e-5 * bw2(z));
+    // first order 1/(1 + j f/fc): -3 dB at fc, no peaking
+    std::vector<double> f1, m1;
+    for (int k = -300; k <= 100; k += 5) {
+        f1.push_back(20e3 * std::pow(10.0, k / 100.0));
+        m1.push_back(1 / std::hypot(1.0, f1.back() / 20e3));
+    }
+    BwResult r1 = bandwidth(f1, m1);
+    kat("bw: 1st order -3 dB (Hz)", r1.bw_hz, 20e3, 1e-5 * 20e3);
+    kat("bw: 1st order peaking (dB)", r1.peaking_db, 0.0, 0);
+    // factor 2: frequencies doubled double the bandwidth; |H| doubled leaves it
+    std::vector<double> fd = f;
+    for (double& x : fd) x *= 2;
+    kat("bw: doubled frequencies -> 2 x bw (Hz)", bandwidth(fd, m).bw_hz, 2 * bw2(0.707), 4e-5 * bw2(0.707));
+    caught("bw: doubled frequencies caught (Hz)", bandwidth(fd, m).bw_hz, bw2(0.707), 2e-5 * bw2(0.707));
+    std::vector<double> md = m;
+    for (double& x : md) x *= 2;
+    kat("bw: doubled |H| -> ref_mag 2x", bandwidth(f, md).ref_mag, 2 * m[0], 1e-15);
+    kat("bw: doubled |H| -> same bw (Hz)", bandwidth(f, md).bw_hz, r.bw_hz, 1e-6 * r.bw_hz);
+    // garbled
+    std::vector<double> fs = f;
+    std::swap(fs[300], fs[301]);
+    expect_error("bw: swapped pair of frequencies -> error", [&] { bandwidth(fs, m); });
+    std::vector<double> mn = m;
+    mn[100] = NAN;
+    expect_error("bw: NaN magnitude -> error", [&] { bandwidth(f, mn); });
+    std::vector<double> mz = m;
+    mz[50] = 0;
+    expect_error("bw: zero magnitude -> error", [&] { bandwidth(f, mz); });
+    expect_error("bw: 3 points -> error", [&] { bandwidth({1e3, 1e4, 1e5}, {1, 0.9, 0.1}); });
+    std::vector<double> fh(f.begin(), f.begin() + 390), mh(m.begin(), m.begin() + 390);
+    expect_error("bw: table ends in band -> error", [&] { bandwidth(fh, mh); });
+    // first order sampled at 0.8, 1.6, 3.2, 6.4 fc: the second point lies
+    // 3.4 dB under the first, below its -3 dB level
+    std::vector<double> fo, mo;
+    for (double u : {0.8, 1.6, 3.2, 6.4}) { fo.push_back(u * 20e3); mo.push_back(1 / std::hypot(1.0, u)); }
+    expect_error("bw: table starting on the roll-off -> error", [&] { bandwidth(fo, mo); });
+    // at 0.4, 0.8, ... the second point is 1.7 dB above that level: accepted
+    for (double& x : fo) x /= 2;
+    for (std::size_t i = 0; i < fo.size(); ++i) mo[i] = 1 / std::hypot(1.0, fo[i] / 20e3);
+    expect_ok("bw: second point 1.7 dB above the -3 dB level", [&] { bandwidth(fo, mo); });
+    // CLI: table "f mag"
+    write_table(g_tmp + "/bw.txt", {"f", "mag"}, f1, {m1});
+    std::map<std::string, std::string> kv;
+    int rc = run_cli("bw " + g_tmp + "/bw.txt", kv);
+    kat("cli bw: bw_hz", rc == 0 ? kvnum(kv, "bw_hz") : NAN, 20e3, 0.2);
+    kat("cli bw: peaking_db", kvnum(kv, "peaking_db"), 0.0, 1e-9);
+    write_table(g_tmp + "/bw_short.txt", {"f", "mag"}, fh, {mh});
+    rc = run_cli("bw " + g_tmp + "/bw_short.txt", kv);
+    check("cli bw: table ends in band -> exit 1", rc == 1 && !kv.count("bw_hz"), stderr_text());
+}
+
+// Triangular spread: f(t) = fc*(1 - depth*tri((t - t0)/P)).
+struct SpreadCase {
+    double fc = 1e9, depth = 0.01, P = 10e-6, t0 = 0.3e-6, t_end = 12e-6;
+    double f(double t) const {
+        const double x = (t - t0) / P, y = x - std::floor(x);
+        return fc * (1 - depth * (y < 0.5 ? 2 * y : 2 - 2 * y));
+    }
+    // cycles since t0: fc*(t - t0) minus fc*depth*P times the area under tri
+    double phi(double t) const {
+        const double x = (t - t0) / P, fl = std::floor(x), y = x - fl;
+        const double area = 0.5 * fl + (y < 0.5 ? y * y : 0.25 + (y - 0.5) * (3 - 2 * y) / 2);
+        return fc * (t - t0) - fc * depth * P * area;
+    }
+    // rising edges of a DCO following f(t - delay): phi(t - delay) integer
+    std::vector<double> edges(double delay) const {
+        std::vector<double> e;
+        double t = 0;
+        for (double k = std::ceil(phi(-delay));; k += 1) {
+            for (int it = 0; it < 50; ++it) {
+                const double dt = (phi(t - delay) - k) / f(t - delay);
+                t -= dt;
+                if (std::fabs(dt) < 1e-21) break;
+            }
+            if (t >= t_end) break;
+            e.push_back(t);
+            t += 1 / f(t - delay);
+        }
+        return e;
+    }
+    // mean of f over [a, b], trapezoid rule with m steps
+    double mean_f(double a, double b, int m = 4000) const {
+        double s = 0.5 * (f(a) + f(b));
+        for (int i = 1; i < m; ++i) s += f(a + (b - a) * i / m);
+        return s / m;
+    }
+};
+
+static void test_spread() {
+    SpreadCase c;
+    const Window win{1e-6, 11e-6};
+    const double avg = 0.25e-6, d = 20e-9;
+    std::vector<double> e0 = c.edges(0);
+    // linear interpolation between edges misses the phase by up to
+    // f' T^2 / 8 cycles at each end of a window
+    const double tol = 100 * 2 * (c.fc * c.depth * 2 / c.P) / (8 * c.fc * c.fc) / (avg * c.fc);
+    SpreadResult r0 = spread_error(e0, win, avg, c.fc, c.depth, c.P, c.t0);
+    kat("spread: exact triangle, worst error (%)", r0.err_pct_max, 0.0, tol);
+    kat("spread: exact triangle, windows", double(r0.windows), 40, 0.5);
+    // lagging by d: away from the corners the mean frequency is off by
+    // slope * d = fc*depth*(2/P)*d
+    std::vector<double> ed = c.edges(d);
+    SpreadResult rd = spread_error(ed, win, avg, c.fc, c.depth, c.P, c.t0);
+    const double want = 100 * c.depth * 2 * d / c.P;
+    double ss = 0;
+    for (int k = 0; k < 40; ++k) {
+        const double a = win.from + k * avg, b = a + avg;
+        const double x = 100 * (c.mean_f(a - d, b - d) - c.mean_f(a, b)) / c.fc;
+        ss += x * x;
+    }
+    kat("spread: lag 20 ns, worst error (%)", rd.err_pct_max, want, tol);
+    kat("spread: lag 20 ns, rms error (%)", rd.err_pct_rms, std::sqrt(ss / 40), tol);
+    // factor 2: twice the lag, twice the error; depth doubled in the ideal
+    SpreadResult r2 = spread_error(c.edges(2 * d), win, avg, c.fc, c.depth, c.P, c.t0);
+    kat("spread: lag 40 ns, worst error 2x (%)", r2.err_pct_max, 2 * want, tol);
+    caught("spread: lag 40 ns caught against 20 ns answer (%)", r2.err_pct_max, want, 0.01 * want);
+    caught("spread: depth doubled in the ideal caught (%)",
+           spread_error(e0, win, avg, c.fc, 2 * c.depth, c.P, c.t0).err_pct_max, 0.0, 1e-3);
+    // garbled
+    std::vector<double> es = e0;
+    std::swap(es[5000], es[5001]);
+    expect_error("spread: swapped edge -> error", [&] { spread_error(es, win, avg, c.fc, c.depth, c.P, c.t0); });
+    std::vector<double> en = e0;
+    en[3000] = NAN;
+    expect_error("spread: NaN edge -> error", [&] { spread_error(en, win, avg, c.fc, c.depth, c.P, c.t0); });
+    expect_error("spread: one window fits -> error", [&] { spread_error(e0, win, 6e-6, c.fc, c.depth, c.P, c.t0); });
+    expect_error("spread: window outside the edges -> error",
+                 [&] { spread_error(e0, {20e-6, 30e-6}, avg, c.fc, c.depth, c.P, c.t0); });
+    // CLI on a 100 MHz trapezoid wave (ramps 1 ns, steps 0.1..0.3 ns)
+    SpreadCase w;
+    w.fc = 100e6;
+    w.depth = 0.02;
+    w.P = 2e-6;
+    w.t0 = 0.1e-6;
+    w.t_end = 3e-6;
+    std::vector<double> R = w.edges(0), F;
+    for (double t : R) F.push_back(t + 0.5 / w.f(t));
+    R.pop_back();
+    F.pop_back();
+    Wave wv = trapezoid(R, F, w.t_end, 0.2e-9, 1e-9, 23, false, "dco");
+    write_table(g_tmp + "/spread.txt", {"time", "v(dco)"}, wv.t, {wv.v});
+    std::map<std::string, std::string> kv;
+    const std::string base = "spread " + g_tmp + "/spread.txt dco --avg 0.1e-6 --fc 100e6 --period 2e-6 --t0 0.1e-6 --from 0.2e-6 --to 2.9e-6";
+    const double tolw = 100 * 2 * (w.fc * w.depth * 2 / w.P) / (8 * w.fc * w.fc) / (0.1e-6 * w.fc);
+    int rc = run_cli(base + " --depth 0.02", kv);
+    kat("cli spread: err_pct_max", rc == 0 ? kvnum(kv, "err_pct_max") : NAN, 0.0, tolw);
+    kat("cli spread: windows", kvnum(kv, "windows"), 27, 0.5);
+    rc = run_cli(base + " --depth 0.04", kv);
+    caught("cli spread: depth doubled caught (%)", rc == 0 ? kvnum(kv, "err_pct_max") : NAN, 0.0, tolw);
+    rc = run_cli("spread " + g_tmp + "/spread.txt dco --avg 2e-6 --fc 100e6 --period 2e-6 --t0 0.1e-6 --depth 0.02", kv);
+    check("cli spread: one window -> exit 1", rc == 1 && !kv.count("err_pct_max"), stderr_text());
+    rc = run_cli("spread " + g_tmp + "/spread.txt dco --avg 0.1e-6 --period 2e-6 --t0 0.1e-6 --depth 0.02", kv);
+    check("cli spread: missing --fc -> usage error", rc == 2, stderr_text());
+}
+
+// Uniform phase record at fs: sine PM of A UI at fm plus white noise of rms
+// r UI (Box-Muller on mt19937, fixed seed).
+static Seq phase_record(std::size_t n, double fs, double A, double fm, double r, unsigned seed) {
+    std::mt19937 rng(seed);
+    auto uni = [&] { return (double(rng()) + 0.5) / 4294967296.0; };
+    Seq s;
+    for (std::size_t i = 0; i < n; ++i) {
+        const double t = double(i) / fs;
+        const double g = std::sqrt(-2 * std::log(uni())) * std::cos(2 * M_PI * uni());
+        s.t.push_back(t);
+        s.v.push_back(0.3 + 1e3 * t + A * std::sin(2 * M_PI * fm * t) + r * g);
+    }
+    return s;
+}
+
+static void test_psd() {
+    const double fs = 50e6, seg = 512 / fs, bin = fs / 512, A = 0.01;
+    Seq s = phase_record(8192, fs, A, 40 * bin, 0, 0);
+    Psd p = phase_psd(s, seg);
+    kat("psd: segments", double(p.segments), 31, 0.5);
+    kat("psd: bin (Hz)", p.bin_hz, bin, 1e-6);
+    kat("psd: bins 1..n/2", double(p.f_hz.size()), 256, 0.5);
+    // on-bin tone, periodic Hann: S = theta^2 / (3 bin) at the tone's bin
+    const double th = 2 * M_PI * A, want = 10 * std::log10(th * th / (3 * bin) / 2);
+    kat("psd: tone bin frequency (Hz)", p.f_hz.at(39), 40 * bin, 1e-6);
+    kat("psd: L at the tone (dBc/Hz)", p.l_dbc.at(39), want, 0.01);
+    double tot = 0;
+    for (double x : p.s_phi) tot += x * p.bin_hz;
+    kat("psd: total power = theta^2/2 (rad^2)", tot, th * th / 2, 1e-3 * th * th / 2);
+    Psd p2 = phase_psd(phase_record(8192, fs, 2 * A, 40 * bin, 0, 0), seg);
+    kat("psd: doubled tone -> +6.02 dB", p2.l_dbc.at(39), want + 20 * std::log10(2.0), 0.01);
+    caught("psd: doubled tone caught (dBc/Hz)", p2.l_dbc.at(39), want, 0.1);
+    // white phase noise: S_phi = (2 pi r)^2 / (fs/2)
+    const double r = 0.002;
+    Psd pw = phase_psd(phase_record(16384, fs, 0, 0, r, 31), seg);
+    double sm = 0;
+    for (std::size_t j = 4; j + 1 < pw.s_phi.size(); ++j) sm += pw.s_phi[j];
+    sm /= double(pw.s_phi.size() - 5);
+    const double sw = std::pow(2 * M_PI * r, 2) / (fs / 2);
+    kat("psd: white noise level (dB)", 10 * std::log10(sm), 10 * std::log10(sw), 0.2);
+    // garbled
+    Seq sw2 = s;
+    std::swap(sw2.t[1000], sw2.t[1001]);
+    expect_error("psd: swapped pair of samples -> error", [&] { phase_psd(sw2, seg); });
+    Seq sn = s;
+    sn.v[2000] = NAN;
+    expect_error("psd: NaN value -> error", [&] { phase_psd(sn, seg); });
+    Seq su = s;
+    su.t[500] += 0.1 / fs;
+    expect_error("psd: non-uniform spacing -> error", [&] { phase_psd(su, seg); });
+    Seq sh{std::vector<double>(s.t.begin(), s.t.begin() + 700), std::vector<double>(s.v.begin(), s.v.begin() + 700)};
+    expect_error("psd: one segment fits -> error", [&] { phase_psd(sh, seg); });
+    expect_error("psd: segment of 15 samples -> error", [&] { phase_psd(s, 15.5 / fs); });
+}
+
+static void test_phase_jitter() {
+    const double fs = 50e6, seg = 512 / fs, bin = fs / 512, A = 0.01, f0 = 1e9;
+    // sine PM inside [1, 10] MHz: A/sqrt(2)/f0; outside: ~0
+    const double want = A / std::sqrt(2.0) / f0;
+    JitterResult j = phase_jitter(phase_record(8192, fs, A, 3.3e6, 0, 0), 1e6, 10e6, f0, seg);
+    kat("jitter rec: sine PM in band (s)", j.jitter_s, want, 0.03 * want);
+    kat("jitter rec: sigma_rad", j.sigma_rad, 2 * M_PI * A / std::sqrt(2.0), 0.03 * 2 * M_PI * A / std::sqrt(2.0));
+    JitterResult jo = phase_jitter(phase_record(8192, fs, A, 15e6, 0, 0), 1e6, 10e6, f0, seg);
+    kat("jitter rec: sine PM out of band (s)", jo.jitter_s, 0.0, 0.01 * want);
+    JitterResult j2 = phase_jitter(phase_record(8192, fs, 2 * A, 3.3e6, 0, 0), 1e6, 10e6, f0, seg);
+    kat("jitter rec: doubled PM -> 2x (s)", j2.jitter_s, 2 * want, 0.06 * want);
+    caught("jitter rec: doubled PM caught (s)", j2.jitter_s, want, 0.03 * want);
+    kat("jitter rec: doubled f0 -> half (s)",
+        phase_jitter(phase_record(8192, fs, A, 3.3e6, 0, 0), 1e6, 10e6, 2 * f0, seg).jitter_s, want / 2, 0.015 * want);
+    // white noise of rms r: r*sqrt((f2 - f1)/(fs/2)) UI, band on bin edges
+    const double r = 0.002, n256 = 256 / fs, b2 = fs / 256;
+    const double f1 = 4.5 * b2, f2 = 100.5 * b2;
+    JitterResult jw = phase_jitter(phase_record(16384, fs, 0, 0, r, 32), f1, f2, f0, n256);
+    const double ww = r * std::sqrt((f2 - f1) / (fs / 2)) / f0;
+    kat("jitter rec: white noise bins", double(jw.bins), 96, 0.5);
+    kat("jitter rec: white noise (s)", jw.jitter_s, ww, 0.1 * ww);
+    // garbled
+    Seq s = phase_record(8192, fs, A, 3.3e6, 0, 0);
+    Seq sw = s;
+    std::swap(sw.t[10], sw.t[11]);
+    expect_error("jitter rec: swapped pair of samples -> error", [&] { phase_jitter(sw, 1e6, 10e6, f0, seg); });
+    Seq sn = s;
+    sn.v[4000] = NAN;
+    expect_error("jitter rec: NaN value -> error", [&] { phase_jitter(sn, 1e6, 10e6, f0, seg); });
+    Seq su = s;
+    su.t[4000] += 0.05 / fs;
+    expect_error("jitter rec: non-uniform spacing -> error", [&] { phase_jitter(su, 1e6, 10e6, f0, seg); });
+    expect_error("jitter rec: f2 above Nyquist -> error", [&] { phase_jitter(s, 1e6, 30e6, f0, seg); });
+    expect_error("jitter rec: f1 under 2 bins -> error", [&] { phase_jitter(s, 1.5 * bin, 10e6, f0, seg); });
+    expect_error("jitter rec: 3 bins in band -> error", [&] { phase_jitter(s, 2.5 * bin, 5.5 * bin, f0, seg); });
+    Seq sh{std::vector<double>(s.t.begin(), s.t.begin() + 600), std::vector<double>(s.v.begin(), s.v.begin() + 600)};
+    expect_error("jitter rec: too few samples -> error", [&] { phase_jitter(sh, 1e6, 10e6, f0, seg); });
+    // CLI: record mode (--seg) and profile mode side by side
+    write_table(g_tmp + "/jit_rec.txt", {"t_rel", "err_ui"}, s.t, {s.v});
+    std::map<std::string, std::string> kv;
+    int rc = run_cli("jitter " + g_tmp + "/jit_rec.txt err_ui --f1 1e6 --f2 10e6 --f0 1e9 --seg 10.24e-6", kv);
+    kat("cli jitter rec: jitter_ps", rc == 0 ? kvnum(kv, "jitter_ps") : NAN, j.jitter_s * 1e12, 1e-6 * j.jitter_s * 1e12);
+    rc = run_cli("jitter " + g_tmp + "/jit_rec.txt err_ui --f1 1e6 --f2 30e6 --f0 1e9 --seg 10.24e-6", kv);
+    check("cli jitter rec: f2 above Nyquist -> exit 1", rc == 1 && !kv.count("jitter_ps"), stderr_text());
+    write_table(g_tmp + "/jit_prof.txt", {"f", "l"}, {1e3, 1e8}, {{-100, -100}});
+    rc = run_cli("jitter " + g_tmp + "/jit_prof.txt --f0 1e9 --f1 1e4 --f2 25e6", kv);
+    kat("cli jitter profile: jitter_ps", rc == 0 ? kvnum(kv, "jitter_ps") : NAN,
+        std::sqrt(2 * 1e-10 * (25e6 - 1e4)) / (2 * M_PI * 1e9) * 1e12, 1e-6);
+}
+
 int main(int argc, char** argv) {
     if (argc != 4) {
         std::fprintf(stderr, "usage: test_meas OLMEAS_BINARY DATA_DIR SCRATCH_DIR\n");
@@ -698,6 +1090,9 @@ int main(int argc, char** argv) {
         {"hysteresis", test_hysteresis},           {"phase", test_phase},    {"counts", test_counts},
         {"compare", test_compare},                 {"spur", test_spur},      {"jitter", test_jitter},
         {"garbled", test_garbled},                 {"cli phase", test_cli_phase},
+        {"tone", test_tone},                       {"transfer", test_transfer},
+        {"bw", test_bw},                           {"spread", test_spread},
+        {"psd", test_psd},                         {"jitter rec", test_phase_jitter},
     };
     for (auto& t : tests) {
         std::printf("== %s\n", t.first);

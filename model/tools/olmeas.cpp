@@ -26,6 +26,13 @@ static const char* kUsage =
     "  compare A B --scale S|ref [--col NAME] [--from T] [--to T] [--hold H_US]\n"
     "  spur   DUMP [--col NAME] [--min-hz F] [--from T] [--to T]\n"
     "  jitter PROFILE --f0 F --f1 F --f2 F [--col NAME]\n"
+    "  jitter DUMP COL --f1 F --f2 F --f0 F --seg S [--from T] [--to T]\n"
+    "         (Welch estimate from a sampled phase record in UI)\n"
+    "  tone   FILE COL --f F [--from T] [--to T]\n"
+    "  transfer IN_FILE OUT_FILE COL --f F [--from T] [--to T]\n"
+    "  bw     TABLE [--col NAME]   (first column f, a column of |H|)\n"
+    "  spread FILE VEC --avg S --fc F --depth D --period S --t0 T\n"
+    "         [--from T] [--to T] [--thr V] [--hyst V]\n"
     "  edges  FILE VEC [--from T] [--to T] [--thr V] [--hyst V]   (rising edges)\n"
     "  sample FILE VEC T...   (the vector, linearly interpolated, at each time)\n"
     "FILE: ngspice wrdata text written with 'set wr_singlescale' and\n"
@@ -259,6 +266,90 @@ static int cmd_jitter(int argc, char** argv) {
     return 0;
 }
 
+// A column of a table, restricted to the window.
+static Seq seq_of(const std::string& path, const std::string& col, Window w) {
+    Seq s0 = read_seq(path, col), s;
+    for (std::size_t i = 0; i < s0.t.size(); ++i)
+        if (s0.t[i] >= w.from && s0.t[i] <= w.to) { s.t.push_back(s0.t[i]); s.v.push_back(s0.v[i]); }
+    return s;
+}
+
+// Jitter integrated from a sampled phase record (UI of f0).
+static int cmd_jitter_seq(int argc, char** argv) {
+    Args a = parse(argc, argv, {"f0", "f1", "f2", "seg", "from", "to"}, {});
+    npos(a, 2);
+    Window w = window(a);
+    Seq s = seq_of(a.pos[0], a.pos[1], w);
+    JitterResult j = phase_jitter(s, need(a, "f1"), need(a, "f2"), need(a, "f0"), need(a, "seg"));
+    out("jitter_ps", j.jitter_s * 1e12);
+    out("sigma_rad", j.sigma_rad);
+    out_i("bins", long(j.bins));
+    out("bin_hz", j.bin_hz);
+    out_i("segments", long(j.segments));
+    std::printf("jitter_kind = integrated from a sampled phase record\n");
+    return 0;
+}
+
+static int cmd_tone(int argc, char** argv) {
+    Args a = parse(argc, argv, {"f", "from", "to"}, {});
+    npos(a, 2);
+    Window w = window(a);
+    const double f = need(a, "f");
+    ToneFit r = tone_fit(read_seq(a.pos[0], a.pos[1]), f, w);
+    out("amp", r.amp);
+    out("phase_rad", r.phase_rad);
+    out("c0", r.c0);
+    out("c1", r.c1);
+    out_i("samples", long(r.samples));
+    return 0;
+}
+
+static int cmd_transfer(int argc, char** argv) {
+    Args a = parse(argc, argv, {"f", "from", "to"}, {});
+    npos(a, 3);
+    Window w = window(a);
+    const double f = need(a, "f");
+    TransferPoint p = transfer(read_seq(a.pos[0], a.pos[2]), read_seq(a.pos[1], a.pos[2]), f, w);
+    out("f_hz", p.f_hz);
+    out("mag", p.mag);
+    out("mag_db", 20 * std::log10(p.mag));
+    out("phase_rad", p.phase_rad);
+    out("phase_deg", p.phase_rad * 180 / M_PI);
+    return 0;
+}
+
+static int cmd_bw(int argc, char** argv) {
+    Args a = parse(argc, argv, {"col"}, {});
+    npos(a, 1);
+    Table tb = read_wrdata(a.pos[0]);
+    if (!has(a, "col") && tb.cols.size() != 1)
+        throw Usage("table has several columns: name one with --col");
+    const std::vector<double>& m = has(a, "col") ? tb.cols[tb.column(a.opt["col"])] : tb.cols.at(0);
+    BwResult r = bandwidth(tb.time, m);
+    out("bw_hz", r.bw_hz);
+    out("peaking_db", r.peaking_db);
+    out("ref_mag", r.ref_mag);
+    return 0;
+}
+
+static int cmd_spread(int argc, char** argv) {
+    Args a = parse(argc, argv,
+                   {"avg", "fc", "depth", "period", "t0", "from", "to", "thr", "hyst"}, {});
+    npos(a, 2);
+    Window w = window(a);
+    const double avg = need(a, "avg"), fc = need(a, "fc"), depth = need(a, "depth");
+    const double period = need(a, "period"), t0 = need(a, "t0");
+    Table tb = read_wrdata(a.pos[0]);
+    double thr;
+    Edges e = edges_of(tb, a.pos[1], a, "thr", w, Window{}, &thr);
+    out("thr", thr);
+    SpreadResult r = spread_error(e.rising, w, avg, fc, depth, period, t0);
+    out("err_pct_max", r.err_pct_max);
+    out("err_pct_rms", r.err_pct_rms);
+    out_i("windows", long(r.windows));
+    return 0;
+}
+
 // Rising-edge times, one "edge = T" line each.
 static int cmd_edges(int argc, char** argv) {
     Args a = parse(argc, argv, {"from", "to", "thr", "hyst"}, {});
@@ -305,7 +396,16 @@ int main(int argc, char** argv) {
         if (c == "counts") return cmd_counts(argc, argv);
         if (c == "compare") return cmd_compare(argc, argv);
         if (c == "spur") return cmd_spur(argc, argv);
-        if (c == "jitter") return cmd_jitter(argc, argv);
+        if (c == "jitter") {
+            // --seg selects the sampled phase record, else a phase-noise profile
+            for (int i = 2; i < argc; ++i)
+                if (std::strcmp(argv[i], "--seg") == 0) return cmd_jitter_seq(argc, argv);
+            return cmd_jitter(argc, argv);
+        }
+        if (c == "tone") return cmd_tone(argc, argv);
+        if (c == "transfer") return cmd_transfer(argc, argv);
+        if (c == "bw") return cmd_bw(argc, argv);
+        if (c == "spread") return cmd_spread(argc, argv);
         if (c == "edges") return cmd_edges(argc, argv);
         if (c == "sample") return cmd_sample(argc, argv);
         if (c == "-h" || c == "--help" || c == "help") {

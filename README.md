@@ -31,21 +31,30 @@ ref_in ─► refbuf ──ref──┬─────────────�
 | logic (SystemVerilog, top olispan_ctrl) | rtl/; its registers: docs/registers.md |
 | logic bench and reset test (Icarus) | tb/ |
 | ngspice benches and the loop script | benches/ |
-| measurement library (C++) and its known-answer tests | model/ |
+| loop model (C++, the logic Verilated from rtl/), measurement library and its known-answer tests | model/ (olmodel, olmeas) |
 | sizing tables (benches/tables.py) and their reader (C++) with its known-answer tests | tools/ |
 | sign-off configuration and open items | signoff/ |
 | review table, notes, interfaces | docs/ |
 
 ## Results
 
-Every figure below is a **schematic** figure: no block is drawn or extracted
-yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
+Every figure below is a **schematic** figure or the loop model's (kind
+model: the model on tables measured on the schematic): no block is drawn or
+extracted yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
 .ci/run on a clean clone of commit acfda02); a block bench's figures come
 from `signoff sim signoff/olispan.toml BENCH --corner C` runs, named by their
 folder under build/signoff/ (`make blocks` repeats the block benches).
 
 | figure | value | run | kind |
 |---|---|---|---|
+| closed-loop bandwidth (bandwidth, x_bw_stretch) | 3.17 MHz tt, 3.01 slow, 3.27 fast (limits 2.4–3.6; stretch 2.7–3.3): REF phase-modulated by 60 ps at 14 frequencies, 0.1–10 MHz, after acquisition from reset | model bench runs of this issue, build/mf_tt, mf_slow, mf_fast (`signoff sim signoff/olispan.toml model`) | model |
+| peaking (peaking) | 0.52 dB tt, 0.51 slow, 0.51 fast (limit 2) | the same runs | model |
+| lock from reset (lock_time) | 14.5 µs tt, 13.7 slow, 12.9 fast, worst of N = 15.92, 19.875, 20 (limit 30): the logic's lock and the DCO's phase against the ideal timeline both held to the run's end | the same runs | model |
+| spread tracking (spread_tracking) | 0.0066% tt, 0.0072% slow, 0.0055% fast of the carrier (limit 0.02%), 1 µs averages over a whole triangle period at N_c = 16, 19.875, 20 | the same runs | model |
+| fractional spur (spur) | **−32.1 dBc** tt, **−30.7** slow, −35.3 fast, dither on, worst of 19 N within 1/4096 of whole and half numbers, 19.875 and 20 (limit −35; pending spur); dither off, not judged: −28.0, −27.9, −30.8 | the same runs | model |
+| integrated jitter, 10 kHz–25 MHz (jitter) | **29.2 ps** at slow, 1000 MHz, dither on (limit 18, stretch 12; pending jitter); 24.9 tt, 22.9 fast; dither off 29.6 at slow | the same runs | model estimate |
+| DCO phase noise at 1 MHz, figure of merit | −80.5 dBc/Hz and −132.8 dB tt; −79.6 and −132.8 slow; −80.7 and −134.1 fast, at the lock code near 1000 MHz (vv carries 94–99% of it, from the bias) | the same runs (benches/noise.py) | estimate |
+| refbuf jitter per REF edge | 6.1 fs tt, 7.5 slow, 5.4 fast on the loop's square (an earlier bench gave 1.4 ps on a 0.6 Vpp sine; pending refbuf-jitter) | the same runs | estimate |
 | lock at tt (lock_tt) | **0.330 µs** (limit 1.5): closed at REF edge 11, +0.360 UI from its final phase; the bench's end rule (16 cycles within 1/8 UI) held from 0.648 µs; run ended at 1.648 µs | CI run, bench `loop`, run S at tt: behavioural DCO and divider fitted at tt, refbuf, TDC and retime as transistors, logic co-simulated, N = 19.875 | schematic |
 | lock at every corner (lock_all) | tt 0.330 µs, slow **0.310 µs** (closed +0.393 UI off), fast **0.310 µs** (closed +0.362 UI off) | CI run, bench `loop`, run S at each corner | schematic |
 | frequency over the 1 µs hold (lock_freq) | 12.2 ppm tt, 15.7 slow, 23.3 fast (limit 100) | the same runs | schematic |
@@ -77,19 +86,51 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
 | CI time | **69 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 1 of 1 passed), 443.7 CPU minutes for make test (exact); by bench, CPU, then the longest run's wall against its hang guard: loop 327.9, 57.6 of 108 minutes (fast); dco 51.1, 20.0 of 70 (a run of the same dco bench took 32.6 in a CI run of the previous issue's work); duty 40.7, 13.4 of 30 (fast sample 9, beside the loop's start); dco_ends 7.7, 2.3 of 30; logic 7.3, 5.9 of 20; reset 0.0 of 5. The block benches, which CI does not run, have guards at about twice one tt run's wall on this machine with up to seven such runs side by side (build/signoff/m-*): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time): this machine's device iterations cost about 1.5 times those of the CI run of 918cd27 (47 minutes; S at tt 24.4 minutes at the same points a nanosecond and iterations a point), and S at fast, 50.0 minutes from minute 7.6 of the loop bench, is the critical path. A 2-core machine cannot land this CI (design review H7): make test needs about 444 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of acfda02 | — |
 
-Rows of the model (bandwidth, peaking, lock time, jitter, spread, spur),
-the model's agreement with the transistors and the logic's flow are not built
-yet; signoff/pending lists them and every other open item. docs/plots/lock_tt.png
+The model's agreement with the transistors (agree_phase, agree_freq) and the
+logic's flow are not built yet; signoff/pending lists them and every other
+open item. docs/plots/lock_tt.png
 is run S's transient at tt from the CI run of 918cd27 (benches/plot_lock.py; `make lock`
 redraws it); docs/plots/fstep_tt.png is run F's from `make fstep`
 (benches/plot_fstep.py), a run made before this commit's last changes to
-the fits and re-measured with its script.
+the fits and re-measured with its script. docs/plots/model_tt.png is the
+model bench's lock from reset, closed-loop transfer and spur sweep at tt
+(benches/plot_model.py on run build/mf_tt of this issue; `make model`
+redraws it).
+
+## The loop model
+
+model/ holds the loop model: event-driven over the REF, ref, DCO, divider,
+ckr and pclk edges (model/loop/loop.cpp), with olispan_ctrl itself
+Verilated from rtl/ and stepped on its own clocks. The analog blocks come
+from one table a corner (model/loop/table.hpp), which the model bench
+measures in short decks of its own through the corner's models and the
+seven blocks' netlists (benches/model_fit.py, benches/noise.py):
+
+- DCO: each header code's base period and each band and fine bit's
+  relative weight, the period linear in the bits (headers 0 and 1 measured
+  bit by bit, 2 and 3 sharing header 1's fine weights), duty, the settling
+  after a header step; white and flicker FM from the noise estimates;
+- TDC: each flop's effective sampling position for a rising and a falling
+  DCO edge, the chain's switching delay less that flop's threshold for the
+  edge it sees, one fixed-seed mismatch sample (seed 1); the logic's own
+  decoder reads the word;
+- refbuf's delay and dither steps, its jitter estimate; the divider's delay
+  (its modulus read three DCO periods before the end of a count); retime's
+  delay and the DCO edge that clocks ckr; the code pins' delay.
+
+`olmodel TABLE MODE` runs lock from reset, the closed-loop transfer from a
+REF phase modulation, spread, spur and jitter records; benches/loop.py's
+`model` mode runs them side by side and prints the model rows. Noise figures
+are estimates (impulse sensitivity from 27 charge kicks in one transient and
+.noise at 24 frozen points of the cycle for the DCO; .noise at the
+threshold for refbuf).
 
 ## Commands
 
-    make          # builds the measurement tool and the logic
+    make          # builds the measurement tool, the loop model and the logic
     make smoke    # seconds: the kit check and the d_cosim smoke deck (a 40-bit word through ngspice's Icarus link)
     make test     # smoke, known-answer tests, then signoff run on each configuration in signoff/ (olispan.toml last; its benches include the logic bench and the reset test)
+    make model    # the model bench at tt (its own fits, the noise estimates, the loop model) and docs/plots/model_tt.png
     make lock     # run S of the loop bench at tt and docs/plots/lock_tt.png
     make fstep    # run F of the loop bench at tt (N steps by 1/16) and docs/plots/fstep_tt.png
     make loop     # the loop bench (fits, S, T1, T2) at tt, slow and fast, as CI runs it

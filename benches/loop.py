@@ -344,16 +344,30 @@ def code_levels(vdd, hdr, band, fine):
     return bits
 
 
+def code_sources(vdd, points, starts, node="{}_l", digits=4):
+    """A source for each code pin, piecewise constant over the dwells
+    (hdr, band, fine bits) that start at starts, with 50 ps steps."""
+    pins = {}
+    for h, b, f in points:
+        for p, bit in code_levels(vdd, h, b, f).items():
+            pins.setdefault(p, []).append(bit)
+    lines = []
+    for p, bits in pins.items():
+        pwl = [f"0 {vdd * bits[0]}"]
+        for k in range(1, len(points)):
+            if bits[k] != bits[k - 1]:
+                tk = starts[k]
+                pwl.append(f"{tk - 50e-12:.{digits}e} {vdd * bits[k - 1]} {tk:.{digits}e} {vdd * bits[k]}")
+        lines.append(f"v{p} {node.format(p)} 0 pwl({' '.join(pwl)})")
+    return lines
+
+
 def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False, ic=None):
     """Run the DCO at each (hdr, band, fine bits) point for one dwell, from the
     operating point of the first (with the bias and the ring's supply at ic,
     where given: read_bias of an earlier fit); return the frequency over the
     end of each dwell (Hz) and the run's folder."""
     t_stop = t_stop or start + FIT_DWELL * len(points)
-    pins = {}
-    for k, (h, b, f) in enumerate(points):
-        for p, bit in code_levels(run.vdd, h, b, f).items():
-            pins.setdefault(p, []).append(bit)
     lines = [corner_head(run),
              bridge_models(run.vdd),
              f".param c_tdc_in={C_TDC_IN}",
@@ -370,13 +384,7 @@ def fit_points(run, name, points, ntap, t_stop=None, start=FIT_START, low=False,
         # does not first drain vv and kick vbp through the header legs
         lines.append(f".ic v(xdco.vv)={0.75 * run.vdd:.4f}" + det)
     # code levels: piecewise constant with 50 ps steps (then the kit buffer's edge)
-    for p, bits in pins.items():
-        pwl = [f"0 {run.vdd * bits[0]}"]
-        for k in range(1, len(points)):
-            if bits[k] != bits[k - 1]:
-                tk = start + k * FIT_DWELL
-                pwl.append(f"{tk - 50e-12:.4e} {run.vdd * bits[k - 1]} {tk:.4e} {run.vdd * bits[k]}")
-        lines.append(f"v{p} {p}_l 0 pwl({' '.join(pwl)})")
+    lines += code_sources(run.vdd, points, [start + k * FIT_DWELL for k in range(len(points))])
     static = {"en_l": 1, "dith0_l": 0, "dith1_l": 0}
     static |= {f"mod{i}_l": (20 >> i) & 1 for i in range(5)}
     for node, bit in static.items():

@@ -446,10 +446,6 @@ def dco_points(run, name, points, hold=True, ic=None, first=FIRST):
         t += dwell
         wins.append((t - read, t))
     t_stop = t
-    pins = {}
-    for h, b, f, _ in points:
-        for p, bit in loop.code_levels(run.vdd, h, b, f).items():
-            pins.setdefault(p, []).append(bit)
     lines = [loop.corner_head(run).rstrip(), loop.bridge_models(run.vdd).rstrip(),
              f".param c_tdc_in={loop.C_TDC_IN} t_hold={t_stop + 1e-9 if hold else 10e-12}",
              f".csparam t_stop={t_stop}"]
@@ -459,13 +455,7 @@ def dco_points(run, name, points, hold=True, ic=None, first=FIRST):
     else:
         # the ring kicked, its supply near its running level, the stop detect running
         lines.append(f".ic v(xdco.vv)={0.75 * run.vdd:.4f}" + det)
-    for p, bits in pins.items():
-        pwl = [f"0 {run.vdd * bits[0]}"]
-        for k in range(1, len(points)):
-            if bits[k] != bits[k - 1]:
-                tk = starts[k]
-                pwl.append(f"{tk - 50e-12:.5e} {run.vdd * bits[k - 1]} {tk:.5e} {run.vdd * bits[k]}")
-        lines.append(f"v{p} {p}_l 0 pwl({' '.join(pwl)})")
+    lines += loop.code_sources(run.vdd, [(h, b, f) for h, b, f, _ in points], starts, digits=5)
     static = {"en_l": 1, "dith0_l": 0, "dith1_l": 0} | {f"mod{i}_l": (20 >> i) & 1 for i in range(5)}
     for node, bit in static.items():
         lines.append(f"v{node} {node} 0 {run.vdd * bit}")

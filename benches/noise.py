@@ -151,29 +151,12 @@ def mean_over(cols, name, t0, t1):
     return area / (t1 - t0)
 
 
-def code_pwl(run, points, starts):
-    """Code pins piecewise constant over the dwells (50 ps steps)."""
-    lines = []
-    pins = {}
-    for h, b, f in points:
-        for p, bit in loop.code_levels(run.vdd, h, b, f).items():
-            pins.setdefault(p, []).append(bit)
-    for p, bits in pins.items():
-        pwl = [f"0 {run.vdd * bits[0]}"]
-        for k in range(1, len(points)):
-            if bits[k] != bits[k - 1]:
-                tk = starts[k]
-                pwl.append(f"{tk - 50e-12:.6e} {run.vdd * bits[k - 1]} {tk:.6e} {run.vdd * bits[k]}")
-        lines.append(f"v{p} {p} 0 pwl({' '.join(pwl)})")
-    return lines
-
-
 def dwell_run(run, name, points, first, dwell, read):
     """One transient through the code points; each point's frequency over
     the end of its dwell and the bias voltages there."""
     starts = [0.0] + [first + k * dwell for k in range(len(points) - 1)]
     ends = starts[1:] + [first + (len(points) - 1) * dwell]
-    lines = code_pwl(run, points, starts) + [f".csparam t_stop={ends[-1]:.6e}"]
+    lines = loop.code_sources(run.vdd, points, starts, node="{}", digits=6) + [f".csparam t_stop={ends[-1]:.6e}"]
     d, _ = run_deck(run, name, "noise_codes.sp", "run.inc", inc_text(run, lines))
     out = []
     for p, te in zip(points, ends):

@@ -646,11 +646,16 @@ def fit_tables(run):
     # the shared include files, written before the decks start
     mm_head(run)
     jobs = {}
-    with ThreadPoolExecutor(9) as pool:
-        jobs["ofs_rise"] = pool.submit(tdc_offsets, run, tdc, False)
+    # the TDC's decks one after another: with the kit's mismatch each holds
+    # about 2 GB, and three corners side by side in CI ran out of memory
+    def tdc_decks():
+        out = {"ofs_rise": tdc_offsets(run, tdc, False)}
         if MEASURE_FALL:
-            jobs["ofs_fall"] = pool.submit(tdc_offsets, run, tdc, True)
-        jobs["chain"] = pool.submit(tdc_chain, run, tdc)
+            out["ofs_fall"] = tdc_offsets(run, tdc, True)
+        out["chain"] = tdc_chain(run, tdc)
+        return out
+    with ThreadPoolExecutor(7) as pool:
+        tdc_job = pool.submit(tdc_decks)
 
         def h0_and_step():
             r = dco_header(run, 0, 0 in FINE_HEADERS)
@@ -661,7 +666,7 @@ def fit_tables(run):
             jobs[f"h{h}"] = pool.submit(dco_header, run, h, h in FINE_HEADERS)
         jobs["delays"] = pool.submit(loop.block_delays, run, tdc.n, loop.N_S * loop.F_REF)
         jobs["blocks"] = pool.submit(block_delays, run)
-        res = {k: v.result() for k, v in jobs.items()}
+        res = {k: v.result() for k, v in jobs.items()} | tdc_job.result()
     wall = (time.time() - t_bench) / 60
     return write_table(run, tdc, res, wall)
 

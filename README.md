@@ -47,7 +47,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 
 | figure | value | run | kind |
 |---|---|---|---|
-| closed-loop bandwidth (bandwidth, x_bw_stretch) | 3.17 MHz tt, 3.01 slow, 3.27 fast (limits 2.4–3.6; stretch 2.7–3.3): REF phase-modulated by 60 ps at 14 frequencies, 0.1–10 MHz, after acquisition from reset | model bench runs of this issue, build/mf_tt, mf_slow, mf_fast (`signoff sim signoff/olispan.toml model`) | model |
+| closed-loop bandwidth (bandwidth, x_bw_stretch) | 3.17 MHz tt, 3.01 slow, 3.27 fast (limits 2.4–3.6; stretch 2.7–3.3): REF phase-modulated by 60 ps at 14 frequencies, 0.1–10 MHz, after acquisition from reset | CI run of 24186ea, bench `model` (the same figures in this issue's runs build/mf_tt, mf_slow, mf_fast) | model |
 | peaking (peaking) | 0.52 dB tt, 0.51 slow, 0.51 fast (limit 2) | the same runs | model |
 | lock from reset (lock_time) | 14.5 µs tt, 13.7 slow, 12.9 fast, worst of N = 15.92, 19.875, 20 (limit 30): the logic's lock and the DCO's phase against the ideal timeline both held to the run's end | the same runs | model |
 | spread tracking (spread_tracking) | 0.0066% tt, 0.0072% slow, 0.0055% fast of the carrier (limit 0.02%), 1 µs averages over a whole triangle period at N_c = 16, 19.875, 20 | the same runs | model |
@@ -84,7 +84,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
 | reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
-| CI time | **69 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 1 of 1 passed), 443.7 CPU minutes for make test (exact); by bench, CPU, then the longest run's wall against its hang guard: loop 327.9, 57.6 of 108 minutes (fast); dco 51.1, 20.0 of 70 (a run of the same dco bench took 32.6 in a CI run of the previous issue's work); duty 40.7, 13.4 of 30 (fast sample 9, beside the loop's start); dco_ends 7.7, 2.3 of 30; logic 7.3, 5.9 of 20; reset 0.0 of 5. The block benches, which CI does not run, have guards at about twice one tt run's wall on this machine with up to seven such runs side by side (build/signoff/m-*): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time): this machine's device iterations cost about 1.5 times those of the CI run of 918cd27 (47 minutes; S at tt 24.4 minutes at the same points a nanosecond and iterations a point), and S at fast, 50.0 minutes from minute 7.6 of the loop bench, is the critical path. A 2-core machine cannot land this CI (design review H7): make test needs about 444 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of acfda02 | — |
+| CI time | **68 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 2 of 2 passed), 451.7 CPU minutes for make test (exact), largest process 2.2 GB; by bench, CPU, then the longest run's wall against its hang guard: loop 279.9, 48.1 of 108 minutes (fast); model 60.2, 14.6 of 30 (fast; its TDC decks one after another, note model-bench-memory); dco 45.9, 21.2 of 70; duty 37.5, 12.0 of 30; logic 6.6, 5.6 of 20; dco_ends 6.2, 2.1 of 30; reset 0.0 of 5. The loop bench ran from minute 16.9 to 65.4 of make test: signoff queues the model bench's three corners and the duty runs before it (pending ci-loop-first), and the model bench holds three of its eight workers for 15 minutes; S at fast, 41.0 minutes from minute 7.2 of the bench, is the critical path. The block benches, which CI does not run, have guards at about twice one tt run's wall (build/signoff/m-* of the previous issue): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time). A 2-core machine cannot land this CI (design review H7): make test needs about 452 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of 24186ea (an earlier run, of c2942e1, lost the model bench at tt and slow to the out-of-memory killer) | — |
 
 The model's agreement with the transistors (agree_phase, agree_freq) and the
 logic's flow are not built yet; signoff/pending lists them and every other

@@ -118,6 +118,14 @@ seven blocks' netlists (benches/model_fit.py, benches/noise.py):
   (its modulus read three DCO periods before the end of a count); retime's
   delay and the DCO edge that clocks ckr; the code pins' delay.
 
+Two stand-ins, stated: the DCO decks hold vbp at its operating-point value
+through a bench switch and 10 nF while they read the settled period of
+each code (benches/model_dco.sp; the header step's settling comes from a
+deck of its own without the hold), and the model starts the ring 10% slow,
+settling with that time constant, an assumption not measured (it only
+moves the first microsecond, which the sequencer's bias wait covers). The
+model bench has not been run at the crossing corners.
+
 `olmodel TABLE MODE` runs lock from reset, the closed-loop transfer from a
 REF phase modulation, spread, spur and jitter records; benches/loop.py's
 `model` mode runs them side by side and prints the model rows. Noise figures

@@ -75,6 +75,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | DCO and bias power, band 0 near 1000 MHz | 5.92 mW tt, 4.84 slow, 4.76 fast (plan ≤ 8) | the same runs | schematic |
 | end codes at −40 and 125 °C (x_range_low, x_range_high, x_range_low_w12, x_range_high_w12) | slow and fast at −40 and 125 °C: lowest 736.4 MHz (fast, −40 °C; limit ≤ 796), highest 1835.5 (slow, −40 °C; ≥ 1000); with wire 1.2: 490.3 and 1025.9 MHz | CI run, bench `dco_ends` | schematic |
 | header pick holds every target of 796–1000 MHz (x_cover, x_cover_w12) | wire 0.25: least margin 59.6 MHz over slow and fast at −40 and 125 °C; 32.3 MHz over tt and the five crossings too (build/signoff/dev-ends-all); wire 1.2: gaps, down to −271.4 MHz at fast, −40 °C (pending x_cover_w12) | CI run, bench `dco_ends`; dev-ends-all | schematic |
+| carrier held after acquisition (x_hold) | **−4.90%** tt, **−7.13%** slow, **−7.81%** fast (limit ≥ 0; pending x_hold): the least distance by which the 800 and 1000 MHz carriers' triangle stays inside fine 8..247 of the header and band acquired at one of −40/125 °C × 1.71/1.89 V or 27 °C, 1.8 V, read at every other point (note dco-hold-drift) | `signoff sim signoff/olispan.toml dco_hold --corner tt,slow,fast` of this issue (build/signoff/hold-base) | schematic |
 | duty cycle (duty) | over 10 mismatch samples at each corner, each wire estimate at the header, band and fine its own search picked (fine trimmed to 1000 MHz), wire 0.25 / wire 1.2: 50.2–51.1 / 50.7–51.1% tt; 49.3–50.0 / 49.3–49.9% slow; 49.0–50.0 / 50.5–50.9% fast (wire 1.2 at header 2's slowest code, 1216–1243 MHz: no code of header 1 reaches 1020 MHz there, pending x_cover_w12); 50.6–51.3 / 51.1–51.6% sf; 50.0–50.6 / 50.3–50.8% fs (limit 45–55; the row takes the wire farther from 50%); out rests at vdd with en low (note dco-duty-vv) | CI run, bench `duty` | schematic |
 | duty at the crossings | 49.6–51.7% at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C, both wire estimates, two mismatch samples each | h-duty-cold_ss, h-duty-hot_ff (note dco-duty-vv) | schematic |
 | divider count errors (F6) | 0 count errors at every corner with the landed DCO's header legs (80, 170 units; not rerun with this issue's DCO): 172 counts over 352.1–1400.2 MHz and 455.6 MHz at 125 °C (tt); 175 over 358.6–1334.3 MHz (slow); 167 over 384.0–1550.8 MHz and 577.3 MHz at ff, 1.89 V, 125 °C (fast); the DCO read in the same run sets each range | `signoff sim signoff/olispan.toml divider --corner tt,slow,fast` of this issue (build/dev/div) | schematic |

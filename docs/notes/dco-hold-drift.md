@@ -1,0 +1,60 @@
+# dco: lock lost when temperature or supply moves after acquisition
+
+**Seen.** After acquisition the loop holds lock with fine alone, header and
+band held. Bench dco_hold (benches/dco_hold.sp, row x_hold) acquires 800 and
+1000 MHz carriers at each of −40 and 125 °C × 1.71 and 1.89 V and at 27 °C,
+1.8 V, then reads fine 8 and 247 of the picked code at every other point:
+the carrier's triangle leaves fine's reach by up to 4.90% at tt, 7.13% at
+slow and 7.81% at fast (`signoff sim signoff/olispan.toml dco_hold --corner
+tt,slow,fast`, build/signoff/hold-base, schematic). The fine clip and the
+lock detector's rail guard then end in a loss of lock and a re-acquisition
+that runs the clock far above 1000 MHz. The bench reads each run's first
+code 300 ns after its start: at 1.89 V the bias's core breaks into a limit
+cycle within the first 100–250 ns, which lowers the ring's mean frequency
+by 3–8%, and the readings at 1.89 V include it.
+
+**Cause.** Two parts, from scratch decks of the DCO and its bias (the
+project's cells, corners written out by hand, schematic, not kept):
+1. The bias follows its supply. With a header-leg replica held at a fixed
+   Vsd, its current rises 6.7–11.0% at tt, 7.6–14.8% at ss (res high) and
+   6.2–9.4% at ff (res low) from 1.71 to 1.89 V over −40..125 °C: at
+   1.71 V, −40 °C MPb keeps about 0.2 V (x sits at 1.46–1.50 V), and MN3 copies MN1
+   with its drain on vbp, which moves with vdd from 0.38 V. The ring follows
+   its current: at header 1, band 10, fine 128, tt, 27 °C, +7.5% from 1.71
+   to 1.89 V (its legs at a fixed current: +2.1%).
+2. Fine spans 8–9% of f at a code, so from a preset up to half a band step
+   off its centre it reaches 2–3% each way, while a code of header 0 or 1
+   moves 8–19% over −40..125 °C and 1.71..1.89 V with this bias.
+
+**Attempt 1** (not landed; cells on branch wip/hold-drift, runs in a work
+tree of that branch, not kept):
+- bias: MN2 four times wider (x leaves MPb its headroom), R's current copied
+  from MPa through MPc and a long NMOS mirror (MNd, MNo: 7/8) into the
+  replica, the core and copy PMOS at L = 2, and R re-mixed for the copy's
+  own tempco (high_po 0.69/40, N+ diffusion 0.5/8.6). Its current then
+  rises 1.5–2.4% from 1.71 to 1.89 V at tt, ss (res high) and ff (res low)
+  over −40..125 °C (8% at ss with res low, −40 °C, where MPb is still short
+  of headroom). A held code then moves 3–10% over the five points.
+- fine unit 0.42/1.5 (from 0.42/0.5, its switches scaled), band unit 1.8/1
+  (from 2.8/1) so that each header still spans its step; fine spans about
+  22% of f. Fine 0.42/1.2 with band 2.1/1 left about +0.05% at ss in a
+  scratch estimate, fine 1.5 with band 2.1 missed x_cover at slow −40 °C
+  (−1.7 MHz), and header code 3 at 648 units gained only 8 MHz on
+  x_cover_w12.
+- Result: x_hold +3.39% tt, +1.03% slow, +0.99% fast (dco_hold); bench dco
+  at tt, slow, fast: every locked row met (range 622–2426, 560–1993,
+  760–3194 MHz; overlap ≥ 88%; tempco 0.96–1.06; header settle ≤ 0.03%),
+  fine LSB 0.82, 0.82, 0.90 MHz at 1000 MHz (plan ≤ 0.5 at tt, ≤ 0.6 at
+  slow), DCO noise estimate −81.0 dBc/Hz at 1 MHz at tt; dco_ends at slow
+  and fast: every wire-0.25 row met, x_cover_w12 at slow, 125 °C −12.7 MHz
+  (+33.9 with the landed cells). But the model bench gave bandwidth 3.55,
+  2.52 and 2.21 MHz at tt, slow, fast (limit 2.4–3.6; 3.17, 3.01, 3.27 with
+  the landed cells): the logic's K̂dco is the chord of fine 0..128, and over
+  that half of a 22% fine range the DCO's gain moves by about a quarter, so the chord
+  leaves the slope at the lock code by up to that much (the logic bench on
+  this DCO's tables: K̂dco 53.5 against the table's 61.0 LSB/UI at tt,
+  N = 20). A met locked row would fail, so the attempt is parked.
+
+**Status.** x_hold stands in signoff/pending. The fix needs K̂dco at the
+lock code (the calibration repairs, design review G6) before a fine range
+this wide can land; with it, attempt 1's cells are the starting point.

@@ -41,7 +41,9 @@ ref_in ─► refbuf ──ref──┬─────────────�
 Every figure below is a **schematic** figure or the loop model's (kind
 model: the model on tables measured on the schematic): no block is drawn or
 extracted yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
-.ci/run on a clean clone of commit acfda02); a block bench's figures come
+.ci/run on a clean clone; a row names the commit; the CI run of 6258d88, the
+latest, repeated the lock, model and dco bench figures below, as checked
+against its logs); a block bench's figures come
 from `signoff sim signoff/olispan.toml BENCH --corner C` runs, named by their
 folder under build/signoff/ (`make blocks` repeats the block benches).
 
@@ -61,7 +63,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | divider counts (lock_count) | **0** count errors at tt, slow and fast: T1 (moduli 15–17) and T2 (moduli 20) at each corner | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
 | correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try, closed −0.201, −0.190, −0.197 UI from the lock phase (T1, placed for −0.19) and +0.168, +0.221, +0.202 UI (T2, placed for +0.19) at tt, slow, fast | the same runs | schematic |
 | analog power at 1000 MHz (power) | **9.58 mW** at tt over T2's ten closed cycles at N = 20 (limit 25); 8.33 slow, 8.72 fast (not judged there) | CI run, run T2 | schematic |
-| loop bench cost | from minute 7.0 of make test (signoff queues it behind the dco and duty runs, pending ci-loop-first) to 64.8 at fast, the critical path: 57.6 minutes at fast, 327.9 CPU minutes over three corners; run S to 1.648 µs, from minute 7.6–8.8 of the bench after the fits: 38.6 minutes tt (56.8 points/ns, 4.36 iterations/point), 32.2 slow (48.5, 4.15), 50.0 fast (68.7, 5.14); T1 and T2 26.9 and 27.7 minutes tt, 23.8 and 24.1 slow, 38.3 and 38.3 fast, at nice 10 from minute 15.9–16.8 of the bench after two preset reads each, every one on its first try | CI run, bench `loop` (cost_* figures; .ci/run's critical path) | — |
+| loop bench cost | from minute 0.8 of make test (the locked rows list the loop bench's first) to 69.5 at fast, the critical path: 68.8 minutes at fast, 290.1 CPU minutes over three corners; run S from minute 10.8–11.7 of the bench after the fits: 37.2 minutes tt, 31.5 slow, 44.8 fast; T1 and T2 19.3 and 20.0 minutes tt, 18.0 and 17.4 slow, 27.3 and 27.1 fast, from minute 39.7–41.6 of the bench, behind two preset reads each that took 25 minutes beside S and the model, dco and duty runs | CI run of 6258d88, bench `loop` (cost_* figures; .ci/run's critical path) | — |
 | run F, step of N by 1/16 (F12) | peak 0.351 UI against the moduli the logic applied (written at 0.326 µs, applied 80 ns later); from a 50 ps-ceiling deck whose TDC reads 4% slow | the landed design's blocks: `make fstep` at tt, re-measured with the final script (build/signoff/fstep); the plot is docs/plots/fstep_tt.png | schematic |
 | output range, all codes (range_low, range_high) | 617.2–2413.0 MHz at tt; 547.6–1974.3 slow; 746.6–3174.6 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
 | range with wire 1.2 C_min a node | 411.9–1350 MHz at tt; 375.8–1113 slow; 493.3–1771 fast | the same runs | schematic |
@@ -75,7 +77,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | DCO and bias power, band 0 near 1000 MHz | 5.92 mW tt, 4.84 slow, 4.76 fast (plan ≤ 8) | the same runs | schematic |
 | end codes at −40 and 125 °C (x_range_low, x_range_high, x_range_low_w12, x_range_high_w12) | slow and fast at −40 and 125 °C: lowest 736.4 MHz (fast, −40 °C; limit ≤ 796), highest 1835.5 (slow, −40 °C; ≥ 1000); with wire 1.2: 490.3 and 1025.9 MHz | CI run, bench `dco_ends` | schematic |
 | header pick holds every target of 796–1000 MHz (x_cover, x_cover_w12) | wire 0.25: least margin 59.6 MHz over slow and fast at −40 and 125 °C; 32.3 MHz over tt and the five crossings too (build/signoff/dev-ends-all); wire 1.2: gaps, down to −271.4 MHz at fast, −40 °C (pending x_cover_w12) | CI run, bench `dco_ends`; dev-ends-all | schematic |
-| carrier held after acquisition (x_hold) | **−4.90%** tt, **−7.13%** slow, **−7.81%** fast (limit ≥ 0; pending x_hold): the least distance by which the 800 and 1000 MHz carriers' triangle stays inside fine 8..247 of the header and band acquired at one of −40/125 °C × 1.71/1.89 V or 27 °C, 1.8 V, read at every other point (note dco-hold-drift) | `signoff sim signoff/olispan.toml dco_hold --corner tt,slow,fast` of this issue (build/signoff/hold-base) | schematic |
+| carrier held after acquisition (x_hold) | **−4.90%** tt, **−7.13%** slow, **−7.81%** fast (limit ≥ 0; pending x_hold): the least distance by which the 800 and 1000 MHz carriers' triangle stays inside fine 8..247 of the header and band acquired at one of −40/125 °C × 1.71/1.89 V or 27 °C, 1.8 V, read at every other point (note dco-hold-drift) | CI run of 6258d88, bench `dco_hold` (the same in `signoff sim signoff/olispan.toml dco_hold --corner C` runs, build/signoff/hold-base) | schematic |
 | duty cycle (duty) | over 10 mismatch samples at each corner, each wire estimate at the header, band and fine its own search picked (fine trimmed to 1000 MHz), wire 0.25 / wire 1.2: 50.2–51.1 / 50.7–51.1% tt; 49.3–50.0 / 49.3–49.9% slow; 49.0–50.0 / 50.5–50.9% fast (wire 1.2 at header 2's slowest code, 1216–1243 MHz: no code of header 1 reaches 1020 MHz there, pending x_cover_w12); 50.6–51.3 / 51.1–51.6% sf; 50.0–50.6 / 50.3–50.8% fs (limit 45–55; the row takes the wire farther from 50%); out rests at vdd with en low (note dco-duty-vv) | CI run, bench `duty` | schematic |
 | duty at the crossings | 49.6–51.7% at ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C, both wire estimates, two mismatch samples each | h-duty-cold_ss, h-duty-hot_ff (note dco-duty-vv) | schematic |
 | divider count errors (F6) | 0 count errors at every corner with the landed DCO's header legs (80, 170 units; not rerun with this issue's DCO): 172 counts over 352.1–1400.2 MHz and 455.6 MHz at 125 °C (tt); 175 over 358.6–1334.3 MHz (slow); 167 over 384.0–1550.8 MHz and 577.3 MHz at ff, 1.89 V, 125 °C (fast); the DCO read in the same run sets each range | `signoff sim signoff/olispan.toml divider --corner tt,slow,fast` of this issue (build/dev/div) | schematic |
@@ -85,7 +87,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
 | reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
-| CI time | **68 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 2 of 2 passed), 451.7 CPU minutes for make test (exact), largest process 2.2 GB; by bench, CPU, then the longest run's wall against its hang guard: loop 279.9, 48.1 of 108 minutes (fast); model 60.2, 14.6 of 30 (fast; its TDC decks one after another, note model-bench-memory); dco 45.9, 21.2 of 70; duty 37.5, 12.0 of 30; logic 6.6, 5.6 of 20; dco_ends 6.2, 2.1 of 30; reset 0.0 of 5. The loop bench ran from minute 16.9 to 65.4 of make test: signoff queues the model bench's three corners and the duty runs before it (pending ci-loop-first), and the model bench holds three of its eight workers for 15 minutes; S at fast, 41.0 minutes from minute 7.2 of the bench, is the critical path. The block benches, which CI does not run, have guards at about twice one tt run's wall (build/signoff/m-* of the previous issue): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time). A 2-core machine cannot land this CI (design review H7): make test needs about 452 CPU minutes, twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of 24186ea (an earlier run, of c2942e1, lost the model bench at tt and slow to the out-of-memory killer) | — |
+| CI time | **73 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 2 of 2 passed), 492.5 CPU minutes for make test (exact), largest process 2.2 GB; by bench, CPU, then the longest run's wall against its hang guard: loop 290.1, 68.8 of 108 minutes (fast); model 66.7, 17.4 of 30 (tt); dco 45.7, 22.5 of 70; duty 37.8, 11.1 of 30; dco_hold 23.8, 8.9 of 40; logic 6.5, 4.1 of 20; dco_ends 6.3, 2.3 of 30; reset 0.0 of 5. The loop bench and the model ran past half their guards (.ci/run marks them). The loop bench ran from minute 0.8 to 69.5 of make test; at fast, S took 44.8 minutes from minute 11.7 of the bench, and T1 and T2, started at minute 41 after their preset reads, ended it. The block benches, which CI does not run, have guards at about twice one tt run's wall (build/signoff/m-* of an earlier issue): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time). A 2-core machine cannot land this CI (design review H7): make test needs about 490 CPU minutes, over twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of 6258d88 with a copy of ../shared beside it, an empty HOME, nothing else on the machine | — |
 
 The model's agreement with the transistors (agree_phase, agree_freq) and the
 logic's flow are not built yet; signoff/pending lists them and every other

@@ -96,7 +96,7 @@ signoff/pending under the rows or parts they touch.
 | H6 the DCO benches read the cold ring before it settles | the DCO's header and bias issue: each reading's settling printed (two windows within 0.1%), the x rows and header code 1 rerun | open |
 | H7 CI cannot land on a 2-core machine | stated in the README's CI row, not hidden; .ci/run prints make test's exact CPU and each bench's | stated: see the README's CI row |
 | H8 small | docs/blocks.md's refbuf row now gives the dither step the plan sets (0.7–0.8 tap) and the switches and inverters as drawn in spice/refbuf.spice; the sequencer's 1 µs wait after en stays (rtl/sequencer.sv) | done |
-| H9 CI fails on a slower or busier machine | every bench's minutes in signoff/olispan.toml a hang guard at about twice its run's wall (in CI for the benches CI runs, one tt run for the block benches; the loop bench's the longest that ends inside CI's 120 minutes); .ci/run prints each bench's CPU, start and end minute, its longest run beside its guard, and the critical path with the loop's own runs; the loop bench listed first (signoff still queues runs by the locked rows: pending ci-loop-first); d_cosim's output delay past every deck's step ceiling and a trace check that fails a run whose logic missed a ckr edge (note loop-cosim-dropped-clock) | see the README's CI row |
+| H9 CI fails on a slower or busier machine | every bench's minutes in signoff/olispan.toml a hang guard at about twice its run's wall (in CI for the benches CI runs, one tt run for the block benches; the loop bench's the longest that ends inside CI's 120 minutes); .ci/run prints each bench's CPU, start and end minute, its longest run beside its guard, and the critical path with the loop's own runs; the loop bench's rows first in the locked file, so that signoff, which queues runs by the rows, starts it at once (minute 0.8 in the CI run of 6258d88); d_cosim's output delay past every deck's step ceiling and a trace check that fails a run whose logic missed a ckr edge (note loop-cosim-dropped-clock) | see the README's CI row |
 
 ## Faults filed after the landings
 

@@ -30,10 +30,10 @@
 *   to the next code with wire 0.25.
 * - Fine bank: 8 bits on n1 only, unit one 0.42/0.5 varactor.
 * - out: buffered from n3.
-* - wire: wire-load estimate on each ring node as a multiple of C_min = 385 fF,
-*   the node's capacitance with every switch off (from the frequency shift of
-*   200 fF added a node, tt, band 0, fine 0, every header code); benches use
-*   0.25 and 1.2.
+* - wire: wire-load estimate on each ring node as a multiple of 385 fF, the
+*   wire unit, near C_min (the node's capacitance with every switch off, from
+*   the frequency shift of 200 fF added a node, tt, band 0, fine 0, every
+*   header code; docs/blocks.md gives it); benches use 0.25 and 1.2.
 * Junctions: ad=as=w*0.29, pd=ps=2*(w+0.29); sizes in um.
 .subckt dco vbp hdr0 hdr1 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 out vdd vss
 + wire=0.25

@@ -8,8 +8,12 @@
 # static timing (tb/sta.sh, `make sta`: printed, not counted, until the
 # OpenROAD flow judges the placed logic). Prints every case's figures, then
 # "failures = N" (failed cases, plus the 40-bit case's failed patterns) as
-# the last figure line. A case that prints no case_failures line (it could
-# not run or did not finish) stops the script with an error.
+# the last figure line. The listed cases (below) run and print their
+# figures and verdicts like the others, but their failures are counted apart
+# as "listed_misses = N" (signoff/pending names them), not in N; so are the
+# acquisitions' Kdco-hat verdicts ("kinv_misses = N"). A case that
+# prints no case_failures line (it could not run or did not finish) stops
+# the script with an error.
 # Exits 0 even when N > 0; non-zero only if it could not build or run.
 set -u
 cd "$(dirname "$0")/.."
@@ -28,8 +32,13 @@ build tb_acq.vvp       build_acq.log -Ptb_olispan.CAL=1 -Ptb_olispan.DITH=1
 # case names; a suffix 64 runs the TDC_N = 64 build (a chain of about 1.25
 # periods, so the decoder's half-period path is exercised); acq_* and noband
 # run the acquisition build. The long ones first.
-cases="lms acq_tt acq_slow acq_fast lol_rail r5 lock noband lol_tdc lol_alias lol_stop walk
-       r1a r1b r1c r1d r3 half mash duty nerr dec lock64 r1b64 dec64 duty64"
+cases="lms acq_tt acq_slow acq_fast acq_wide_tt acq_wide_slow acq_wide_fast lol_rail r5 lock
+       noband lol_tdc lol_alias lol_stop walk r1a r1b r1c r1d r3 half mash duty nerr dec lock64
+       r1b64 dec64 duty64"
+# listed misses (signoff/pending, logic-kdco-lock-code): acquisition on the
+# tables of the wide fine bank of the DCO hold repair's attempt 2, which the
+# logic's Kdco-hat (the chord of fine 0..128) does not yet serve
+listed="acq_wide_tt acq_wide_slow acq_wide_fast"
 for c in $cases; do rm -f "$out/$c.log"; done
 for c in $cases; do
     img="$out/tb_olispan.vvp"; arg=$c
@@ -43,6 +52,7 @@ for c in $cases; do
 done
 wait
 failures=0
+misses=0
 for c in $cases; do
     echo "--- case $c"
     if ! grep -q '^case_failures = ' "$out/$c.log"; then
@@ -54,7 +64,10 @@ for c in $cases; do
         *)   grep -v '^case_failures\|^tdc_n\|^VCD\|\$finish' "$out/$c.log" ;;
     esac
     n=$(grep '^case_failures = ' "$out/$c.log" | awk '{print $3}')
-    failures=$((failures + n))
+    case " $listed " in
+        *" $c "*) misses=$((misses + n)) ;;
+        *)        failures=$((failures + n)) ;;
+    esac
 done
 # d_cosim 40-bit case (issue 6, part 1): a 40-bit word through ngspice's
 # Icarus link in ports of 8 and 32 bits, ten patterns; each pattern that does
@@ -83,5 +96,10 @@ if ! bash tb/sta.sh >"$out/sta.log" 2>&1; then
     cat "$out/sta.log"; echo "tb/sta.sh could not run"; exit 3
 fi
 grep -E '^sta_' "$out/sta.log"
+# Kdco-hat against the table's slope at the lock code (G6): each acquisition
+# prints kinv_ok; its misses are listed (signoff/pending), not yet counted
+km=$(cat "$out"/acq_*.log | grep -c '_kinv_ok = 0$')
+echo "kinv_misses = $km"
+echo "listed_misses = $misses"
 echo "failures = $failures"
 exit 0

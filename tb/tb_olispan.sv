@@ -30,8 +30,11 @@
 // answers); half (F13, R4: lock mid-period), mash (F13: the moduli's sum),
 // duty (F9: g with the 47% duty), lms (review case 4), walk (F10), lol_alias,
 // lol_tdc, lol_stop, lol_rail (F11, R7: loss of lock), nerr (NFRAC's range),
-// acq_tt, acq_slow, acq_fast (R6, F6: acquisition from reset) and noband
-// (an unreachable band). tb/run_planted.sh plants a fault for each (F13).
+// acq_tt, acq_slow, acq_fast (R6, F6: acquisition from reset; each prints
+// Kdco-hat against the table's slope at the lock code, G6), acq_wide_tt,
+// acq_wide_slow, acq_wide_fast (the same on the tables of a DCO whose fine
+// bank spans about a fifth of f, tests/cases/dco_wide) and noband (an
+// unreachable band). tb/run_planted.sh plants a fault for each (F13).
 // One case a run, chosen by +case=NAME (see the list at the end). Every
 // case prints its figures as "name = value" and a "NAME PASS/FAIL" line; a
 // case whose inputs can't be read fails. Frequencies are measured from DCO
@@ -148,6 +151,7 @@ module tb_olispan #(
     real   tfa [0:63], tfm [0:63], tfb [0:63];   // MHz at fine 0, 128, 255 (unscaled)
     real   ftab [0:16383];                        // MHz, index {hdr, band, fine}, scaled
     real   dco_scale = 1.0;
+    string dco_set = "dco";                       // tests/cases/<dco_set>/<corner>.txt
     string dco_file = "";
     int    dco_measured = 0;
 
@@ -168,6 +172,18 @@ module tb_olispan #(
         return ftab[(h * 16 + b) * 256 + fi];
     endfunction
 
+    // the table's f_ref / |df/dfine| at a code: the parabola's slope, LSB per UI
+    function automatic real tab_kinv(input int h, input int b, input int fi);
+        real x, d;
+        int  c;
+        c = h * 16 + b;
+        x = $itor(fi);
+        d = dco_scale * (tfa[c] * (2.0 * x - 383.0) / (128.0 * 255.0) +
+                         tfm[c] * (2.0 * x - 255.0) / (128.0 * (128.0 - 255.0)) +
+                         tfb[c] * (2.0 * x - 128.0) / (255.0 * 127.0));
+        return 50.0 / (d < 0.0 ? -d : d);
+    endfunction
+
     // stand_in: the stand-in's scale for this corner (the stand-in is no corner)
     task automatic load_dco(input string corner, input real stand_in, output logic ok);
         int    fd, h, b, n, bad;
@@ -176,10 +192,14 @@ module tb_olispan #(
         logic  seen [0:63];
         ok = 1'b0;
         for (int c = 0; c < 64; c++) seen[c] = 1'b0;
-        fn = {"tests/cases/dco/", corner, ".txt"};
+        fn = {"tests/cases/", dco_set, "/", corner, ".txt"};
         // +dco=standin takes the stand-in even where a measured table exists
         fd = $test$plusargs("dco=standin") ? 0 : $fopen(fn, "r");
         dco_measured = 1;
+        if (fd == 0 && dco_set != "dco") begin
+            $display("  dco: %s can't be read", fn);
+            return;
+        end
         if (fd == 0) begin
             fn = "tests/cases/logic/dco_flat.txt";
             fd = $fopen(fn, "r");
@@ -1660,7 +1680,7 @@ module tb_olispan #(
 
     // one acquisition at target n: returns ok and prints tag_* figures
     task automatic acq_one(input real n, input string tag, output logic ok);
-        real t0, tl, f, ppm, vmax, lim;
+        real t0, tl, f, ppm, vmax, lim, kt, kerr;
         logic [31:0] st, codes, km, nr;
         int  hc, nvis;
         for (int i = 0; i < 16384; i++) vis[i] = 1'b0;
@@ -1711,10 +1731,13 @@ module tb_olispan #(
         $display("%s_band = %0d", tag, codes[7:4]);
         $display("%s_fine = %0d", tag, codes[15:8]);
         $display("%s_kinv_meas = %0.3f", tag, $itor(km[15:0]) / 256.0);
-        // the table's f_ref/Kdco at the chosen band over fine 64..192 (for
-        // comparison; the sequencer may measure over another span)
-        $display("%s_kinv_table_64_192 = %0.3f", tag,
-                 50.0 * 128.0 / (tab_f(codes[1:0], codes[7:4], 64) - tab_f(codes[1:0], codes[7:4], 192)));
+        // Kdco-hat against the table's slope at the code where the loop
+        // locks: within the plan's 3% (Architecture, Budgets; G6), a listed
+        // miss (signoff/pending), not yet counted in the case's verdict
+        kt   = tab_kinv(codes[1:0], codes[7:4], codes[15:8]);
+        kerr = ($itor(km[15:0]) / 256.0 / kt - 1.0) * 100.0;
+        $display("%s_kinv_table_lock = %0.3f", tag, kt);
+        $display("%s_kinv_err_pct = %0.3f", tag, kerr);
         $display("%s_n_read = %0.5f", tag, $itor(nr[25:0]) / TWO20);
         $display("%s_freq_err_ppm = %0.3f", tag, ppm);
         $display("%s_codes_visited = %0d", tag, nvis);
@@ -1725,6 +1748,7 @@ module tb_olispan #(
         $display("%s_locked = %0d", tag, st[0] && (lock === 1'b1));
         $display("%s_freq_ok = %0d", tag, (tl > 0.0) && (ppm < 10.0 && ppm > -10.0));
         $display("%s_visit_ok = %0d", tag, vmax <= lim);
+        $display("%s_kinv_ok = %0d", tag, kerr <= 3.0 && kerr >= -3.0);
         ok = (tl > 0.0) && (tl - t0 <= 14000.0) && st[0] && (lock === 1'b1) &&
              (ppm < 10.0 && ppm > -10.0) && (vmax <= lim);
     endtask
@@ -1732,7 +1756,8 @@ module tb_olispan #(
     task automatic case_acq(input string corner, input real stand_in);
         logic ok1, ok2, dok;
         string tag;
-        tag = {"acq_", corner};
+        if (dco_set == "dco") tag = {"acq_", corner};
+        else                  tag = {"acq_wide_", corner};
         load_dco(corner, stand_in, dok);
         print_tables(tag, 1'b1);
         dco_mode = 1;
@@ -1816,6 +1841,10 @@ module tb_olispan #(
         // picks another, to try the manual cases on it)
         corner = "tt";
         if (cname.len() > 4 && cname.substr(0, 3) == "acq_") corner = cname.substr(4, cname.len() - 1);
+        if (cname.len() > 9 && cname.substr(0, 8) == "acq_wide_") begin
+            corner  = cname.substr(9, cname.len() - 1);
+            dco_set = "dco_wide";
+        end
         void'($value$plusargs("tdc=%s", corner));
         load_tdc(corner, blocks_ok);
         if (cname != "dec" && cname != "nerr" && cname != "noband" &&
@@ -1847,6 +1876,10 @@ module tb_olispan #(
         else if (cname == "acq_tt")   case_acq("tt", 1.0);
         else if (cname == "acq_slow") case_acq("slow", 0.92);
         else if (cname == "acq_fast") case_acq("fast", 1.12);
+        // the wide fine bank's tables (tests/cases/dco_wide): listed misses
+        else if (cname == "acq_wide_tt")   case_acq("tt", 1.0);
+        else if (cname == "acq_wide_slow") case_acq("slow", 1.0);
+        else if (cname == "acq_wide_fast") case_acq("fast", 1.0);
         else if (cname == "noband")   case_noband();
         else begin
             $display("unknown case %s", cname);

@@ -84,7 +84,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | TDC tap, span, stop after REF | 25.5 ps, 2.25 ns, 0.57 ns at tt (nominal); 33.2 ps, 2.92 ns, 0.76 ns slow; 19.8 ps, 1.74 ns, 0.44 ns fast | bench `tdc`: v-tdc (tt), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | TDC INL fundamental with mismatch (F8) | 0.036, 0.039 tap tt; **0.033, 0.044** tap slow; **0.031, 0.048** fast (two fixed-seed samples each; plan ≤ 0.03; pending tdc-inl) | bench `tdc --samples 2`: tt run h-tdc/tt-mc of this issue (an earlier working tree, folder not kept), v-tdcmc-slow, v-tdcmc-fast | schematic |
 | refbuf dither step over the TDC tap (G9) | 0.753 tt, 0.733 slow, 0.714 fast; at the crossings 0.774 (ss −40 °C), 0.762 (ff 125 °C), 0.773 (ff 1.71 V 125 °C), 0.733 (ss, passives low), 0.714 (ff, passives high) (plan 0.70–0.80) | bench `refbuf`: h-ref-tt, h-ref-slow, h-ref-fast, h-ref-cold_ss, h-ref-hot_ff, h-ref-hot_ff_lv, h-ref-ss_rlow, h-ref-ff_rhigh (note refbuf-dither-step) | schematic |
-| logic bench (logic_bench) | 0 failures over 25 cases, the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
+| logic bench (logic_bench) | 0 failures over 25 cases (and 3 listed cases on a wide fine bank's tables: 1 listed miss, acq_wide_tt's lock in 14.52 µs against 14; 11 K̂dco verdicts of 12 missed, listed), the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; K̂dco against the table's slope at the lock code −10.7 to −1.3% (G6, limit 3%: kinv_misses, listed, pending logic-kdco-lock-code), and on the wide fine bank's tables (acq_wide_tt, _slow, _fast: listed misses) −8.8 to −17.7%; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
 | reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
 | CI time | **73 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 2 of 2 passed), 492.5 CPU minutes for make test (exact), largest process 2.2 GB; by bench, CPU, then the longest run's wall against its hang guard: loop 290.1, 68.8 of 108 minutes (fast); model 66.7, 17.4 of 30 (tt); dco 45.7, 22.5 of 70; duty 37.8, 11.1 of 30; dco_hold 23.8, 8.9 of 40; logic 6.5, 4.1 of 20; dco_ends 6.3, 2.3 of 30; reset 0.0 of 5. The loop bench and the model ran past half their guards (.ci/run marks them). The loop bench ran from minute 0.8 to 69.5 of make test; at fast, S took 44.8 minutes from minute 11.7 of the bench, and T1 and T2, started at minute 41 after their preset reads, ended it. The block benches, which CI does not run, have guards at about twice one tt run's wall (build/signoff/m-* of an earlier issue): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time). A 2-core machine cannot land this CI (design review H7): make test needs about 490 CPU minutes, over twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of 6258d88 with a copy of ../shared beside it, an empty HOME, nothing else on the machine | — |

@@ -55,6 +55,28 @@ tree of that branch, not kept):
   this DCO's tables: K̂dco 53.5 against the table's 61.0 LSB/UI at tt,
   N = 20). A met locked row would fail, so the attempt is parked.
 
-**Status.** x_hold stands in signoff/pending. The fix needs K̂dco at the
-lock code (the calibration repairs, design review G6) before a fine range
-this wide can land; with it, attempt 1's cells are the starting point.
+**Attempt 2** (not landed; cells, logic and model on a work branch, runs
+named here in build/signoff/): attempt 1's cells, with the logic's
+Kdco-hat read at the lock code (note acq-kdco-lock-code) and the model's
+fine curvature (note model-fine-curvature). The cells again met x_hold
+(+3.39, +1.03, +0.99%; n36-dco_hold-tt, -slow, -fast) and every locked
+row of the dco bench (n36-dco-*: range 622–2426, 560–1993, 760–3194 MHz;
+overlap ≥ 88%; tempco 0.96–1.06; fine LSB 0.82, 0.82, 0.90 MHz at 1000
+MHz; drift +0.12, +0.26, −0.74 LSB), and the logic bench passed on their
+tables. But:
+- model bench: bandwidth 3.81, 4.33, 3.55 MHz at tt, slow, fast (limit
+  2.4–3.6), jitter 26.7, 32.6, 24.1 ps (29.2 at slow with the landed
+  cells), spur −29.7 dBc at slow (n40b-model-*);
+- dco_ends: x_cover at ff, −40 °C with the passives high −32.4 MHz (met
+  with the landed cells): header 1's slowest code lies above header 0's
+  reach once each header's bands span 1.32–1.37× (1.47–1.55× with the
+  2.8/1 unit); x_cover_w12 −12.8 MHz at slow, 125 °C (+33.9 with the
+  landed cells). A band unit sweep over 1.5–2.4 µm (scratch copies) found
+  no width that keeps x_cover_w12 at slow, 125 °C and x_hold at slow.
+- C_min with these banks: 352–361 fF over the four header codes (tt, band
+  0, fine 0; scratch decks, not kept).
+
+**Status.** x_hold stands in signoff/pending. A fine range this wide needs
+the calibration repairs (loop gain, the fine word's sigma-delta) before it
+can land; a DCO whose frequency at a held code moves less would need less
+of it.

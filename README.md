@@ -41,7 +41,7 @@ ref_in ─► refbuf ──ref──┬─────────────�
 Every figure below is a **schematic** figure or the loop model's (kind
 model: the model on tables measured on the schematic): no block is drawn or
 extracted yet. "CI run" is `signoff run signoff/olispan.toml` as CI runs it (make test,
-.ci/run on a clean clone; a row names the commit; the CI run of 6258d88, the
+.ci/run on a clean clone; a row names the commit; the CI run of 3a0fd9b, the
 latest, repeated the lock, model and dco bench figures below, as checked
 against its logs); a block bench's figures come
 from `signoff sim signoff/olispan.toml BENCH --corner C` runs, named by their
@@ -63,7 +63,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | divider counts (lock_count) | **0** count errors at tt, slow and fast: T1 (moduli 15–17) and T2 (moduli 20) at each corner | CI run, bench `loop`, runs T1 (N = 15.875) and T2 (N = 20), every block as transistors | schematic |
 | correction sign (lock_sign) | **0** sign errors at tt, slow and fast over each run's ten closed cycles; every T run on its first try, closed −0.201, −0.190, −0.197 UI from the lock phase (T1, placed for −0.19) and +0.168, +0.221, +0.202 UI (T2, placed for +0.19) at tt, slow, fast | the same runs | schematic |
 | analog power at 1000 MHz (power) | **9.58 mW** at tt over T2's ten closed cycles at N = 20 (limit 25); 8.33 slow, 8.72 fast (not judged there) | CI run, run T2 | schematic |
-| loop bench cost | from minute 0.8 of make test (the locked rows list the loop bench's first) to 69.5 at fast, the critical path: 68.8 minutes at fast, 290.1 CPU minutes over three corners; run S from minute 10.8–11.7 of the bench after the fits: 37.2 minutes tt, 31.5 slow, 44.8 fast; T1 and T2 19.3 and 20.0 minutes tt, 18.0 and 17.4 slow, 27.3 and 27.1 fast, from minute 39.7–41.6 of the bench, behind two preset reads each that took 25 minutes beside S and the model, dco and duty runs | CI run of 6258d88, bench `loop` (cost_* figures; .ci/run's critical path) | — |
+| loop bench cost | from minute 0.6 of make test (the locked rows list the loop bench's first) to 84.0 at fast, the critical path: 83.5 minutes at fast, 375.3 CPU minutes over three corners; run S from minute 12.9–13.5 of the bench after the fits: 46.3 minutes tt, 38.8 slow, 63.2 fast; T1 and T2 25.9 and 25.9 minutes tt, 23.1 and 22.8 slow, 36.9 and 37.1 fast, from minute 44.3–46.4 of the bench, behind two preset reads each that took 30–33 minutes beside S and the model, dco and duty runs | CI run of 3a0fd9b, bench `loop` (cost_* figures; .ci/run's critical path) | — |
 | run F, step of N by 1/16 (F12) | peak 0.351 UI against the moduli the logic applied (written at 0.326 µs, applied 80 ns later); from a 50 ps-ceiling deck whose TDC reads 4% slow | the landed design's blocks: `make fstep` at tt, re-measured with the final script (build/signoff/fstep); the plot is docs/plots/fstep_tt.png | schematic |
 | output range, all codes (range_low, range_high) | 617.2–2413.0 MHz at tt; 547.6–1974.3 slow; 746.6–3174.6 fast (limits ≤ 796, ≥ 1000) | CI run, bench `dco` at tt, slow, fast, wire 0.25 C_min a node | schematic |
 | range with wire 1.2 C_min a node | 411.9–1350 MHz at tt; 375.8–1113 slow; 493.3–1771 fast | the same runs | schematic |
@@ -87,7 +87,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | logic bench (logic_bench) | 0 failures over 25 cases (and 3 listed cases on a wide fine bank's tables: 1 listed miss, acq_wide_tt's lock in 14.52 µs against 14; 11 K̂dco verdicts of 12 missed, listed), the 40-bit d_cosim word and the Verilator lint (0 warnings): R1 (−0.000 and −0.268 ppm), R3 (2341 divider cycles, 0 count errors), R5 (3.51 MHz against 3.34 from L(z) with the bench's 5% gain error, worst 0.28 dB), lock, decoder; F13's ½ UI (ε − per/2 = −0.5 tap at N = 20) and MASH (Σ moduli over 256 div cycles 5088; the sequence a textbook MASH 1-1 two div cycles on, 0 mismatches); F9 (47% duty: g +0.12%, 64 taps −0.04%); LMS at N = 19.5 with dither on (g −0.25%, −0.02% with a drift ramp, −0.19% after τd steps; gd −14%); F10 walk (R from ½ to 0 in 31 cycles, every word within 1 tap of per/2); F11 alias, stuck and zero TDC word, stopped DCO, fine on a rail; acquisition from reset on the landed DCO's dco bench tables at tt, slow, fast (this DCO's tables: pending dco-tables-logic), N = 20 and 16.5: lock in 12.8–13.7 µs, readings within 0.20 MHz; K̂dco against the table's slope at the lock code −10.7 to −1.3% (G6, limit 3%: kinv_misses, listed, pending logic-kdco-lock-code), and on the wide fine bank's tables (acq_wide_tt, _slow, _fast: listed misses) −8.8 to −17.7%; no reachable band flagged (CAUSE 1 at 4.7 µs, CAUSE 2 at 10.5 µs); refused N; the logic's [[fault]] caught by signoff (faults PASS); `make planted`: 19 planted faults, 0 missed (a run on 912a325) | CI run, bench `logic` (Icarus; behavioural blocks: 47% duty, 5% Kdco-hat error, TDC tap tables, tests/cases/) | RTL |
 | reset test (logic_reset) | 0 unknown outputs, with every clock running and with ckr and div absent through reset and 1 µs after; every register read known | CI run, bench `reset` (Icarus) | RTL |
 | logic's one-cycle path (F3) | setup slack **−0.197 ns** at ss_100C_1v60 (the TDC word to the integral step's select, 18.73 ns; +0.360 ns on the commit before, as ABC's mapping moves by about 0.5 ns), +6.043 ns at ff_n40C_1v95 (ckr 18.7 ns, div 7.0 ns with the MASH over two cycles, pclk 10 ns, 5% derate); hold +0.072, +0.018 ns; the TDC word to fine 18.23 ns at slow (slack +0.295); recovery −90.3 ns (reset nets unbuffered before placement); flow_setup pending with these figures | `make sta` as the CI run's logic bench prints it (Yosys, ABC without rewriting, OpenSTA; no wires, ideal clocks; note logic-timing) | synthesis estimate |
-| CI time | **73 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 2 of 2 passed), 492.5 CPU minutes for make test (exact), largest process 2.2 GB; by bench, CPU, then the longest run's wall against its hang guard: loop 290.1, 68.8 of 108 minutes (fast); model 66.7, 17.4 of 30 (tt); dco 45.7, 22.5 of 70; duty 37.8, 11.1 of 30; dco_hold 23.8, 8.9 of 40; logic 6.5, 4.1 of 20; dco_ends 6.3, 2.3 of 30; reset 0.0 of 5. The loop bench and the model ran past half their guards (.ci/run marks them). The loop bench ran from minute 0.8 to 69.5 of make test; at fast, S took 44.8 minutes from minute 11.7 of the bench, and T1 and T2, started at minute 41 after their preset reads, ended it. The block benches, which CI does not run, have guards at about twice one tt run's wall (build/signoff/m-* of an earlier issue): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time). A 2-core machine cannot land this CI (design review H7): make test needs about 490 CPU minutes, over twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of 6258d88 with a copy of ../shared beside it, an empty HOME, nothing else on the machine | — |
+| CI time | **88 minutes** wall on 8 cores, green (SIGNOFF OPEN for both configurations: every failed row on the pending list; faults 2 of 2 passed), 594.6 CPU minutes for make test (exact), largest process 2.2 GB; by bench, CPU, then the longest run's wall against its hang guard: loop 375.3, 83.5 of 108 minutes (fast); model 79.7, 20.2 of 30 (tt); dco 48.1, 23.8 of 70; duty 34.5, 10.4 of 30; dco_hold 24.8, 9.3 of 40; logic 8.3, 5.2 of 20; dco_ends 6.7, 2.4 of 30; reset 0.0 of 5. The loop bench and the model ran past half their guards (.ci/run marks them). The loop bench ran from minute 0.6 to 84.0 of make test; at fast, S took 63.2 minutes from minute 13.5 of the bench, and T1 and T2, started at minute 46 after their preset reads, ended it. Every loop run took 20–40% longer than in the CI run of 6258d88 (S 46.3, 38.8, 63.2 minutes at tt, slow, fast against 37.2, 31.5, 44.8) with the loop bench's decks and cells unchanged: the machine's speed moves by that much. The block benches, which CI does not run, have guards at about twice one tt run's wall (build/signoff/m-* of an earlier issue): divider 30.8 minutes (guard 65), tdc_offset 13.1 (30), refbuf 12.1 (25), tdc 11.6 (25), retime 1.3 (5). Over the plan's 60 minutes (pending ci-time). A 2-core machine cannot land this CI (design review H7): make test needs about 490–600 CPU minutes, over twice the ~220 that two cores give in CI's 120 | .ci/run on a clean clone of 3a0fd9b with a copy of ../shared beside it, an empty HOME, nothing else on the machine | — |
 
 The model's agreement with the transistors (agree_phase, agree_freq) and the
 logic's flow are not built yet; signoff/pending lists them and every other

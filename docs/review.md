@@ -76,7 +76,7 @@ schematic; the README names each run.
 | G2 a header change throws the ring off | every leg's gate on vbp, each leg switched at its source (spice/dco.spice); dco bench header-step run: the header one code up and back, f 0.5 µs after each step against 0.8 µs after (row dco_hdr_settle, 0.5%) | see the README's header-step row |
 | G3 the header rule and the range read different codes | the dco bench and dco_ends pick h(f) as the sequencer does (band 0 at fine 128 reaching 1.02 f) and dco_ends prints, for wire 0.25 and 1.2, h(1000), h(796) and the least margin of every target of 796–1000 MHz inside the pick's codes (rows x_cover, x_cover_w12) | wire 0.25: every target held at slow and fast, −40 and 125 °C, and at the five crossings, once header code 1 moved from 190 to 198 units (note dco-header-code1; at 190 slow −40 °C missed by 58.8 MHz); wire 1.2: gaps (pending x_cover_w12, note dco-header-w12: two header bits can't span the spread with wire 1.2) |
 | G4 duty judged at header 0 only | stage 1 of the output buffer on vdd, AC-coupled from n3 and held at its own trip point, stopped with the ring (spice/dco.spice, note dco-duty-vv); the duty bench judges the header the sequencer's rule picks at wire 0.25 and at 1.2, each with its mismatch sample | see the README's duty row |
-| G6 K̂dco the chord of fine 0..128 | logic bench acq cases print K̂dco against the table's slope at the lock code (kinv_ok, 3%), also on a wide fine bank's tables (acq_wide_*) | −8.3 to −17.7%: open (pending logic-kdco-lock-code, note acq-kdco-lock-code) |
+| G6 K̂dco the chord of fine 0..128 | logic bench acq cases print K̂dco against the table's slope at the lock code (kinv_ok, 3%), also on a wide fine bank's tables (acq_wide_*) | landed DCO's tables −12.1 to −1.3% (5 of 6 miss), wide bank's −8.8 to −17.7%: open (pending logic-kdco-lock-code, note acq-kdco-lock-code) |
 | G9 dither step on the tone's sidelobe | refbuf bench dither_step_tap | see the README's refbuf row |
 | G11 the flops' offset left out of the TDC tables | bench tdc_offset (each flop's threshold by bisection, the draws of the tdc bench's sample) and benches/tdc_table.py with offsets | not done: the offset bench now brackets all 88 thresholds within 0.25 ps (tt, seeds 1 and 2), and confirms that the threshold depends on the edge's direction (odd taps 57.5–57.8 ps, even 81.8–83.1 ps); with that split the table can't be read by the logic bench, so the tables are unchanged (pending tdc-tables, note tdc-flop-offset) |
 | G17 smaller points | tdc bench from refbuf and a copy of the DCO's output stage with the loop's loads, q into kit buffers (note tdc-bench-loop-drive); outbuf.spice as X cards; comments that quoted figures rewritten in the blocks this issue touched (dco, bias, refbuf, outbuf) | tdc bench at tt and slow, nominal: tap, span and stop as before; run A now starts after the chain has drained, and tt sample 2 measures (slow's samples not rerun, pending tdc-bench-samples); the retime bench is not changed (pending retime-bench-drive); settle_us, S's bridge edges, loop.py's exit code: the acquisition issue |

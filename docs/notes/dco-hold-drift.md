@@ -73,6 +73,12 @@ tables. But:
   2.8/1 unit); x_cover_w12 −12.8 MHz at slow, 125 °C (+33.9 with the
   landed cells). A band unit sweep over 1.5–2.4 µm (scratch copies) found
   no width that keeps x_cover_w12 at slow, 125 °C and x_hold at slow.
+- the cells exactly (the tables in tests/cases/dco_wide are theirs): bias
+  MPa, MPb, MPc pfet_01v8_lvt 16/2 m=2; MN2 16/0.5 m=4; MNd, MNo
+  nfet_01v8 5/8 m=8 and m=7 (MN3 gone); R high_po 0.69/40 with
+  generic_nd 0.5/8.6; DCO band varactors 1.8/1 (ad=as=0.522,
+  pd=ps=4.18); fine varactors 0.42/1.5, each bit's switch and pull-up
+  0.42/0.15 with m = 1, 1, 2, 5, 10, 20, 40, 80 for bits 0–7.
 - C_min with these banks: 352–361 fF over the four header codes (tt, band
   0, fine 0; scratch decks, not kept).
 

@@ -97,8 +97,19 @@ if ! bash tb/sta.sh >"$out/sta.log" 2>&1; then
 fi
 grep -E '^sta_' "$out/sta.log"
 # Kdco-hat against the table's slope at the lock code (G6): each acquisition
-# prints kinv_ok; its misses are listed (signoff/pending), not yet counted
-km=$(cat "$out"/acq_*.log | grep -c '_kinv_ok = 0$')
+# case prints two kinv_ok verdicts (one a target); a case short of them is a
+# failure, and the verdicts' misses are listed (signoff/pending), not yet
+# counted
+km=0
+for c in $cases; do
+    case $c in acq_*) ;; *) continue ;; esac
+    nk=$(grep -c '_kinv_ok = [01]$' "$out/$c.log")
+    if [ "$nk" -ne 2 ]; then
+        echo "kinv_verdicts_$c = $nk (2 expected)"
+        failures=$((failures + 1))
+    fi
+    km=$((km + $(grep -c '_kinv_ok = 0$' "$out/$c.log")))
+done
 echo "kinv_misses = $km"
 echo "listed_misses = $misses"
 echo "failures = $failures"

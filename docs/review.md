@@ -103,4 +103,4 @@ signoff/pending under the rows or parts they touch.
 
 | fault | test or run | result |
 |---|---|---|
-| Lock lost as temperature or supply moves after acquisition | bench dco_hold, row x_hold (tt, slow, fast) | −4.90, −7.13, −7.81%: open after two attempts (pending x_hold, note dco-hold-drift) |
+| Lock lost as temperature or supply moves after acquisition | bench dco_hold, row x_hold (tt, slow, fast) | −4.90, −7.13, −7.81%: open after three attempts (pending x_hold, note dco-hold-drift) |

@@ -35,8 +35,38 @@ fixed at fine 24 and 56 was caught (−17.5%). The model bench then:
 - wide bank: bandwidth 3.81, 4.33, 3.55 MHz at tt, slow, fast (note
   model-fine-curvature; build/signoff/n40b-model-*, model).
 
-**Status.** Open. On the landed DCO, Kdco-hat at the lock code needs kinv
-wider than 8.8 (fast, near 800 MHz); on the wide bank, the model's
-bandwidth goes above 3.6 MHz at tt and slow (note model-fine-curvature).
-Both wait for the calibration repairs (the loop gain, the fine word's
-sigma-delta).
+**Attempt 2** (not landed; on a work branch, runs named here in
+build/signoff/ of its work trees): attempt 1's pair again (aim c with a
+prior of 150 LSB per UI, clipped to 24–231; readings c + 16, then c − 16;
+n_band keeps the pair's mean), with kinv in 9.7 (the same 16 bits, to 512
+LSB per UI: the divider's dividend 2^32, the PI filter's products one bit
+further up), cause 3 at N(c − 16) − N(c + 16) <= 1/16, and the band
+search's latest failed trial kept so that band + 1 is not read twice.
+Logic bench (Icarus, the work branch's RTL): Kdco-hat within 1.0% of the slope on the landed DCO's tables (kinv_misses 0 of 12),
+within 2.1% on the wide bank's with its own prior (64), lock 13.74 µs on
+the landed tables (eight readings); every other case passed; make sta
++0.178 ns setup and +0.906 ns one-cycle word slack at slow. The model bench
+on the landed DCO (k43-model-tt, -slow, -fast, model): bandwidth 2.98,
+3.14, 3.35 MHz (3.17, 3.01, 3.27 with the chord), spur −31.9, −30.81,
+−34.29 dBc (−32.1, −30.7, −35.3), jitter 25.1, 29.0, 22.0 ps, lock 16.7,
+14.6, 13.7 µs; near 800 MHz at fast kinv fits the format now. So at fast
+the stretch bandwidth (x_bw_stretch, 2.7–3.3) and the spur (−35) fail
+where the chord met them: the chord's Kdco-hat, 3–8% above the slope, had
+kept the loop gain below L(z)'s. Scratch olmodel runs on copies of
+k43-model-fast's table (REF modulated at the bench's 14 frequencies, its
+bandwidth rule) part the rest: 3.35 MHz as fitted, 3.19 with the fine
+weights made binary, 3.09 with the TDC's thresholds also evenly spaced
+(L(z): 3.08). The model's fine weights are single 6 ns readings of each
+bit alone, and the base code's readings spread by 0.025–0.12% against
+0.03–0.05% for bit 0, so its low bits' weights are off by up to a third
+(fast, header 1: 0.000316 for bit 0, 0.000453 a code from bit 1). The
+spur at fast stays −34.1 dBc (N = 18 + 1/4096) with binary weights: the
+TDC's INL (pending spur), which an exact loop gain passes about 1 dB more
+of than the chord's. With the fine word's sigma-delta added (sd-model-*,
+model) the figures barely moved: 3.00, 3.05, 3.35 MHz; spur −32.1,
+−30.6, −34.47 dBc. Parked.
+
+**Status.** Open. Kdco-hat at the lock code meets G6 on the landed DCO's
+tables; it lands once the model's fine weights are read to a few per cent
+and the spur at fast has its margin back (the TDC's flop and position
+table).

@@ -82,7 +82,28 @@ tables. But:
 - C_min with these banks: 352–361 fF over the four header codes (tt, band
   0, fine 0; scratch decks, not kept).
 
-**Status.** x_hold stands in signoff/pending. A fine range this wide needs
-the calibration repairs (loop gain, the fine word's sigma-delta) before it
-can land; a DCO whose frequency at a held code moves less would need less
-of it.
+**Attempt 3** (not landed; on a work branch, runs in its work tree's
+build/signoff/): attempt 2's cells rebuilt from the sizes above (dco_hold
+at tt again +3.39%, a3-hold-tt), Kdco-hat from a pair around the aimed
+lock code with kinv in 9.7 (note acq-kdco-lock-code, attempt 2), the
+model's fine square term (note model-fine-curvature), and a first-order
+sigma-delta on the fine word: the word's rounding error, kept as a
+register, is one more row of each of the PI filter's trees, so the mean
+word follows the filter below an LSB (logic bench: every case passed but
+the wide tables' lock time at N = 20). Model bench (a3-model-tt, -slow,
+-fast, model): bandwidth 3.50, 4.25, 3.72 MHz (limit 2.4–3.6, stretch
+2.7–3.3), spread error 0.006, 0.007 and 5.25% at fast (limit 0.02%),
+jitter 24.3, 31.4, 22.5 ps, spur −31.55, −30.4, −34.24 dBc. At slow the
+loop settles on fine 119 and 120, whose step in the model is 1.36 times
+fine 0's weight: the model's weights are single 6 ns readings of each bit
+alone, and the base code's readings spread by 0.06–0.12% at slow against
+a weight of about 0.13% for bit 0, so the model's code-to-code steps carry
+errors of a third at the carries (the transistors: ±8% over 126–130). The
+model cannot judge a fine step this coarse until its fine weights are
+fitted more precisely. Parked.
+
+**Status.** x_hold stands in signoff/pending after three recorded
+attempts. A fine range this wide needs a model whose fine weights are
+read to a few per cent (note acq-kdco-lock-code finds the same error on
+the landed DCO) before its bandwidth can be judged; a DCO whose frequency
+at a held code moves less would need less of it.

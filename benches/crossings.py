@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/olispan.toml"
 CORNERS = ["cold_ss", "hot_ff", "hot_ff_lv", "ss_rlow", "ff_rhigh"]
 # bench -> extra arguments (the duty bench: two mismatch samples)
-BENCHES = {"dco_ends": [], "dco": [], "duty": ["--samples", "2"], "refbuf": [],
+BENCHES = {"dco_ends": [], "dco_bias": [], "dco": [], "duty": ["--samples", "2"], "refbuf": [],
            "tdc": [], "retime": [], "divider": []}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
 

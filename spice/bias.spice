@@ -19,7 +19,7 @@ XMn2 ya x a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 
 XR a rm vss sky130_fd_pr__res_high_po w=0.69 l=23 $ P+ poly, low tempco
 XRd rm r1 vss sky130_fd_pr__res_generic_nd w=0.5 l=45 $ N+ diffusion, rising hot: with R's share, sets the current's fall hot
 XMen r1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, small against R
-XCx x vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ~0.17 pF on the loop's high-impedance node
+XCx x vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ~1.7 pF: the core loop's dominant pole, with margin at 1.89 V hot
 * ---- output: replica of two header units and their switch
 XMn3 vbp a vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of MN1: the output current
 XMsr sr vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ replica of two units' source switch, always on

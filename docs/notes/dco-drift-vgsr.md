@@ -10,12 +10,13 @@ constant-gm bias gave −0.037, −0.006 and −0.028 LSB in the same run. With
 this issue's bias and the earlier output stage, tt gave +0.92 LSB
 (build/signoff/dev-dco-tt), so the new output stage is not the cause.
 
-**Cause.** Not shown yet. The first suspect is the Vgs/R bias: its core
-loop has a high-impedance node with 0.17 pF, and vbp carries 2 pF to vdd;
-a band change moves the ring's current and vv, which couple back to vbp
-through the header legs, and the bias would then settle over microseconds.
-Not yet checked: vbp and ya over the drift run, and the drift with the bias
-replaced by an ideal vbp.
+**Cause.** Not shown yet. The first suspect is the Vgs/R bias: vbp
+carries 2 pF to vdd; a band change moves the ring's current and vv, which
+couple back to vbp through the header legs, and the bias would then settle
+over microseconds. Not its core loop's pole: with Cx ten times larger (note
+dco-bias-limit-cycle) the same run gives +0.57, +0.36 and −2.11 LSB
+(build/signoff/b37-dco). Not yet checked: vbp and ya over the drift run,
+and the drift with the bias replaced by an ideal vbp.
 
 **Fix.** None yet; the row stands in signoff/pending (dco-drift-f4) with
 these figures.

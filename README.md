@@ -71,6 +71,7 @@ folder under build/signoff/ (`make blocks` repeats the block benches).
 | f(125 °C) ÷ f(−40 °C) at the lock codes (dco_tempco, dco_tempco_796) | 1.016 and 1.037 at tt; 1.107 and 1.132 slow; 0.973 and 0.944 fast (1000 and 796 MHz codes; limits 0.82–1.22) | the same runs | schematic |
 | header step, f 0.5 µs after it against 0.8 µs (dco_hdr_settle) | 0.005% tt, 0.024% slow, 0.010% fast (limit 0.5%) | the same runs | schematic |
 | header steps, band 0 at mid fine | 1.45, 1.57, 1.03 at tt; 1.38, 1.50, 1.03 slow; 1.46, 1.73, 1.04 fast (legs 120 always on, 78 and 410 units) | the same runs | schematic |
+| bias core and DCO period held still (x_bias_still, x_bias_still_hv, x_period_still, x_period_still_hv) | node x 0.008–0.038 mV peak to peak and the period's spread about its trend 0.018–0.077% at tt, slow, fast, sf, ff_rhigh and at 1.89 V, 27 and 125 °C at tt, slow, fast (limits 1 mV, 0.25%); fs and the other crossings ≤ 0.054 mV, ≤ 0.11%; the bias before issue 37's Cx: up to 567 mV and 3.08% | `signoff sim signoff/olispan.toml dco_bias` (build/signoff/b37-fix, b37-bias-x; b37-pre before) | schematic |
 | band span of each header code | 1.52–1.55× tt; 1.47–1.55× slow; 1.49–1.51× fast | the same runs | schematic |
 | fine LSB; fine gain ratio over the bands used | 0.280 MHz and 1.36 at tt; 0.325 and 1.21 slow; 0.281 and 1.40 fast | the same runs | schematic |
 | drift after a code change, 100 ns to 2 µs (F4) | **+0.68** LSB tt, **+0.36** slow, **−2.20** fast (plan ±0.1): not met with the Vgs/R bias (pending dco-drift-f4); its run has no device bypass | the same runs | schematic |

@@ -104,3 +104,4 @@ signoff/pending under the rows or parts they touch.
 | fault | test or run | result |
 |---|---|---|
 | Lock lost as temperature or supply moves after acquisition | bench dco_hold, row x_hold (tt, slow, fast) | −4.90, −7.13, −7.81%: open after three attempts (pending x_hold, note dco-hold-drift) |
+| The bias core's limit cycle modulates the DCO's period | bench dco_bias: rows x_bias_still, x_period_still and their _hv rows | landed: up to 567 mV on x, 3.08% spread; Cx 1.7 pF: ≤ 0.038 mV, ≤ 0.077%, met (note dco-bias-limit-cycle) |

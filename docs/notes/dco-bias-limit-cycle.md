@@ -55,4 +55,6 @@ to 0.1 µV), so vbp and the devices' headroom stay as they were. After:
   3.01 → 3.07 MHz, peaking 0.52 → 0.26 and 0.51 → 0.31 dB. Its DCO decks
   hold vbp at its DC value, which Cx does not move; their tables differ by
   the readings' spread (the two lowest fine bits' weights by up to about 10%,
-  the base periods by 1e-4), which the spur and peaking follow.
+  the base periods by 1e-4), which the spur and peaking follow. No listed
+  miss moved by a tenth of its figure (the spur at tt by 0.98 dB of 32.1),
+  so the fix stays.

@@ -57,4 +57,11 @@ to 0.1 µV), so vbp and the devices' headroom stay as they were. After:
   the readings' spread (the two lowest fine bits' weights by up to about 10%,
   the base periods by 1e-4), which the spur and peaking follow. No listed
   miss moved by a tenth of its figure (the spur at tt by 0.98 dB of 32.1),
-  so the fix stays.
+  so the fix stays;
+- CI run of eacf9a2: every row of the bench met; x_hold (a listed miss
+  outside this issue's list) −7.87, −9.13, −7.81% at tt, slow, fast
+  (−4.90, −7.13, −7.81% before): the cycle had slowed the ring at 1.89 V,
+  inside the hold bench's readings (note dco-hold-drift); the spur at fast
+  −33.8 dBc (−35.3 before), which this run's table gives −35.4 with the
+  fine weights of the table before (olmodel, scratch): the model's fine
+  weights' readings, not the circuit (pending model-fine-weights).

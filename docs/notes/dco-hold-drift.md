@@ -8,10 +8,12 @@ the carrier's triangle leaves fine's reach by up to 4.90% at tt, 7.13% at
 slow and 7.81% at fast (`signoff sim signoff/olispan.toml dco_hold --corner
 tt,slow,fast`, build/signoff/hold-base, schematic). The fine clip and the
 lock detector's rail guard then end in a loss of lock and a re-acquisition
-that runs the clock far above 1000 MHz. The bench reads each run's first
-code 300 ns after its start: at 1.89 V the bias's core breaks into a limit
-cycle within the first 100–250 ns, which lowers the ring's mean frequency
-by 3–8%, and the readings at 1.89 V include it.
+that runs the clock far above 1000 MHz. Those readings at 1.89 V carried
+the bias core's limit cycle, which lowered the ring's mean frequency by
+3–8% (note dco-bias-limit-cycle); with the core compensated (issue 37) the
+triangle leaves fine's reach by up to 7.87% at tt, 9.13% at slow and 7.81%
+at fast (CI run of eacf9a2, schematic). The attempts below were run
+before that compensation, with the core's Cx of 0.17 pF.
 
 **Cause.** Two parts, from scratch decks of the DCO and its bias (the
 project's cells, corners written out by hand, schematic, not kept):

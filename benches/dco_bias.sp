@@ -181,14 +181,19 @@ let res = y - q0 - q1*xq - q2*xq*xq
 let period_pp_pct = 100*(vecmax(res) - vecmin(res))/my
 let raw_pp = 100*(vecmax(y) - vecmin(y))/my
 let f_code_mhz = 1/my/1e6
-let xmax = 0
-let xmin = 0
-let bmax = 0
-let bmin = 0
+let xmax = -1
+let xmin = -1
+let bmax = -1
+let bmin = -1
 meas tran xmax max v(xbias.x) from=$&tw1 to=$&tw2
 meas tran xmin min v(xbias.x) from=$&tw1 to=$&tw2
 meas tran bmax max v(vbp) from=$&tw1 to=$&tw2
 meas tran bmin min v(vbp) from=$&tw1 to=$&tw2
+* x and vbp sit above ground: a failed reading stays at -1
+if (xmin < 0) | (xmax < xmin) | (bmin < 0) | (bmax < bmin)
+  echo "dco_bias bench: no reading of x or vbp over the window"
+  quit 1
+end
 let bias_x_pp_mv = 1e3*(xmax - xmin)
 let bias_vbp_pp_mv = 1e3*(bmax - bmin)
 let fc = floor(10*f_code_mhz + 0.5)/10
